@@ -1,0 +1,72 @@
+* ilft free-running start-up at every band code
+* ---------------------------------------------------------------------------
+* freerun.sp   free-running start-up at every band code
+* ---------------------------------------------------------------------------
+
+.include $ROOT/spice/ilft_lines.spice
+.include $ROOT/spice/ilft_core.spice
+.include $ROOT/spice/ilft.spice
+
+.param band1=0 band0=0
+
+* supply, reference and bias current
+vvin    vins    0       {vdd}
+rvin    vins    vin     0.1
+vref    vrefs   0       {vref}
+rref    vrefs   vref    1k
+iibias  vin     ibias   10u
+
+* band code from a logic driver
+vband1  band1s  0       {band1*vdig}
+rband1  band1s  band1   1k
+vband0  band0s  0       {band0*vdig}
+rband0  band0s  band0   1k
+
+* input undriven, source impedance kept
+rsp     inp     0       50
+rsn     inn     0       50
+
+* 100 ohm differential load
+rlp     outp    0       50
+rln     outn    0       50
+
+xdut    vin 0 vref ibias inp inn band1 band0 outp outn  ilft
+
+* A symmetric core never starts in ngspice, so the tank gets a differential
+* kick of 40 aC, about 1 mV on its 40 fF, at 0.1 ns.
+ikick   xdut.bp xdut.bn  pulse(0 20u 0.1n 0.5p 0.5p 1.5p 1)
+
+.control
+set num_threads=1
+option method=trap
+option klu
+
+* code 0
+alterparam band1=0
+alterparam band0=0
+reset
+tran 0.2p 4.5n 0 0.2p
+write freerun0.raw v(xdut.bp) v(xdut.bn) v(xdut.cp) v(xdut.cn) v(xdut.ep) v(xdut.en) v(xdut.blp) v(xdut.bln) v(xdut.xcore.xbuf.midp) v(xdut.xcore.xbuf.midn) v(xdut.xcore.xbuf.emitterp) v(xdut.xcore.xbuf.emittern) v(xdut.xcore.xbank.s0p) v(xdut.xcore.xbank.s0n) v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.s1p) v(xdut.xcore.xbank.s1n) v(xdut.xcore.xbank.g1)
+
+* code 1
+alterparam band1=0
+alterparam band0=1
+reset
+tran 0.2p 4.5n 0 0.2p
+write freerun1.raw v(xdut.bp) v(xdut.bn) v(xdut.cp) v(xdut.cn) v(xdut.ep) v(xdut.en) v(xdut.blp) v(xdut.bln) v(xdut.xcore.xbuf.midp) v(xdut.xcore.xbuf.midn) v(xdut.xcore.xbuf.emitterp) v(xdut.xcore.xbuf.emittern) v(xdut.xcore.xbank.s0p) v(xdut.xcore.xbank.s0n) v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.s1p) v(xdut.xcore.xbank.s1n) v(xdut.xcore.xbank.g1)
+
+* code 2
+alterparam band1=1
+alterparam band0=0
+reset
+tran 0.2p 4.5n 0 0.2p
+write freerun2.raw v(xdut.bp) v(xdut.bn) v(xdut.cp) v(xdut.cn) v(xdut.ep) v(xdut.en) v(xdut.blp) v(xdut.bln) v(xdut.xcore.xbuf.midp) v(xdut.xcore.xbuf.midn) v(xdut.xcore.xbuf.emitterp) v(xdut.xcore.xbuf.emittern) v(xdut.xcore.xbank.s0p) v(xdut.xcore.xbank.s0n) v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.s1p) v(xdut.xcore.xbank.s1n) v(xdut.xcore.xbank.g1)
+
+* code 3
+alterparam band1=1
+alterparam band0=1
+reset
+tran 0.2p 4.5n 0 0.2p
+write freerun3.raw v(xdut.bp) v(xdut.bn) v(xdut.cp) v(xdut.cn) v(xdut.ep) v(xdut.en) v(xdut.blp) v(xdut.bln) v(xdut.xcore.xbuf.midp) v(xdut.xcore.xbuf.midn) v(xdut.xcore.xbuf.emitterp) v(xdut.xcore.xbuf.emittern) v(xdut.xcore.xbank.s0p) v(xdut.xcore.xbank.s0n) v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.s1p) v(xdut.xcore.xbank.s1n) v(xdut.xcore.xbank.g1)
+.endc
+.end

@@ -1,0 +1,441 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# benches/rf.py   RF command benches of the whole macro
+# ---------------------------------------------------------------------------
+
+import argparse
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError                                    # noqa: E402
+from measure.phase import lockin, locked, phase_slices, ripple_phase, whole_periods  # noqa: E402
+from measure.rawfile import read                                    # noqa: E402
+from measure.spectrum import components, dbc, dbm                   # noqa: E402
+from measure.startup import LEVEL                                   # noqa: E402
+from measure.worst import all_locked, lowest_power, worst_dbc       # noqa: E402
+
+CODES = ROOT / "benches" / "band_codes.txt"
+
+# ---------------------------------------------------------------- timeline
+STEP      = 0.2e-12     # s, largest step, trapezoidal
+KICK      = 0.1e-9      # s, differential kick into the tank
+T_INPUT   = 4e-9        # s, input switched on
+T_LOCK    = 9e-9        # s, lock window start, 5 ns after the input
+T_STOP    = 13e-9       # s, end of the 4 ns lock window
+FREERUN   = (2.5e-9, 4e-9)   # s, free-running amplitude before the input
+
+# 40 aC into the tank's 40 fF gives about 1 mV
+KICK_AMP  = 20e-6       # A
+KICK_LEN  = 1.5e-12     # s
+
+RIPPLE_V  = 20e-3       # V peak on VIN
+RIPPLE_F  = 100e6       # Hz
+T_SETTLE  = 5e-9        # s, lock settling before the ripple window
+
+# ---------------------------------------------------------------- probes
+# collector, emitter of every npn13G2 in the core
+NPN = {
+    "q1": ("xdut.cp", "xdut.ep"),
+    "q2": ("xdut.cn", "xdut.en"),
+    "q3": ("xdut.ep", "0"),
+    "q4": ("xdut.en", "0"),
+    "q5": ("xdut.xcore.xbuf.midp", "xdut.xcore.xbuf.emitterp"),
+    "q6": ("xdut.xcore.xbuf.midn", "xdut.xcore.xbuf.emittern"),
+    "q7": ("xdut.blp", "xdut.xcore.xbuf.midp"),
+    "q8": ("xdut.bln", "xdut.xcore.xbuf.midn"),
+}
+# drain, gate, source of every sg13_lv device, bulk on VSS
+LV_MOS = {
+    "m0": ("xdut.xcore.xbank.s0p", "xdut.xcore.xbank.g0", "xdut.xcore.xbank.s0n"),
+    "m1": ("xdut.xcore.xbank.s1p", "xdut.xcore.xbank.g1", "xdut.xcore.xbank.s1n"),
+}
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run through signoff")
+    return value
+
+
+def band_code(corner):
+    """Band code of a corner from the committed table."""
+    if not CODES.exists():
+        raise BenchError(f"{CODES} is missing; run make bands")
+    for line in CODES.read_text().splitlines():
+        fields = line.split("#")[0].split()
+        if len(fields) == 2 and fields[0] == corner:
+            return int(fields[1])
+    raise BenchError(f"{CODES.name} has no code for corner {corner}")
+
+
+# ---------------------------------------------------------------------------
+# deck
+# ---------------------------------------------------------------------------
+
+def source_amplitude(pin_dbm):
+    """EMF peak per side of a 100 ohm differential source with pin_dbm available."""
+    return np.sqrt(2 * 100 * 1e-3 * 10 ** (pin_dbm / 10))
+
+
+def deck(title, code, f_in, pin_dbm, t_input, t_stop, ripple=0, kick=True,
+         supply=None, reference="{vref}", bias="10u", step=STEP, extra=(), saved=None,
+         klu=True):
+    vdd = float(environment("SIGNOFF_VDD"))
+    vdig = float(environment("SIGNOFF_VDIG"))
+    emf = source_amplitude(pin_dbm) if f_in else 0.0
+    band = [vdig if code >> bit & 1 else 0.0 for bit in (1, 0)]
+    if supply is None:
+        supply = (f"dc {vdd} sin({vdd} {ripple * RIPPLE_V:g} {RIPPLE_F:g} 0 0 0)" if ripple
+                  else f"dc {vdd}")
+    probes = sorted({node for pins in list(NPN.values()) + list(LV_MOS.values())
+                     for node in pins if node != "0"})
+
+    lines = [
+        f"* ilft {title}",
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        f".include {ROOT}/spice/ilft_lines.spice",
+        f".include {ROOT}/spice/ilft_core.spice",
+        f".include {ROOT}/spice/ilft.spice",
+        "",
+        "* supply, reference and bias current",
+        f"vvin   vins   0      {supply}",
+        "rvin   vins   vin    0.1",
+        f"vref   vrefs  0      {reference}",
+        "rref   vrefs  vref   1k",
+        f"iibias vin    ibias  {bias}",
+        "",
+        "* band code from a logic driver",
+        f"vband1 band1s 0      {band[0]}",
+        "rband1 band1s band1  1k",
+        f"vband0 band0s 0      {band[1]}",
+        "rband0 band0s band0  1k",
+        "",
+        "* 100 ohm differential source",
+        f"vsp    srcp   0      dc 0 sin(0 {emf:.6g} {f_in:.9g} {t_input:g} 0 0)",
+        f"vsn    srcn   0      dc 0 sin(0 {emf:.6g} {f_in:.9g} {t_input:g} 0 180)",
+        "rsp    srcp   inp    50",
+        "rsn    srcn   inn    50",
+        "",
+        "* 100 ohm differential load",
+        "rlp    outp   0      50",
+        "rln    outn   0      50",
+        "",
+        "xdut   vin 0 vref ibias inp inn band1 band0 outp outn  ilft",
+    ]
+    if kick:
+        lines.append(f"ikick  xdut.bp xdut.bn pulse(0 {KICK_AMP:g} {KICK:g} 0.5p 0.5p {KICK_LEN:g} 1)")
+    lines += list(extra)
+    if saved is None:
+        saved = " ".join(f"v({node})" for node in
+                         ["outp", "outn", "srcp", "srcn", "xdut.bp", "xdut.bn", "xdut.vcore"]
+                         + probes) + " i(vvin)"
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        # KLU cannot place the .ic of the ramp's state, so that pass keeps Sparse
+        "option klu" if klu else "",
+        f"tran {step:g} {t_stop:g} 0 {step:g}",
+        f"write run.raw {saved}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(name, text, t_stop):
+    """Runs one deck in its own folder under SIGNOFF_DIR; returns t and vectors."""
+    folder = pathlib.Path(environment("SIGNOFF_DIR")) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    raw = folder / "run.raw"
+    raw.unlink(missing_ok=True)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice failed in {folder} (exit {done.returncode})")
+    t, vectors = read(raw)
+    if t[-1] < t_stop * (1 - 1e-9):
+        raise BenchError(f"transient in {folder} stopped at {t[-1]:.4g} s, before {t_stop:.4g} s")
+    return t, vectors
+
+
+# ---------------------------------------------------------------------------
+# figures of one run
+# ---------------------------------------------------------------------------
+
+def difference(vectors, plus, minus):
+    return vectors[f"v({plus})"] - (0.0 if minus == "0" else vectors[f"v({minus})"])
+
+
+def envelope(t, values, start, stop):
+    window = (t >= start) & (t <= stop)
+    if not window.any():
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
+    return float(np.max(np.abs(values[window])))
+
+
+def stress(t, vectors, start=0.0):
+    """Highest npn13G2 Vce, highest sg13_lv terminal voltage, Q1 forward Vbc, pair's lowest Vce."""
+    keep = t >= start
+    vce = max(difference(vectors, c, e)[keep].max() for c, e in NPN.values())
+    lv = 0.0
+    for pins in LV_MOS.values():
+        nodes = [vectors[f"v({pin})"][keep] for pin in pins] + [np.zeros(keep.sum())]
+        for i in range(len(nodes)):
+            for j in range(i + 1, len(nodes)):
+                lv = max(lv, float(np.abs(nodes[i] - nodes[j]).max()))
+    vbc = max(difference(vectors, "xdut.bp", "xdut.cp")[keep].max(),
+              difference(vectors, "xdut.bn", "xdut.cn")[keep].max())
+    pair_vce = min(vectors["v(xdut.ep)"][keep].min(), vectors["v(xdut.en)"][keep].min())
+    return float(vce), lv, float(vbc), float(pair_vce)
+
+
+def driven(name, code, f_in, pin_dbm):
+    """One run: free-running before the input, then locked; its figures."""
+    t, v = simulate(name, deck(name, code, f_in, pin_dbm, T_INPUT, T_STOP), T_STOP)
+    tank = difference(v, "xdut.bp", "xdut.bn")
+    freerun = envelope(t, tank, *FREERUN)
+    out = difference(v, "outp", "outn")
+    src = difference(v, "srcp", "srcn")
+    verdict = locked(t, out, src, f_in, T_LOCK, freerun, T_STOP - T_LOCK, T_INPUT)
+    periods = whole_periods(T_STOP - T_LOCK, f_in)
+    fund, second, third = components(t, out, f_in, T_LOCK, periods, (1, 2, 3))
+    window = t >= T_LOCK
+    power = float(-np.mean(v["i(vvin)"][window]) * float(environment("SIGNOFF_VDD")) * 1e3)
+    vce, lv, vbc, pair_vce = stress(t, v)
+    return dict(locked=int(verdict.locked), phase_pp_deg=verdict.phase_pp_deg,
+                freerun_v=freerun, pout_dbm=dbm(third), fund_dbc=dbc(fund, third),
+                h2_dbc=dbc(second, third), power_mw=power, vce_peak_v=vce,
+                lv_vmax_v=lv, q1_vbc_fwd_v=vbc, pair_vce_min_v=pair_vce)
+
+
+def report(figures, prefix=""):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{prefix}{name} is {value}")
+        print(f"{prefix}{name} = {value:.6g}")
+
+
+# ---------------------------------------------------------------------------
+# benches
+# ---------------------------------------------------------------------------
+
+def function_bench(corner):
+    """Locked at 77.1 GHz with 0 dBm, whole macro from VIN."""
+    figures = driven("function", band_code(corner), 77.1e9 / 3, 0.0)
+    report(figures)
+
+
+def lock_bench(corner):
+    """0 dBm at 76.0, 77.1 and 78.0 GHz with the table code."""
+    code = band_code(corner)
+    points = {}
+    for f_out in (76.0e9, 77.1e9, 78.0e9):
+        name = f"lock_{f_out / 1e9:.1f}"
+        points[f_out] = driven(name, code, f_out / 3, 0.0)
+        report(points[f_out], prefix=f"f{f_out / 1e8:.0f}_")
+    report({
+        "locked":       all_locked(p["locked"] for p in points.values()),
+        "fund_dbc":     worst_dbc(p["fund_dbc"] for p in points.values()),
+        "h2_dbc":       worst_dbc(p["h2_dbc"] for p in points.values()),
+        "pout_min_dbm": lowest_power(p["pout_dbm"] for p in points.values()),
+        "power_mw":     points[77.1e9]["power_mw"],
+        "vce_peak_v":   max(p["vce_peak_v"] for p in points.values()),
+        "lv_vmax_v":    max(p["lv_vmax_v"] for p in points.values()),
+        "q1_vbc_fwd_v": max(p["q1_vbc_fwd_v"] for p in points.values()),
+        "pair_vce_min_v": min(p["pair_vce_min_v"] for p in points.values()),
+    })
+
+
+def weak_bench(corner):
+    """-6 dBm at 77.0 GHz with the table code."""
+    report(driven("weak", band_code(corner), 77.0e9 / 3, -6.0))
+
+
+def neighbour_bench(corner):
+    """Output phase moved by 20 mV at 100 MHz on VIN, locked at 77.0 GHz.
+
+    The regulator takes longer than the run to recover from the pair's load
+    step at turn-on, so the two runs carry opposite ripple and half their
+    difference is the ripple's effect.
+    """
+    code = band_code(corner)
+    f_in = 77.0e9 / 3
+    t_input = 0.5e-9
+    t_start = t_input + T_SETTLE
+    t_stop = t_start + 2 / RIPPLE_F + 0.1e-9
+    n_slices = whole_periods(2 / RIPPLE_F, f_in)
+    grid = t_start + np.arange(20000) * (2 / RIPPLE_F) / 20000
+    runs, vcore = [], []
+    for name, sign in (("plus", 1), ("minus", -1)):
+        t, v = simulate(f"neighbour_{name}",
+                        deck(f"neighbour {name}", code, f_in, 0.0, t_input, t_stop,
+                             ripple=sign, kick=False), t_stop)
+        runs.append(phase_slices(t, difference(v, "outp", "outn"),
+                                 difference(v, "srcp", "srcn"), f_in, t_start, n_slices))
+        vcore.append(np.interp(grid, t, v["v(xdut.vcore)"]))
+    moved = ripple_phase(*runs)
+    report({"phase_pk_deg": moved.phase_pk_deg, "drift_deg": moved.drift_deg,
+            "vcore_ripple_mv": lockin(grid, (vcore[0] - vcore[1]) / 2, RIPPLE_F) * 1e3})
+
+
+def bands_bench(corner):
+    """Band code search with the input applied, printed as code (-1 for none).
+
+    Every code is tried at 76.0 and 78.0 GHz with 0 dBm. Where more than one
+    code locks at both, the one that also locks at 75.5 and 78.5 GHz wins,
+    else the lowest.
+    """
+    candidates = []
+    for code in range(4):
+        verdicts = [driven(f"bands_c{code}_{f_out / 1e9:.1f}", code, f_out / 3, 0.0)["locked"]
+                    for f_out in (76.0e9, 78.0e9)]
+        print(f"c{code}_locked = {all_locked(verdicts)}")
+        if all(verdicts):
+            candidates.append(code)
+    chosen = candidates[0] if candidates else -1
+    if len(candidates) > 1:
+        for code in candidates:
+            verdicts = [driven(f"bands_c{code}_{f_out / 1e9:.1f}", code, f_out / 3, 0.0)["locked"]
+                        for f_out in (75.5e9, 78.5e9)]
+            print(f"c{code}_margin_locked = {all_locked(verdicts)}")
+            if all(verdicts):
+                chosen = code
+                break
+    print(f"code = {chosen}")
+
+
+def edge(code, locked_at, unlocked_at, resolution):
+    """Bisects between a locked and an unlocked output frequency (Hz)."""
+    while abs(unlocked_at - locked_at) > resolution:
+        middle = (locked_at + unlocked_at) / 2
+        if driven(f"edge_{middle / 1e9:.3f}", code, middle / 3, 0.0)["locked"]:
+            locked_at = middle
+        else:
+            unlocked_at = middle
+    return (locked_at + unlocked_at) / 2
+
+
+def model_bench(corner):
+    """Transistor lock edges with 0 dBm, bisected to 0.1 GHz."""
+    code = band_code(corner)
+    centre, span, resolution = 77.1e9, 6.0e9, 0.1e9
+    if not driven("edge_centre", code, centre / 3, 0.0)["locked"]:
+        raise BenchError(f"not locked at {centre / 1e9:g} GHz with code {code}")
+    for outer in (centre - span, centre + span):
+        if driven(f"edge_{outer / 1e9:.3f}", code, outer / 3, 0.0)["locked"]:
+            raise BenchError(f"still locked at {outer / 1e9:g} GHz; widen the search")
+    low = edge(code, centre, centre - span, resolution)
+    high = edge(code, centre, centre + span, resolution)
+    report({"tr_low_ghz": low / 1e9, "tr_high_ghz": high / 1e9,
+            "tr_range_ghz": (high - low) / 1e9})
+
+
+RAMP      = 10e-6       # s, VIN from 0 to its corner value
+T_LATE    = 30e-6       # s, IBIAS and VREF switched on in the late case
+COARSE    = 10e-9       # s, largest step of the ramp pass
+SETTLE    = 0.02        # share of the final VCORE
+
+
+def ramp_pass(name, code, vdd, vref, late):
+    """Coarse pass of the VIN ramp; returns t and every vector."""
+    on = f"{T_LATE:g} 0 {T_LATE + 1e-6:g}"
+    reference = f"pwl(0 0 {on} {vref})" if late else "{vref}"
+    bias = f"pwl(0 0 {on} 10u)" if late else "10u"
+    stop = T_LATE + 30e-6 if late else RAMP + 50e-6
+    return simulate(name, deck(name, code, 0.0, 0.0, 0.0, stop, kick=False,
+                               supply=f"pwl(0 0 {RAMP:g} {vdd})", reference=reference,
+                               bias=bias, step=COARSE, saved=""), stop)
+
+
+def shifted(points, t_shift):
+    """A PWL from (time, value) corners, seen from t_shift on."""
+    times = [time - t_shift for time, _ in points]
+    values = [value for _, value in points]
+    corners = [(0.0, float(np.interp(0.0, times, values)))]
+    corners += [(time, value) for time, value in zip(times, values) if time > 0]
+    return "pwl(" + " ".join(f"{time:g} {value:g}" for time, value in corners) + ")"
+
+
+def rf_pass(name, code, vdd, vref, late, t, vectors):
+    """Fine pass kicked 5 ns before the VCORE maximum and stopped 10 ns after it."""
+    t_kick = t[np.argmax(vectors["v(xdut.vcore)"])] - 5e-9
+    on = [(0, 0), (T_LATE, 0), (T_LATE + 1e-6, 1)] if late else [(0, 1), (1, 1)]
+    ic = [f".ic {node}={float(np.interp(t_kick, t, values)):.6g}"
+          for node, values in vectors.items() if node.startswith("v(") and "#" not in node]
+    return simulate(name, deck(
+        name, code, 0.0, 0.0, 0.0, 15e-9,
+        supply=shifted([(0, 0), (RAMP, vdd), (1, vdd)], t_kick),
+        reference=shifted([(time, level * vref) for time, level in on], t_kick),
+        bias=shifted([(time, level * 10e-6) for time, level in on], t_kick),
+        extra=ic, klu=False), 15e-9), t_kick
+
+
+def ldo_startup_bench(corner):
+    """VIN ramped from 0 in 10 us, bias and reference with it or 20 us late."""
+    code = band_code(corner)
+    vdd = float(environment("SIGNOFF_VDD"))
+    vref = float(environment("SIGNOFF_VREF"))
+    figures = {}
+    vce, lv = [], []
+    for case, late in (("together", False), ("late", True)):
+        t, vectors = ramp_pass(f"ramp_{case}", code, vdd, vref, late)
+        vcore = vectors["v(xdut.vcore)"]
+        figures[f"{case}_vcore_peak_v"] = float(vcore.max())
+        if not late:
+            final = vcore[-1]
+            t_cross = RAMP * 3.0 / vdd
+            outside = np.flatnonzero(np.abs(vcore - final) > SETTLE * final)
+            last = t[outside[-1] + 1] if outside.size and outside[-1] + 1 < len(t) else t[0]
+            figures["settle_us"] = max(0.0, last - t_cross) * 1e6
+        device_vce, device_lv, _, _ = stress(t, vectors)
+        vce.append(device_vce)
+        lv.append(device_lv)
+        (t_rf, rf_vectors), t_kick = rf_pass(f"rf_{case}", code, vdd, vref, late, t, vectors)
+        figures[f"{case}_kick_us"] = t_kick * 1e6
+        figures[f"{case}_tank_v"] = envelope(t_rf, difference(rf_vectors, "xdut.bp", "xdut.bn"),
+                                             5e-9, 15e-9)
+        device_vce, device_lv, _, _ = stress(t_rf, rf_vectors)
+        vce.append(device_vce)
+        lv.append(device_lv)
+    figures["vce_peak_v"] = max(vce)
+    figures["lv_vmax_v"] = max(lv)
+    report(figures)
+
+
+BENCHES = {"function": function_bench, "lock": lock_bench, "weak": weak_bench,
+           "neighbour": neighbour_bench, "ldo_startup": ldo_startup_bench,
+           "bands": bands_bench, "model": model_bench}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="RF command benches of ilft")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    try:
+        BENCHES[args.bench](environment("SIGNOFF_CORNER"))
+    except (BenchError, MeasureError) as error:
+        print(f"rf.py {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

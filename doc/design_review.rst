@@ -1,0 +1,134 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   failing cases found in the plan, and their cover
+.. ---------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Result
+=========
+
+The plan was read against the specification by reviewers who had no part in
+it. Each case below was worked by hand, and the plan was changed before design
+work started. A second reading of the plan added cases R1 to R4, which were
+checked by simulation once the circuit existed. No limit of the specification
+was eased.
+
+The table below gives each failing case, its severity, the fix taken and the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Headroom. An emitter at 0.65 V puts the Colpitts base above its 1.5 V
+       collector at slow_cold, so Q1 saturates every cycle.
+     - blocks the design
+     - Stack built down from VCORE: VB_OSC at 0.90 VCORE (1.35 V), emitter
+       0.36 to 0.48 V, C2 (150 fF) large against the emitter side of the tank.
+     - Every RF bench prints Q1's forward base-collector voltage
+       (``q1_vbc_fwd_v``) and the pair's lowest collector-emitter voltage
+       (``pair_vce_min_v``).
+   * - 2
+     - Third harmonic. At the first pair bias the lock half-width falls far
+       short of the band plan.
+     - blocks the design
+     - Pair biased near 0.89 V, above the third-harmonic null found at
+       0.70 V (``doc/failures/pair-bias-null.rst``); loaded Q lowered by RT.
+     - Lock bench at every corner, model bench lock edges at tt.
+   * - 3
+     - Drive shifts the locked centre through the pair's rectified current in
+       Q1.
+     - fails Locking
+     - Band code found with 0 dBm applied and committed per corner
+       (``benches/band_codes.txt``), read by every bench.
+     - ``make bands``; lock row at every corner.
+   * - 4
+     - Code coverage and integration error: steps of 2.3 to 2.8 GHz, and
+       Gear integration lowers a 77 GHz oscillation by 0.37 GHz.
+     - fails weak_lock, then Locking
+     - Trapezoidal integration, 0.2 ps largest step, in every RF bench.
+     - weak and lock rows; ``make halfstep`` rechecks one frequency a corner
+       at 0.1 ps.
+   * - 5
+     - A dead core passes: a core below oscillation, driven at 3f, shows a
+       steady phase.
+     - blocks the design
+     - Locked also needs a free-running tank amplitude of 0.2 V peak at that
+       code. Start-up is timed to that amplitude, and a code that never
+       reaches it prints 1000 ns.
+     - Planted fault ``tests/faults/osc_starved.patch`` fails osc_startup.
+   * - 6
+     - Start-up stress unseen, because an undriven symmetric core never starts
+       in ngspice.
+     - blocks two rows
+     - ldo_startup runs a coarse pass of the VIN ramp, then a fine pass kicked
+       5 ns before the VCORE maximum from the state of the coarse pass.
+     - ldo_startup bench, rows vce_peak_startup and lv_voltage_startup.
+   * - 7
+     - Load and power: the driven pair's current flows through the
+       regulator.
+     - fails power
+     - Full load 60 mA, currents taken with the input applied.
+     - ``lock.power_mw``; ldo_pm at 60 mA.
+   * - 8
+     - Supply rejection at 100 MHz with 100 pF on VCORE.
+     - fails Neighbour
+     - 390 pF of cap_cmim on VCORE and a 3 pF gate capacitor to VIN on the
+       pass device (``doc/ldo.rst``); VB_OSC and VB_CAS filtered, VB_PAIR and
+       VB_BUF from VIN-fed replicas.
+     - Neighbour row; ldo_pm at 1 mA.
+   * - 9
+     - Run time of the sign-off on two cores.
+     - blocks CI
+     - Code table read by the benches, neighbour as two short runs, the
+       fault aimed at the freerun bench, KLU in the transients.
+     - CPU time of each bench in the README.
+   * - 10
+     - Bank switch voltage with the channel at 0 V.
+     - fails lv_voltage
+     - Channel held at 0.15 V, gate at 0.95 of the BAND level with 100 fF to
+       VSS (``doc/failures/bank-gate-voltage.rst``).
+     - lv_voltage and lv_voltage_freerun rows.
+   * - 11
+     - Fundamental feed-through: Q1 carries the pair's 25.7 GHz current to
+       the collector.
+     - fails Purity
+     - Buffer emitter network resonant at 26 GHz, a notch at the input
+       frequency (``doc/failures/buf-emitter-notch.rst``).
+     - purity_fundamental row at every corner.
+   * - R1
+     - The locking, purity, drive and weak-input rows could pass on the
+       schematic while the drawn core has more tank capacitance.
+     - fails Locking on silicon
+     - Not built yet: the core is not drawn. Those rows hold their
+       ``/schematic`` items in ``signoff/pending`` until the extracted core
+       replaces the schematic core in ilft, the band search included.
+     - ``signoff/pending``.
+   * - R2
+     - Injection, current and lock-width budgets contradict each other.
+     - fails weak_lock
+     - Proved on a joint pair-and-oscillator deck before block design; the
+       pair bias was moved (case 2) and the tail set by RE.
+     - weak row; model bench lock range at tt.
+   * - R3
+     - VCORE above the HBT rating when VIN rises before IBIAS.
+     - fails vce_peak_startup on silicon
+     - Pull-up holding the pass gate at VIN until the regulator's first stage
+       is biased (``doc/ldo.rst``); bias outputs switched off without IBIAS.
+     - ldo_startup bench, case ``late`` (IBIAS and VREF 20 us after the
+       ramp), its peaks in vce_peak_v and lv_vmax_v.
+   * - R4
+     - The lock detector calls a core beating at 2 GHz locked when its phase
+       is taken in 0.5 ns slices.
+     - false pass
+     - Phase taken in slices of one input period.
+     - ``tests/test_measure.py``: pulled oscillators beating at 2.0 and
+       4.0 GHz are reported unlocked.

@@ -1,0 +1,108 @@
+# ---------------------------------------------------------------------------
+# measure/phase.py   output phase against the input, lock and ripple
+# ---------------------------------------------------------------------------
+
+from collections import namedtuple
+
+import numpy as np
+
+from measure import MeasureError
+from measure.spectrum import resample
+
+SETTLE         = 5e-9      # s, from the input to the lock window
+WINDOW         = 4e-9      # s, lock window
+MIN_FREERUN    = 0.2       # V peak, free-running differential tank
+MAX_PHASE_PP   = 10.0      # deg, locked phase peak to peak
+RIPPLE         = 100e6     # Hz, supply ripple
+
+Slices = namedtuple("Slices", "centre phase_deg amplitude")
+Lock = namedtuple("Lock", "locked phase_pp_deg amp3_v")
+Ripple = namedtuple("Ripple", "phase_pk_deg drift_deg")
+
+
+def whole_periods(duration, frequency):
+    """Number of whole periods of frequency in duration."""
+    return int(np.floor(duration * frequency + 1e-6))
+
+
+# ---------------------------------------------------------------------------
+# phase in slices of one input period
+# ---------------------------------------------------------------------------
+
+def phase_slices(t, out, inp, f_in, t_start, n_slices):
+    """Phase of out at 3 f_in less three times the phase of inp at f_in.
+
+    Each of n_slices is exactly one input period from t_start, so it holds
+    three cycles of a locked output and a plain DFT over it is exact. Gives
+    the slice centres (s), the phase unwrapped along the slices (deg) and
+    the amplitude of out at 3 f_in (V peak).
+    """
+    period = 1 / f_in
+    grid, out_values = resample(t, out, t_start, period, n_slices)
+    inp_values = resample(t, inp, t_start, period, n_slices)[1]
+
+    per_slice = len(grid) // n_slices
+    turn = np.exp(-2j * np.pi * np.arange(per_slice) / per_slice)
+    out_third = (out_values.reshape(n_slices, per_slice) * turn ** 3).sum(axis=1) * 2 / per_slice
+    inp_first = (inp_values.reshape(n_slices, per_slice) * turn).sum(axis=1) * 2 / per_slice
+    if np.abs(inp_first).min() < 1e-6:
+        raise MeasureError(f"input has no component at {f_in:.4g} Hz in the window")
+
+    phase = np.unwrap(np.angle(out_third * np.conj(inp_first) ** 3))
+    centre = t_start + (np.arange(n_slices) + 0.5) * period
+    return Slices(centre, np.degrees(phase), np.abs(out_third))
+
+
+# ---------------------------------------------------------------------------
+# lock decision
+# ---------------------------------------------------------------------------
+
+def locked(t, out, inp, f_in, t_start, freerun_amp, window=WINDOW, t_input=0.0):
+    """Lock decision over window from t_start, with the figures behind it.
+
+    Locked needs a free-running tank amplitude (freerun_amp, V peak, from
+    its own run) of at least MIN_FREERUN, and a phase that moves less than
+    MAX_PHASE_PP peak to peak. Slices longer than one input period would
+    hide a pulled oscillator whose beat period equals the slice.
+    """
+    if t_start < t_input + SETTLE - 1e-15:
+        raise MeasureError(f"lock window starts {(t_start - t_input) * 1e9:.3g} ns "
+                           f"after the input, at least {SETTLE * 1e9:g} ns needed")
+    slices = phase_slices(t, out, inp, f_in, t_start, whole_periods(window, f_in))
+    phase_pp = float(np.ptp(slices.phase_deg))
+    verdict = freerun_amp >= MIN_FREERUN and phase_pp < MAX_PHASE_PP
+    return Lock(bool(verdict), phase_pp, float(slices.amplitude.mean()))
+
+
+# ---------------------------------------------------------------------------
+# phase moved by supply ripple
+# ---------------------------------------------------------------------------
+
+def lockin(times, series, frequency=RIPPLE):
+    """Peak amplitude of series at frequency, by I/Q projection with the mean removed."""
+    angle = 2 * np.pi * frequency * times
+    deviation = series - series.mean()
+    return float(np.hypot(2 * np.mean(deviation * np.cos(angle)),
+                          2 * np.mean(deviation * np.sin(angle))))
+
+
+def ripple_phase(plus, minus, frequency=RIPPLE):
+    """Peak phase (deg) that the ripple moves, from two runs of opposite ripple.
+
+    Both runs share the input's turn-on and the regulator's slow recovery
+    from its load step, so half their difference holds the ripple's effect
+    alone. Half their sum is the common trajectory, and its own lock-in
+    amplitude is given as the drift that the difference removed. The runs
+    are sliced on one grid that spans a whole number of ripple periods.
+    """
+    centre = plus.centre
+    if len(centre) != len(minus.centre) or not np.allclose(centre, minus.centre,
+                                                           rtol=0, atol=1e-15):
+        raise MeasureError("the runs of opposite ripple are sliced differently")
+    slice_length = centre[1] - centre[0]
+    cycles = (centre[-1] - centre[0] + slice_length) * frequency
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > slice_length * frequency:
+        raise MeasureError(f"slices span {cycles:.3g} ripple periods, not a whole number")
+
+    return Ripple(lockin(centre, (plus.phase_deg - minus.phase_deg) / 2, frequency),
+                  lockin(centre, (plus.phase_deg + minus.phase_deg) / 2, frequency))

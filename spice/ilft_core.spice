@@ -1,0 +1,20 @@
+* ---------------------------------------------------------------------------
+* ilft_core.spice   drawn core: pair, oscillator, bank, buffer
+* ---------------------------------------------------------------------------
+
+* Line ends leave the core as pins: BP/BN/BT tank, EP/EN/ET oscillator
+* degeneration, CP/CN collector loads, BEP/BEN buffer degeneration, BLP/BLN
+* buffer loads.
+
+.subckt ilft_core INP INN BAND0 BAND1 VB_PAIR VB_OSC VB_BUF VB_CAS
++ BP BN BT EP EN ET CP CN BEP BEN BLP BLN OUTP OUTN VCORE VSS
+
+* harmonic pair into the Colpitts emitters
+xpair  INP INN VB_PAIR EP EN VSS                  ilft_pair
+xosc   BP BN BT EP EN ET CP CN VB_OSC VSS         ilft_osc
+xbank  BP BN BAND0 BAND1 VCORE VSS                ilft_bank
+
+* output buffer from the collectors
+xbuf   CP CN VB_BUF VB_CAS BEP BEN BLP BLN OUTP OUTN VSS  ilft_buf
+
+.ends ilft_core

@@ -1,0 +1,526 @@
+# ---------------------------------------------------------------------------
+# tests/test_measure.py   known-answer tests of the measure package
+# ---------------------------------------------------------------------------
+
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from measure import (MeasureError, StartupFailed, all_locked,
+                     components, dbc, dbm, locked, lowest_power, phase_slices, read,
+                     resample, ripple_phase, startup, worst_dbc)
+from measure.phase import Slices, whole_periods
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+TONE = CASES / "measure_tone.raw"
+TONE_ASCII = CASES / "measure_tone_ascii.raw"
+STARTUP = CASES / "measure_startup.raw"
+
+F_IN = 25.7e9
+OMEGA = 2 * np.pi * F_IN
+
+
+# ---------------------------------------------------------------------------
+# synthetic runs
+# ---------------------------------------------------------------------------
+
+def simulator_times(t_stop, seed=1):
+    """Uneven time points 0.08 to 0.2 ps apart, as ngspice gives them."""
+    steps = np.random.default_rng(seed).uniform(0.08e-12, 0.2e-12, int(t_stop / 0.08e-12) + 2)
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    return t[:np.searchsorted(t, t_stop) + 1]
+
+
+def tripler(t, extra_phase=0.0, amplitude=0.3):
+    """Output at 3 f_in with extra phase (rad) and stray f_in and 2 f_in, and its input."""
+    out = (amplitude * np.cos(3 * OMEGA * t + 0.4 + extra_phase)
+           + 0.03 * np.cos(OMEGA * t + 1.0) + 0.01 * np.cos(2 * OMEGA * t - 0.5))
+    return out, 0.6 * np.cos(OMEGA * t)
+
+
+def pulled(t, beat, detune):
+    """Phase (rad) of an oscillator pulled by Adler's equation, beating at beat."""
+    offset, beat = 2 * np.pi * detune, 2 * np.pi * beat
+    pull = np.sqrt(offset ** 2 - beat ** 2)
+    return 2 * np.arctan((pull + beat * np.tan(beat * t / 2)) / offset)
+
+
+def growing(t, t_kick, start, saturation, rate, frequency=77e9):
+    """Tank kicked at t_kick whose envelope grows from start and saturates."""
+    age = np.clip(t - t_kick, 0, None)
+    growth = (saturation ** 2 / start ** 2 - 1) * np.exp(-2 * rate * age)
+    envelope = saturation / np.sqrt(1 + growth)
+    return np.where(t >= t_kick, envelope * np.sin(2 * np.pi * frequency * age), 0.0)
+
+
+def write_raw(path, t, vectors):
+    """Binary raw file laid out as ngspice writes it."""
+    names = ["time", *vectors]
+    lines = ["Title: synthetic run", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(t)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    table = np.column_stack([t, *vectors.values()]).astype("<f8")
+    Path(path).write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())
+
+
+def tripler_raw(path, t, extra_phase=0.0):
+    out, inp = tripler(t, extra_phase)
+    write_raw(path, t, {"v(outp)": out / 2, "v(outn)": -out / 2,
+                        "v(insp)": inp / 2, "v(insn)": -inp / 2})
+
+
+RF = ["--out", "V(OUTP)", "V(OUTN)", "--in", "V(INSP)", "V(INSN)", "--fin", str(F_IN)]
+
+
+def command(*args):
+    """Exit code, figures and stderr of python3 -m measure."""
+    run = subprocess.run([sys.executable, "-m", "measure", *map(str, args)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=60)
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines())
+    return run.returncode, {name: float(value) for name, value in figures.items()}, run.stderr
+
+
+# ---------------------------------------------------------------------------
+# raw files
+# ---------------------------------------------------------------------------
+
+class RawFileTest(unittest.TestCase):
+
+    def test_binary(self):
+        t, vectors = read(TONE, ["v(outp)", "v(insn)"])
+        self.assertEqual(list(vectors), ["v(outp)", "v(outn)", "v(insp)", "v(insn)"])
+        self.assertEqual(len(t), 409)
+        self.assertAlmostEqual(t[-1], 80e-12, delta=1e-18)
+        np.testing.assert_allclose(vectors["v(insp)"], 0.316 * np.sin(OMEGA * t), atol=1e-9)
+        np.testing.assert_array_equal(vectors["v(outn)"], -vectors["v(outp)"])
+
+    def test_ascii(self):
+        t, vectors = read(TONE_ASCII)
+        self.assertEqual(list(vectors), ["v(outp)", "v(insp)"])
+        self.assertAlmostEqual(t[-1], 40e-12, delta=1e-18)
+        x = np.sin(OMEGA * t)
+        np.testing.assert_allclose(vectors["v(insp)"], 0.316 * x, atol=1e-9)
+        tones = 0.125 * (4 * x ** 3 - 3 * x) + 7.0293e-3 * x + 3.5230e-3 * (2 * x ** 2 - 1)
+        np.testing.assert_allclose(vectors["v(outp)"], tones, atol=2e-4)
+
+    def test_missing_vector(self):
+        with self.assertRaisesRegex(MeasureError, r"no vector v\(nothere\)"):
+            read(TONE, ["v(outp)", "v(nothere)"])
+
+    def test_missing_file(self):
+        with self.assertRaisesRegex(MeasureError, "cannot read"):
+            read(CASES / "measure_nothere.raw")
+
+    def test_broken_files(self):
+        binary = TONE.read_bytes()
+        ascii = TONE_ASCII.read_bytes()
+        start = binary.index(b"Binary:\n") + 8
+
+        def poke(point, column, value):
+            table = np.frombuffer(binary[start:], "<f8").copy().reshape(409, 5)
+            table[point, column] = value
+            return binary[:start] + table.tobytes()
+
+        time = np.frombuffer(binary[start:], "<f8")[::5]
+
+        cases = [
+            ("empty", b"", "empty file"),
+            ("header only", binary[:200], "no Binary: or Values:"),
+            ("garbled count", binary.replace(b"No. Points: 409", b"No. Points: many"),
+             "garbled variable or point count"),
+            ("garbled line", binary.replace(b"Flags: real", b"Flags real"), "garbled header line"),
+            ("garbled list", binary.replace(b"\t2\tv(outn)", b"\t7\tv(outn)"),
+             "garbled Variables"),
+            ("not ascii", binary[:20] + b"\xff" + binary[21:], "garbled header"),
+            ("truncated", binary[:-100], "truncated, 406 of 409 points"),
+            ("count too low", binary.replace(b"No. Points: 409", b"No. Points: 408"),
+             "40 bytes beyond"),
+            ("count too high", binary.replace(b"No. Points: 409", b"No. Points: 410"),
+             "truncated"),
+            ("complex", binary.replace(b"Flags: real", b"Flags: complex"), "not a real"),
+            ("time falls", poke(100, 0, 1e-12), "time does not increase at point 100"),
+            ("time repeats", poke(200, 0, time[199]), "time does not increase at point 200"),
+            ("nan", poke(50, 2, np.nan), r"v\(outn\) is NaN or inf at point 50"),
+            ("inf", poke(60, 3, np.inf), r"v\(insp\) is NaN or inf at point 60"),
+            ("ascii truncated", ascii[:-300], "numbers in Values:"),
+            ("ascii garbled", ascii.replace(b"e-03", b"x-03", 1), "garbled number"),
+            ("ascii renumbered", ascii.replace(b"\n 5\t", b"\n 9\t"), "garbled point numbers"),
+        ]
+        with tempfile.TemporaryDirectory() as folder:
+            for name, data, message in cases:
+                with self.subTest(name):
+                    path = Path(folder) / "broken.raw"
+                    path.write_bytes(data)
+                    with self.assertRaisesRegex(MeasureError, message):
+                        read(path)
+
+
+# ---------------------------------------------------------------------------
+# spectrum
+# ---------------------------------------------------------------------------
+
+class SpectrumTest(unittest.TestCase):
+
+    def setUp(self):
+        self.t = simulator_times(1e-9)
+
+    def test_power_77ghz(self):
+        out = 0.4 * np.cos(3 * OMEGA * self.t + 1.1)
+        third, = components(self.t, out, F_IN, 0.2e-9, 20, (3,))
+        self.assertAlmostEqual(dbm(third), 10 * np.log10(0.4 ** 2 / 200 / 1e-3), delta=0.01)
+
+    def test_harmonic_levels(self):
+        out = (0.3 * np.cos(3 * OMEGA * self.t + 0.3)
+               + 0.3 * 10 ** (-25 / 20) * np.cos(OMEGA * self.t + 2.0)
+               + 0.3 * 10 ** (-31 / 20) * np.cos(2 * OMEGA * self.t - 1.0))
+        fund, second, third = components(self.t, out, F_IN, 0.1e-9, 20, (1, 2, 3))
+        self.assertAlmostEqual(dbc(fund, third), -25, delta=0.1)
+        self.assertAlmostEqual(dbc(second, third), -31, delta=0.1)
+
+    def test_phase_at_window_start(self):
+        t_start = 0.3e-9
+        out = 0.2 * np.cos(OMEGA * (self.t - t_start) + 0.7)
+        fund, = components(self.t, out, F_IN, t_start, 10, (1,))
+        self.assertAlmostEqual(abs(fund), 0.2, delta=1e-4)
+        self.assertAlmostEqual(np.angle(fund), 0.7, delta=1e-3)
+
+    def test_resample_grid(self):
+        grid, values = resample(self.t, np.sin(OMEGA * self.t), 0.1e-9, 1 / F_IN, 4)
+        self.assertEqual(len(grid), 4 * 195)
+        self.assertAlmostEqual(grid[195] - grid[0], 1 / F_IN, delta=1e-20)
+        np.testing.assert_allclose(values, np.sin(OMEGA * grid), atol=2e-3)
+
+    def test_refusals(self):
+        coarse = np.arange(0, 1e-9, 0.5e-12)
+        cases = [
+            ("beyond", self.t, 0.9e-9, 10, "beyond the data"),
+            ("before", self.t, -0.1e-9, 2, "beyond the data"),
+            ("one period", self.t, 0.1e-9, 1, "at least two periods"),
+            ("coarse step", coarse, 0.1e-9, 4, "simulator step of 0.5 ps"),
+        ]
+        for name, t, t_start, n_periods, message in cases:
+            with self.subTest(name), self.assertRaisesRegex(MeasureError, message):
+                components(t, np.sin(OMEGA * t), F_IN, t_start, n_periods, (1,))
+
+
+# ---------------------------------------------------------------------------
+# phase and lock
+# ---------------------------------------------------------------------------
+
+class PhaseTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.t = simulator_times(9.2e-9)
+
+    def lock(self, out, inp, freerun_amp=0.35):
+        return locked(self.t, out, inp, F_IN, 5e-9, freerun_amp)
+
+    def slices(self, out, inp, n_slices=100):
+        return phase_slices(self.t, out, inp, F_IN, 5e-9, n_slices)
+
+    def test_constant_delay(self):
+        delay = 13.7e-12
+        inp = np.cos(OMEGA * (self.t - delay))
+        out = 0.3 * np.cos(3 * OMEGA * (self.t - delay))
+        slices = self.slices(out, inp)
+        self.assertLess(np.ptp(slices.phase_deg), 0.01)
+        self.assertAlmostEqual(slices.phase_deg.mean(), 0.0, delta=0.05)
+
+        out = 0.3 * np.cos(3 * OMEGA * (self.t - 1e-12))
+        slices = self.slices(out, np.cos(OMEGA * self.t))
+        self.assertLess(np.ptp(slices.phase_deg), 0.01)
+        self.assertAlmostEqual(slices.phase_deg.mean(), -3 * 360 * F_IN * 1e-12, delta=0.05)
+
+    def test_swapped_outputs(self):
+        out, inp = tripler(self.t)
+        straight, swapped = self.slices(out, inp), self.slices(-out, inp)
+        shift = (swapped.phase_deg - straight.phase_deg) % 360
+        np.testing.assert_allclose(shift, 180, atol=1e-9)
+        straight, swapped = self.lock(out, inp), self.lock(-out, inp)
+        self.assertEqual(straight.locked, swapped.locked)
+        self.assertAlmostEqual(straight.phase_pp_deg, swapped.phase_pp_deg, delta=1e-9)
+
+    def test_beat_slope(self):
+        out = 0.3 * np.cos(3 * OMEGA * self.t + 2 * np.pi * 0.3e9 * self.t)
+        slices = self.slices(out, np.cos(OMEGA * self.t))
+        slope = np.polyfit(slices.centre, slices.phase_deg, 1)[0]
+        self.assertAlmostEqual(slope / (360 * 0.3e9), 1, delta=1e-3)
+
+    def test_amplitude(self):
+        out, inp = tripler(self.t)
+        result = self.lock(out, inp)
+        self.assertTrue(result.locked)
+        self.assertAlmostEqual(result.amp3_v, 0.3, delta=1e-3)
+        self.assertLess(result.phase_pp_deg, 0.05)
+
+    def test_pulled_unlocked(self):
+        for beat, detune in ((2.0e9, 2.5e9), (4.0e9, 5.0e9)):
+            with self.subTest(beat=beat):
+                out, inp = tripler(self.t, pulled(self.t, beat, detune))
+                result = self.lock(out, inp)
+                self.assertFalse(result.locked)
+                self.assertGreater(result.phase_pp_deg, 90)
+
+                # slices of 0.5 ns would see a steady phase here
+                grid, out_grid = resample(self.t, out, 5e-9, 0.5e-9, 8)
+                inp_grid = resample(self.t, inp, 5e-9, 0.5e-9, 8)[1]
+                turn = np.exp(-1j * OMEGA * grid)
+                out_third = (out_grid * turn ** 3).reshape(8, -1).sum(axis=1)
+                inp_first = (inp_grid * turn).reshape(8, -1).sum(axis=1)
+                long_phase = np.unwrap(np.angle(out_third * np.conj(inp_first) ** 3))
+                self.assertLess(np.ptp(np.degrees(long_phase)), 10)
+
+    def test_wobble(self):
+        for peak, verdict in ((3, True), (8, False)):
+            with self.subTest(peak=peak):
+                wobble = np.radians(peak) * np.sin(2 * np.pi * 0.5e9 * self.t)
+                result = self.lock(*tripler(self.t, wobble))
+                self.assertEqual(result.locked, verdict)
+                self.assertAlmostEqual(result.phase_pp_deg, 2 * peak, delta=0.02 * peak)
+
+    def test_freerun_amplitude(self):
+        out, inp = tripler(self.t)
+        self.assertFalse(self.lock(out, inp, freerun_amp=0.19).locked)
+        self.assertTrue(self.lock(out, inp, freerun_amp=0.2).locked)
+
+    def test_refusals(self):
+        out, inp = tripler(self.t)
+        with self.assertRaisesRegex(MeasureError, "3 ns after the input"):
+            locked(self.t, out, inp, F_IN, 3e-9, 0.35)
+        with self.assertRaisesRegex(MeasureError, "beyond the data"):
+            locked(self.t, out, inp, F_IN, 6e-9, 0.35)
+        with self.assertRaisesRegex(MeasureError, "input has no component"):
+            self.slices(out, 0 * inp)
+
+
+# ---------------------------------------------------------------------------
+# supply ripple
+# ---------------------------------------------------------------------------
+
+class RippleTest(unittest.TestCase):
+
+    def setUp(self):
+        self.centre = 5e-9 + (np.arange(whole_periods(20e-9, F_IN)) + 0.5) / F_IN
+        # turn-on drift shared by both runs, 7 deg peak to peak
+        self.common = 40 + 7 * ((self.centre - 15e-9) / 10e-9) ** 2
+
+    def ripple(self, phase):
+        return np.sin(2 * np.pi * 100e6 * self.centre + phase)
+
+    def test_lockin(self):
+        for sign in (1, -1):
+            with self.subTest(sign=sign):
+                plus = self.common + 360 + sign * 0.7 * self.ripple(1.2)
+                minus = self.common - sign * 0.7 * self.ripple(1.2)
+                result = ripple_phase(Slices(self.centre, plus, None),
+                                      Slices(self.centre, minus, None))
+                self.assertAlmostEqual(result.phase_pk_deg, 0.7, delta=0.02)
+                self.assertGreater(result.drift_deg, 0.5)
+
+    def test_order_of_runs(self):
+        plus = self.common + 0.3 * self.ripple(0.4)
+        minus = self.common - 0.3 * self.ripple(0.4)
+        forward = ripple_phase(Slices(self.centre, plus, None), Slices(self.centre, minus, None))
+        backward = ripple_phase(Slices(self.centre, minus, None), Slices(self.centre, plus, None))
+        self.assertAlmostEqual(forward.phase_pk_deg, 0.3, delta=0.01)
+        self.assertAlmostEqual(backward.phase_pk_deg, forward.phase_pk_deg, delta=1e-9)
+
+    def test_no_ripple(self):
+        result = ripple_phase(Slices(self.centre, self.common, None),
+                              Slices(self.centre, self.common, None))
+        self.assertLess(result.phase_pk_deg, 1e-9)
+
+    def test_different_grids(self):
+        shifted = Slices(self.centre + 1e-12, self.common, None)
+        with self.assertRaisesRegex(MeasureError, "sliced differently"):
+            ripple_phase(Slices(self.centre, self.common, None), shifted)
+
+    def test_not_whole_periods(self):
+        part = slice(0, 400)
+        series = Slices(self.centre[part], self.common[part], None)
+        with self.assertRaisesRegex(MeasureError, "not a whole number"):
+            ripple_phase(series, series)
+
+
+# ---------------------------------------------------------------------------
+# start-up
+# ---------------------------------------------------------------------------
+
+class StartupTest(unittest.TestCase):
+
+    def setUp(self):
+        self.t = simulator_times(3e-9)
+        self.t_kick = 0.1e-9
+
+    def test_crossing(self):
+        start, saturation, rate = 1e-3, 0.35, 4e9
+        expected = np.log((saturation ** 2 / start ** 2 - 1)
+                          / (saturation ** 2 / 0.2 ** 2 - 1)) / (2 * rate)
+        tank = growing(self.t, self.t_kick, start, saturation, rate)
+        ringing = np.where(self.t < self.t_kick, 0.5 * np.sin(OMEGA * self.t), 0)
+        half_cycle = 1 / (2 * 77e9) * 1e9
+        for name, wave in (("straight", tank), ("swapped", -tank),
+                           ("ringing before the kick", tank + ringing)):
+            with self.subTest(name):
+                result = startup(self.t, wave, self.t_kick)
+                self.assertAlmostEqual(result.time_ns, expected * 1e9, delta=half_cycle)
+                self.assertAlmostEqual(result.amplitude_v, saturation, delta=0.003)
+
+    def test_never_reached(self):
+        tank = growing(self.t, self.t_kick, 1e-3, 0.15, 4e9)
+        with self.assertRaises(StartupFailed) as caught:
+            startup(self.t, tank, self.t_kick)
+        self.assertIsInstance(caught.exception, MeasureError)
+        self.assertAlmostEqual(caught.exception.amplitude_v, 0.15, delta=0.002)
+
+
+# ---------------------------------------------------------------------------
+# worst of several points
+# ---------------------------------------------------------------------------
+
+class WorstTest(unittest.TestCase):
+
+    def test_both_orders(self):
+        self.assertEqual(worst_dbc([-25.0, -31.0]), -25.0)
+        self.assertEqual(worst_dbc([-31.0, -25.0]), -25.0)
+        self.assertEqual(lowest_power([-3.0, -1.0]), -3.0)
+        self.assertEqual(lowest_power([-1.0, -3.0]), -3.0)
+        self.assertEqual(all_locked([1, 0]), 0)
+        self.assertEqual(all_locked([0, 1]), 0)
+        self.assertEqual(all_locked([True, True]), 1)
+
+    def test_refusals(self):
+        for helper in (worst_dbc, lowest_power, all_locked):
+            with self.subTest(helper.__name__):
+                with self.assertRaisesRegex(MeasureError, "no points"):
+                    helper([])
+                with self.assertRaisesRegex(MeasureError, "NaN"):
+                    helper([1.0, float("nan")])
+
+
+# ---------------------------------------------------------------------------
+# command line
+# ---------------------------------------------------------------------------
+
+class CommandLineTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.work = Path(cls.folder.name)
+        t = simulator_times(25.1e-9)
+        ripple = np.radians(0.7) * np.sin(2 * np.pi * 100e6 * t + 0.5)
+        tripler_raw(cls.work / "clean.raw", t)
+        tripler_raw(cls.work / "ripple.raw", t, ripple)
+        tripler_raw(cls.work / "inverted.raw", t, -ripple)
+        t = t[t < 9.1e-9]
+        tripler_raw(cls.work / "pulled.raw", t, pulled(t, 2.0e9, 2.5e9))
+        t = simulator_times(3e-9)
+        tank = growing(t, 0.1e-9, 1e-3, 0.15, 4e9)
+        write_raw(cls.work / "dead.raw", t, {"v(bp)": tank / 2, "v(bn)": -tank / 2})
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def test_spectrum(self):
+        code, figures, _ = command("spectrum", TONE, *RF, "--tstart", 0, "--periods", 2)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["pout_dbm"], 10 * np.log10(0.25 ** 2 / 200 / 1e-3),
+                               delta=0.02)
+        self.assertAlmostEqual(figures["fund_dbc"], -25, delta=0.1)
+        self.assertAlmostEqual(figures["h2_dbc"], -31, delta=0.1)
+
+    def test_lock(self):
+        for name, verdict in (("clean", 1), ("pulled", 0)):
+            with self.subTest(name):
+                code, figures, _ = command("lock", self.work / f"{name}.raw", *RF,
+                                           "--tstart", 5e-9, "--window", 4e-9,
+                                           "--freerun-amp", 0.35)
+                self.assertEqual(code, 0)
+                self.assertEqual(figures["locked"], verdict)
+                self.assertAlmostEqual(figures["amp3_v"], 0.3, delta=0.01)
+
+    def test_startup(self):
+        code, figures, _ = command("startup", STARTUP, "--tank", "V(BP)", "V(BN)",
+                                   "--tkick", 0.1e-9)
+        self.assertEqual(code, 0)
+        # van der Pol envelope from 5 mV, growing at 5e9 1/s, limited at 0.3 V
+        expected = np.log((0.3 ** 2 / 5e-3 ** 2 - 1) / (0.3 ** 2 / 0.2 ** 2 - 1)) / 1e10 * 1e9
+        self.assertAlmostEqual(figures["startup_ns"], expected, delta=0.05 * expected)
+        self.assertAlmostEqual(figures["amp_v"], 0.3, delta=0.006)
+
+    def test_startup_never_reached(self):
+        code, figures, error = command("startup", self.work / "dead.raw",
+                                       "--tank", "v(bp)", "v(bn)", "--tkick", 0.1e-9)
+        self.assertEqual(code, 1)
+        self.assertEqual(figures["startup_ns"], 1000)
+        self.assertAlmostEqual(figures["amp_v"], 0.15, delta=0.002)
+        self.assertRegex(error, r"^measure startup: .*never 0.2 V\n$")
+
+    def test_neighbour(self):
+        code, figures, _ = command("neighbour", self.work / "ripple.raw",
+                                   self.work / "inverted.raw", *RF, "--tstart", 5e-9,
+                                   "--periods", 2)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["phase_pk_deg"], 0.7, delta=0.02)
+        self.assertLess(figures["drift_deg"], 0.001)
+
+        code, figures, _ = command("neighbour", self.work / "ripple.raw", self.work / "clean.raw",
+                                   *RF, "--tstart", 5e-9, "--periods", 2)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["phase_pk_deg"], 0.35, delta=0.01)
+
+    def test_extremes(self):
+        code, figures, _ = command("extremes", TONE, "--max", "out_v=v(outp)-V(OUTN)",
+                                   "--min", "in_v=v(insp) - v(insn)", "--max", "outp_v=v(outp)")
+        self.assertEqual(code, 0)
+        self.assertEqual(list(figures), ["out_v", "in_v", "outp_v"])
+        x = np.sin(np.linspace(0, 2 * np.pi, 100001))
+        tones = 0.125 * (4 * x ** 3 - 3 * x) + 7.0293e-3 * x + 3.5230e-3 * (2 * x ** 2 - 1)
+        self.assertAlmostEqual(figures["out_v"], 2 * tones.max(), delta=1e-3)
+        self.assertAlmostEqual(figures["in_v"], -0.632, delta=1e-3)
+        self.assertAlmostEqual(figures["outp_v"], tones.max(), delta=1e-3)
+
+    def test_failures(self):
+        empty = self.work / "empty.raw"
+        empty.write_bytes(b"")
+        garbled = self.work / "garbled.raw"
+        garbled.write_bytes(TONE.read_bytes().replace(b"No. Variables: 5", b"No. Variables: five"))
+        truncated = self.work / "truncated.raw"
+        truncated.write_bytes(TONE.read_bytes()[:-8])
+        spectrum = ["--tstart", 0, "--periods", 2]
+        cases = [
+            ("missing", ["spectrum", self.work / "none.raw", *RF, *spectrum], "cannot read"),
+            ("empty", ["spectrum", empty, *RF, *spectrum], "empty file"),
+            ("garbled", ["spectrum", garbled, *RF, *spectrum], "garbled"),
+            ("truncated", ["spectrum", truncated, *RF, *spectrum], "truncated"),
+            ("missing vector", ["spectrum", TONE, *RF[:2], "v(x)", *RF[3:], *spectrum],
+             r"no vector v\(x\)"),
+            ("window", ["spectrum", TONE, *RF, "--tstart", 0, "--periods", 3], "beyond the data"),
+            ("lock window", ["lock", self.work / "pulled.raw", *RF, "--tstart", 6e-9,
+                             "--freerun-amp", 0.35], "beyond the data"),
+            ("neighbour run", ["neighbour", self.work / "ripple.raw", self.work / "pulled.raw",
+                               *RF, "--tstart", 5e-9, "--periods", 2], "pulled.raw: window"),
+            ("unknown vector", ["extremes", TONE, "--max", "vce_v=v(xdut.c1)-v(xdut.e1)"],
+             r"no vector v\(xdut.c1\), v\(xdut.e1\)"),
+            ("expression", ["extremes", TONE, "--max", "vce_v=v(outp)+v(outn)"], "cannot read"),
+            ("no figure", ["extremes", TONE], "at least one"),
+            ("no option", ["lock", TONE, *RF, "--tstart", 5e-9], "freerun-amp"),
+        ]
+        for name, args, message in cases:
+            with self.subTest(name):
+                code, figures, error = command(*args)
+                self.assertNotEqual(code, 0)
+                self.assertEqual(figures, {})
+                self.assertRegex(error, rf"^measure[^\n]*{message}[^\n]*\n$")
+
+
+if __name__ == "__main__":
+    unittest.main()
