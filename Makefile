@@ -57,5 +57,11 @@ bands: netlist
 	$(PYTHON) benches/bands_table.py $(addprefix build/bands_,$(addsuffix .log,$(CORNERS))) \
 	    > benches/band_codes.txt
 
+# one free-running frequency a corner rechecked at 0.1 ps
+halfstep: netlist
+	@for corner in $(CORNERS); do \
+	    signoff sim signoff/ilft.toml halfstep --corner $$corner | tee build/halfstep_$$corner.log; \
+	done
+
 clean:
 	rm -rf build

@@ -32,6 +32,13 @@ rln     outn    0       50
 
 xdut    vin 0 vref ibias inp inn band1 band0 outp outn  ilft
 
+* The operating point at -40 C stalls in the self-heating network unless
+* every thermal node starts at ambient and every node has a 10 Gohm shunt.
+.nodeset v(xdut.xcore.xpair.xq3.t)=0 v(xdut.xcore.xpair.xq4.t)=0
++ v(xdut.xcore.xosc.xq1.t)=0 v(xdut.xcore.xosc.xq2.t)=0 v(xdut.xcore.xbuf.xq5.t)=0
++ v(xdut.xcore.xbuf.xq6.t)=0 v(xdut.xcore.xbuf.xq7.t)=0 v(xdut.xcore.xbuf.xq8.t)=0
++ v(xdut.xbias.xqp.t)=0 v(xdut.xbias.xqb.t)=0 v(xdut.xbias.xqs1.t)=0 v(xdut.xbias.xqs2.t)=0
+
 * A symmetric core never starts in ngspice, so the tank gets a differential
 * kick of 40 aC, about 1 mV on its 40 fF, at 0.1 ns.
 ikick   xdut.bp xdut.bn  pulse(0 20u 0.1n 0.5p 0.5p 1.5p 1)
@@ -39,6 +46,7 @@ ikick   xdut.bp xdut.bn  pulse(0 20u 0.1n 0.5p 0.5p 1.5p 1)
 .control
 set num_threads=1
 option method=trap
+option reltol=1e-4 itl1=500 rshunt=1e10
 option klu
 
 * code 0

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from rf import BenchError, difference, report, stress            # noqa: E402
+from rf import BenchError, difference, frequency, report, stress  # noqa: E402
 from measure import MeasureError                                  # noqa: E402
 from measure.rawfile import read                                  # noqa: E402
 from measure.spectrum import components                            # noqa: E402
@@ -21,18 +21,6 @@ from measure.startup import StartupFailed, startup                # noqa: E402
 KICK = 0.1e-9         # s, as in freerun.sp
 NEVER = 1e3           # ns, printed for a code that never starts
 CODES = 4
-
-
-def frequency(t, values, span=1e-9):
-    """Mean frequency from the rising zero crossings of the last span."""
-    keep = t >= t[-1] - span
-    times, wave = t[keep], values[keep] - values[keep].mean()
-    rising = np.flatnonzero((wave[:-1] < 0) & (wave[1:] >= 0))
-    if len(rising) < 3:
-        raise MeasureError("fewer than three cycles to time")
-    crossings = times[rising] - wave[rising] * (times[rising + 1] - times[rising]) \
-        / (wave[rising + 1] - wave[rising])
-    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
 def freerun(folder):
@@ -92,7 +80,29 @@ def pn(folder):
             "added_db": 10 * np.log10(1 + (harm + buf) / tripled)})
 
 
-POSTS = {"freerun": freerun, "pn": pn}
+def pair(folder):
+    """I3 and DC current a side of the pair at each bias and drive."""
+    runs = sorted(folder.glob("pair*+*"))
+    if not runs:
+        raise MeasureError(f"no pairBIAS+EMF runs in {folder}")
+    figures = {}
+    for path in runs:
+        bias, emf = (float(field) for field in path.name[len("pair"):].split("+"))
+        t, vectors = read(path)
+        periods = int((t[-1] - 1e-9) * F_IN)
+        start = t[-1] - periods / F_IN
+        current = vectors["v(ipair)"] - vectors["v(ipairn)"]
+        third = components(t, current, F_IN, start, periods, (3,))[0]
+        keep = t >= start
+        dc = np.mean(vectors["v(ipair)"][keep] + vectors["v(ipairn)"][keep]) / 2
+        drive = "0dbm" if emf > 0.3 else "m6dbm"
+        name = f"b{bias * 1000:.0f}_{drive}"
+        figures[f"i3_{name}_ma"] = abs(third) / 2 * 1e3
+        figures[f"idc_{name}_ma"] = dc * 1e3
+    report(figures)
+
+
+POSTS = {"freerun": freerun, "pn": pn, "pair": pair}
 
 
 def main(argv=None):

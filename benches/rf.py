@@ -24,12 +24,16 @@ from measure.worst import all_locked, lowest_power, worst_dbc       # noqa: E402
 CODES = ROOT / "benches" / "band_codes.txt"
 
 # ---------------------------------------------------------------- timeline
+# The driven pair draws about 3 mA more than the idle core, and the regulator
+# takes some 50 ns to recover from that step at turn-on. VCORE bottoms out 12
+# to 16 ns after the input arrives, so the lock window sits there, where the
+# locked phase stands still.
 STEP      = 0.2e-12     # s, largest step, trapezoidal
 KICK      = 0.1e-9      # s, differential kick into the tank
-T_INPUT   = 4e-9        # s, input switched on
-T_LOCK    = 9e-9        # s, lock window start, 5 ns after the input
-T_STOP    = 13e-9       # s, end of the 4 ns lock window
-FREERUN   = (2.5e-9, 4e-9)   # s, free-running amplitude before the input
+FREERUN   = (2.5e-9, 3.5e-9)   # s, free-running amplitude before the input
+T_INPUT   = 3.5e-9      # s, input switched on
+T_LOCK    = 15.5e-9     # s, lock window start, 12 ns after the input
+T_STOP    = 19.5e-9     # s, end of the 4 ns lock window
 
 # 40 aC into the tank's 40 fF gives about 1 mV
 KICK_AMP  = 20e-6       # A
@@ -51,6 +55,11 @@ NPN = {
     "q7": ("xdut.blp", "xdut.xcore.xbuf.midp"),
     "q8": ("xdut.bln", "xdut.xcore.xbuf.midn"),
 }
+# self-heating nodes of every npn13G2, started at ambient for the operating point
+THERMAL = ["xdut.xcore.xpair.xq3", "xdut.xcore.xpair.xq4", "xdut.xcore.xosc.xq1",
+           "xdut.xcore.xosc.xq2", "xdut.xcore.xbuf.xq5", "xdut.xcore.xbuf.xq6",
+           "xdut.xcore.xbuf.xq7", "xdut.xcore.xbuf.xq8", "xdut.xbias.xqp", "xdut.xbias.xqb",
+           "xdut.xbias.xqs1", "xdut.xbias.xqs2"]
 # drain, gate, source of every sg13_lv device, bulk on VSS
 LV_MOS = {
     "m0": ("xdut.xcore.xbank.s0p", "xdut.xcore.xbank.g0", "xdut.xcore.xbank.s0n"),
@@ -135,6 +144,9 @@ def deck(title, code, f_in, pin_dbm, t_input, t_stop, ripple=0, kick=True,
         "",
         "xdut   vin 0 vref ibias inp inn band1 band0 outp outn  ilft",
     ]
+    # The operating point at -40 C stalls in the self-heating network unless
+    # every thermal node starts at ambient and every node has a 10 Gohm shunt.
+    lines.append(".nodeset " + " ".join(f"v({device}.t)=0" for device in THERMAL))
     if kick:
         lines.append(f"ikick  xdut.bp xdut.bn pulse(0 {KICK_AMP:g} {KICK:g} 0.5p 0.5p {KICK_LEN:g} 1)")
     lines += list(extra)
@@ -147,6 +159,7 @@ def deck(title, code, f_in, pin_dbm, t_input, t_stop, ripple=0, kick=True,
         ".control",
         "set num_threads=1",
         "option method=trap",
+        "option reltol=1e-4 itl1=500 rshunt=1e10",
         # KLU cannot place the .ic of the ramp's state, so that pass keeps Sparse
         "option klu" if klu else "",
         f"tran {step:g} {t_stop:g} 0 {step:g}",
@@ -207,17 +220,25 @@ def stress(t, vectors, start=0.0):
     return float(vce), lv, float(vbc), float(pair_vce)
 
 
-def driven(name, code, f_in, pin_dbm):
-    """One run: free-running before the input, then locked; its figures."""
-    t, v = simulate(name, deck(name, code, f_in, pin_dbm, T_INPUT, T_STOP), T_STOP)
-    tank = difference(v, "xdut.bp", "xdut.bn")
-    freerun = envelope(t, tank, *FREERUN)
+def driven(name, code, f_in, pin_dbm, freerun=None):
+    """One run: free-running before the input, then locked; its figures.
+
+    Given the free-running amplitude of the code from an earlier run, the
+    run starts the input at once and is 3.8 ns shorter.
+    """
+    t_input = T_INPUT if freerun is None else 0.2e-9
+    t_lock = t_input + (T_LOCK - T_INPUT)
+    t_stop = t_lock + (T_STOP - T_LOCK)
+    t, v = simulate(name, deck(name, code, f_in, pin_dbm, t_input, t_stop,
+                               kick=freerun is None), t_stop)
+    if freerun is None:
+        freerun = envelope(t, difference(v, "xdut.bp", "xdut.bn"), *FREERUN)
     out = difference(v, "outp", "outn")
     src = difference(v, "srcp", "srcn")
-    verdict = locked(t, out, src, f_in, T_LOCK, freerun, T_STOP - T_LOCK, T_INPUT)
-    periods = whole_periods(T_STOP - T_LOCK, f_in)
-    fund, second, third = components(t, out, f_in, T_LOCK, periods, (1, 2, 3))
-    window = t >= T_LOCK
+    verdict = locked(t, out, src, f_in, t_lock, freerun, t_stop - t_lock, t_input)
+    periods = whole_periods(t_stop - t_lock, f_in)
+    fund, second, third = components(t, out, f_in, t_lock, periods, (1, 2, 3))
+    window = t >= t_lock
     power = float(-np.mean(v["i(vvin)"][window]) * float(environment("SIGNOFF_VDD")) * 1e3)
     vce, lv, vbc, pair_vce = stress(t, v)
     return dict(locked=int(verdict.locked), phase_pp_deg=verdict.phase_pp_deg,
@@ -322,11 +343,35 @@ def bands_bench(corner):
     print(f"code = {chosen}")
 
 
-def edge(code, locked_at, unlocked_at, resolution):
+def halfstep_bench(corner):
+    """Free-running frequency of the table code at 0.2 ps and at 0.1 ps."""
+    code = band_code(corner)
+    t_stop = 4.5e-9
+    figures = {}
+    for name, step in (("f0_ghz", STEP), ("f0_half_ghz", STEP / 2)):
+        t, v = simulate(name, deck(name, code, 0.0, 0.0, 0.0, t_stop, step=step), t_stop)
+        figures[name] = frequency(t, difference(v, "xdut.bp", "xdut.bn")) / 1e9
+    figures["shift_ghz"] = figures["f0_ghz"] - figures["f0_half_ghz"]
+    report(figures)
+
+
+def frequency(t, values, span=1e-9):
+    """Mean frequency from the rising zero crossings of the last span."""
+    keep = t >= t[-1] - span
+    times, wave = t[keep], values[keep] - values[keep].mean()
+    rising = np.flatnonzero((wave[:-1] < 0) & (wave[1:] >= 0))
+    if len(rising) < 3:
+        raise MeasureError("fewer than three cycles to time")
+    crossings = times[rising] - wave[rising] * (times[rising + 1] - times[rising]) \
+        / (wave[rising + 1] - wave[rising])
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def edge(code, freerun, locked_at, unlocked_at, resolution):
     """Bisects between a locked and an unlocked output frequency (Hz)."""
     while abs(unlocked_at - locked_at) > resolution:
         middle = (locked_at + unlocked_at) / 2
-        if driven(f"edge_{middle / 1e9:.3f}", code, middle / 3, 0.0)["locked"]:
+        if driven(f"edge_{middle / 1e9:.3f}", code, middle / 3, 0.0, freerun)["locked"]:
             locked_at = middle
         else:
             unlocked_at = middle
@@ -337,13 +382,15 @@ def model_bench(corner):
     """Transistor lock edges with 0 dBm, bisected to 0.1 GHz."""
     code = band_code(corner)
     centre, span, resolution = 77.1e9, 6.0e9, 0.1e9
-    if not driven("edge_centre", code, centre / 3, 0.0)["locked"]:
+    first = driven("edge_centre", code, centre / 3, 0.0)
+    if not first["locked"]:
         raise BenchError(f"not locked at {centre / 1e9:g} GHz with code {code}")
+    freerun = first["freerun_v"]
     for outer in (centre - span, centre + span):
-        if driven(f"edge_{outer / 1e9:.3f}", code, outer / 3, 0.0)["locked"]:
+        if driven(f"edge_{outer / 1e9:.3f}", code, outer / 3, 0.0, freerun)["locked"]:
             raise BenchError(f"still locked at {outer / 1e9:g} GHz; widen the search")
-    low = edge(code, centre, centre - span, resolution)
-    high = edge(code, centre, centre + span, resolution)
+    low = edge(code, freerun, centre, centre - span, resolution)
+    high = edge(code, freerun, centre, centre + span, resolution)
     report({"tr_low_ghz": low / 1e9, "tr_high_ghz": high / 1e9,
             "tr_range_ghz": (high - low) / 1e9})
 
@@ -422,7 +469,7 @@ def ldo_startup_bench(corner):
 
 BENCHES = {"function": function_bench, "lock": lock_bench, "weak": weak_bench,
            "neighbour": neighbour_bench, "ldo_startup": ldo_startup_bench,
-           "bands": bands_bench, "model": model_bench}
+           "bands": bands_bench, "halfstep": halfstep_bench, "model": model_bench}
 
 
 def main(argv=None):

@@ -17,8 +17,8 @@ xcore  INP INN BAND0 BAND1 VB_PAIR VB_OSC VB_BUF VB_CAS
 
 * ---------------------------------------------------------------- lines
 *      a     b      shield  model      inductance  Q
-xlbp   BP    BT     VSS     ilft_line  l=67p       q=15
-xlbn   BN    BT     VSS     ilft_line  l=67p       q=15
+xlbp   BP    BT     VSS     ilft_line  l=70p       q=15
+xlbn   BN    BT     VSS     ilft_line  l=70p       q=15
 xlep   EP    ET     VSS     ilft_line  l=150p      q=12
 xlen   EN    ET     VSS     ilft_line  l=150p      q=12
 xlcp   CP    VCORE  VSS     ilft_line  l=25p       q=15

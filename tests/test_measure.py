@@ -17,9 +17,26 @@ from measure.phase import Slices, whole_periods
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-TONE = CASES / "measure_tone.raw"
-TONE_ASCII = CASES / "measure_tone_ascii.raw"
-STARTUP = CASES / "measure_startup.raw"
+DECKS = ("measure_tone", "measure_tone_ascii", "measure_startup")
+
+# raw files of the decks in tests/cases, made by ngspice in setUpModule
+RUNS = tempfile.TemporaryDirectory()
+TONE = Path(RUNS.name) / "measure_tone.raw"
+TONE_ASCII = Path(RUNS.name) / "measure_tone_ascii.raw"
+STARTUP = Path(RUNS.name) / "measure_startup.raw"
+
+
+def setUpModule():
+    for deck in DECKS:
+        (Path(RUNS.name) / f"{deck}.sp").write_text((CASES / f"{deck}.sp").read_text())
+        done = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=RUNS.name,
+                              capture_output=True, text=True)
+        if done.returncode != 0 or not (Path(RUNS.name) / f"{deck}.raw").exists():
+            raise RuntimeError(f"ngspice could not run tests/cases/{deck}.sp:\n{done.stdout}")
+
+
+def tearDownModule():
+    RUNS.cleanup()
 
 F_IN = 25.7e9
 OMEGA = 2 * np.pi * F_IN

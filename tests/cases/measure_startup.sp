@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
-* measure_startup.sp   generates measure_startup.raw for the measure tests
+* measure_startup.sp   start-up run of the measure tests
 * ---------------------------------------------------------------------------
 
-* Run in tests/cases with "ngspice -b measure_startup.sp". A 5 GHz tank with
+* The tests run it with ngspice in a temporary folder. A 5 GHz tank with
 * a cubic negative conductance (van der Pol) is kicked with 1 fC at 0.1 ns.
 * The net conductance of 2 mS on 0.2 pF grows the envelope at 5e9 1/s from
 * 5 mV, and the cubic term limits it at sqrt(4 g / (3 g3)) = 0.3 V peak.

@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
-* measure_tone.sp   generates measure_tone.raw for the measure tests
+* measure_tone.sp   tone run of the measure tests
 * ---------------------------------------------------------------------------
 
-* Run in tests/cases with "ngspice -b measure_tone.sp". The output is made of
+* The tests run it with ngspice in a temporary folder. The output is made of
 * Chebyshev polynomials of the input sine, so its tones are exact: 0.25 V
 * peak differential at 3 fin, with fin at -25 dBc and 2 fin at -31 dBc.
 

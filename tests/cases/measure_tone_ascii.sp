@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
-* measure_tone_ascii.sp   generates measure_tone_ascii.raw for tests
+* measure_tone_ascii.sp   ASCII tone run of the measure tests
 * ---------------------------------------------------------------------------
 
-* Run in tests/cases with "ngspice -b measure_tone_ascii.sp". It is the
+* The tests run it with ngspice in a temporary folder. It is the
 * circuit of measure_tone.sp, shorter and written as ASCII.
 
 .param fin = 25.7g

@@ -1,0 +1,37 @@
+.. ---------------------------------------------------------------------------
+.. bench-turn-on-droop.rst   locked phase drifting after turn-on
+.. ---------------------------------------------------------------------------
+
+Locked phase drifting after the input turns on
+==============================================
+
+Symptom
+-------
+
+With the lock window 5 to 9 ns after the input arrived, the band search at
+typical found no code that locked at both 76.0 and 78.0 GHz except the
+highest, and the supply-ripple bench failed its own check: the run without
+ripple moved by 0.60 degree at 100 MHz against the 0.05 degree allowed. The
+output phase of the codes that locked drifted by 4 to 9 degrees over the
+window, close to the 10 degree limit.
+
+Cause
+-----
+
+The driven pair draws about 3 mA more from VCORE than the idle core. At
+turn-on the regulator, whose loop crosses over near 2 MHz, leaves that step
+to its 410 pF of decoupling, so VCORE falls by about 85 mV over the next
+14 ns before the loop pulls it back over some 50 ns. The oscillator's
+free-running frequency follows VCORE, and the locked phase follows the
+frequency. The tank phase drifted as much as the output phase, so the
+buffer was not the cause.
+
+Fix
+---
+
+The lock window now starts 12 ns after the input and ends 16 ns after it,
+where VCORE passes its minimum and moves by only 2 to 3 mV. The free-running
+amplitude is taken from 2.5 to 3.5 ns, before the input. The supply-ripple
+bench runs twice with opposite ripple and takes half the difference, which
+removes the common recovery. The droop itself remains, and the datasheet
+states it as a turn-on transient of the macro.
