@@ -18,11 +18,11 @@ HEADER = """\
 
 
 def code_of(log):
-    """The code a bands log chose, from its 'code = N' line."""
-    match = re.findall(r"^\s*code\s*=\s*(-?\d+)\s*$", log.read_text(), re.MULTILINE)
-    if len(match) != 1:
-        raise SystemExit(f"{log}: expected one 'code = N' line, found {len(match)}")
-    return int(match[0])
+    """The code a bands log chose, from its 'code = N' figure."""
+    found = set(re.findall(r"(?:^|[\s,])code\s*=\s*(-?\d+)\b", log.read_text(), re.MULTILINE))
+    if len(found) != 1:
+        raise SystemExit(f"{log}: expected one code figure, found {sorted(found) or 'none'}")
+    return int(found.pop())
 
 
 def main(logs):
@@ -36,6 +36,7 @@ def main(logs):
         code = code_of(log)
         if code < 0:
             print(f"bands_table.py: no code locks at {corner[1]}", file=sys.stderr)
+            rows.append(f"# {corner[1]:<12} none: no code locked at both 76.0 and 78.0 GHz")
             continue
         rows.append(f"{corner[1]:<14} {code}")
     sys.stdout.write(HEADER + "\n".join(rows) + "\n")

@@ -29,6 +29,7 @@ CODES = ROOT / "benches" / "band_codes.txt"
 # to 16 ns after the input arrives, so the lock window sits there, where the
 # locked phase stands still.
 STEP      = 0.2e-12     # s, largest step, trapezoidal
+RUNOUT    = 50e-12      # s, run past the last measured point
 KICK      = 0.1e-9      # s, differential kick into the tank
 FREERUN   = (2.5e-9, 3.5e-9)   # s, free-running amplitude before the input
 T_INPUT   = 3.5e-9      # s, input switched on
@@ -162,7 +163,9 @@ def deck(title, code, f_in, pin_dbm, t_input, t_stop, ripple=0, kick=True,
         "option reltol=1e-4 itl1=500 rshunt=1e10",
         # KLU cannot place the .ic of the ramp's state, so that pass keeps Sparse
         "option klu" if klu else "",
-        f"tran {step:g} {t_stop:g} 0 {step:g}",
+        # ngspice can give up on the very last step, so the run goes 50 ps past
+        # the end of what is measured
+        f"tran {step:g} {t_stop + RUNOUT:g} 0 {step:g}",
         f"write run.raw {saved}",
         "quit",
         ".endc",
@@ -184,7 +187,7 @@ def simulate(name, text, t_stop):
     if done.returncode != 0:
         raise BenchError(f"ngspice failed in {folder} (exit {done.returncode})")
     t, vectors = read(raw)
-    if t[-1] < t_stop * (1 - 1e-9):
+    if t[-1] < t_stop:
         raise BenchError(f"transient in {folder} stopped at {t[-1]:.4g} s, before {t_stop:.4g} s")
     return t, vectors
 
