@@ -28,9 +28,16 @@ vsn     srcn    0       dc 0 sin(0 0.447 25.7e9 0 0 180)
 rsp     srcp    inp     50
 rsn     srcn    inn     50
 
+* ---------------------------------------------------------------- supply
+vvin    vins    0       {vdd}
+rvin    vins    vin     0.1
+vref    vrefs   0       {vref}
+rref    vrefs   vref    1k
+iib     ib      0       20u
+xldo    vin vcore vref ib 0  ilft_ldo
+
 * ---------------------------------------------------------------- buffer
 * collector node fed by the oscillator's 77.1 GHz current, 6 mA peak a side
-vcore   vcore   0       1.5
 xlcp    cp      vcore   0  ilft_line l=25p q=15
 xlcn    cn      vcore   0  ilft_line l=25p q=15
 icp     vcore   cp      dc 0 ac 1 sin(0 6m 77.1e9 0 0 0)
@@ -48,7 +55,7 @@ rln     outn    0       50
 
 .control
 set num_threads=1
-option method=trap
+option method=trap reltol=1e-4 itl1=500 rshunt=1e10
 
 * noise densities at the carrier
 noise v(ipair, ipairn) vsp lin 1 77.1e9 77.1e9

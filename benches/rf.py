@@ -347,8 +347,8 @@ def bands_bench(corner):
 
 
 def halfstep_bench(corner):
-    """Free-running frequency of the table code at 0.2 ps and at 0.1 ps."""
-    code = band_code(corner)
+    """Free-running frequency of code 0 at 0.2 ps and at 0.1 ps."""
+    code = 0
     t_stop = 4.5e-9
     figures = {}
     for name, step in (("f0_ghz", STEP), ("f0_half_ghz", STEP / 2)):
@@ -439,8 +439,12 @@ def rf_pass(name, code, vdd, vref, late, t, vectors):
 
 
 def ldo_startup_bench(corner):
-    """VIN ramped from 0 in 10 us, bias and reference with it or 20 us late."""
-    code = band_code(corner)
+    """VIN ramped from 0 in 10 us, bias and reference with it or 20 us late.
+
+    Code 0 has the least tank capacitance and the largest swing, so it
+    stresses the devices most and needs no entry in the code table.
+    """
+    code = 0
     vdd = float(environment("SIGNOFF_VDD"))
     vref = float(environment("SIGNOFF_VREF"))
     figures = {}

@@ -48,12 +48,117 @@ OUTN                  inside
 3. Characteristics
 ==================
 
-DATASHEET_RESULTS
+The characteristics below come from ``signoff run signoff/ilft.toml`` on
+the schematic, with estimated wire loads and lumped lines, and with the band
+code of ``benches/band_codes.txt``. No layout is drawn yet, so no figure comes
+from an extracted layout. Each figure names its bench. Typical is tt (3.3 V,
+27 C); slow_cold is ss with wcs passives and HBTs at 3.0 V and -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 18 24
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - Limit (bench)
+   * - Locked at 76.0, 77.1 and 78.0 GHz, 0 dBm
+     - yes
+     - yes
+     - locked (lock)
+   * - Output power, lowest of the three
+     - -5.45 dBm
+     - -9.09 dBm
+     - at least -10 dBm (lock)
+   * - 25.7 GHz component, worst of the three
+     - -52.7 dBc
+     - -50.0 dBc
+     - at most -20 dBc (lock)
+   * - 51.4 GHz component, worst of the three
+     - -106.0 dBc
+     - -112.7 dBc
+     - at most -20 dBc (lock)
+   * - 51.4 GHz component at 77.1 GHz, 8 mismatch samples
+     - -48.9 dBc
+     - not run
+     - at most -20 dBc (function)
+   * - Locked with -6 dBm at 77.0 GHz, output
+     - -5.40 dBm
+     - -7.46 dBm
+     - at least -13 dBm (weak)
+   * - Output phase for 20 mV at 100 MHz on VIN
+     - 0.82 degree
+     - 0.76 degree
+     - at most 1 degree (neighbour)
+   * - Total power from VIN, locked at 77.1 GHz
+     - 92.5 mW
+     - 76.2 mW
+     - at most 170 mW at tt (lock)
+   * - Highest npn13G2 collector-emitter voltage, locked
+     - 1.45 V
+     - 1.35 V
+     - at most 1.6 V (lock)
+   * - Highest sg13_lv terminal voltage, locked
+     - 1.13 V
+     - 0.25 V
+     - at most 1.2 V (lock)
+   * - Start-up to 0.2 V peak, worst code
+     - 0.49 ns
+     - code 3 never
+     - at most 3 ns (freerun)
+   * - Lock range, 0 dBm
+     - 74.80 to 78.27 GHz
+     - not run
+     - at least 5 GHz, stretch (model)
+
+The regulator's phase margin is at least 72.6 degrees at every corner and
+load from 1 to 60 mA (ldo_pm). During the VIN ramp VCORE peaks at 1.526 V
+at tt and is within 2% of its final value before VIN reaches 3.0 V
+(ldo_startup). The phase noise added above 20log10(3) at 1 MHz offset is
+estimated at 4e-6 dB from .noise of the pair and buffer (pn), against an input
+of -103 dBc/Hz, the 32 GHz core PLL of the reference design's Section VI.
+
+At slow_hot the oscillator does not start at any code, and at fast_cold code
+3 still locks at 76.0 GHz but not at 78.0 GHz. Those corners are open
+(``signoff/pending``).
 
 4. Band code
 ============
 
-BAND_TABLE
+The code of each corner is found with 0 dBm applied, by trying every code at
+76.0 and 78.0 GHz (``make bands``), and is committed in
+``benches/band_codes.txt``. The table below gives the result of the last
+search with the free-running frequency and tank amplitude of each code
+(freerun bench, input undriven).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Code
+     - tt
+     - slow_cold
+     - fast_cold
+   * - 0
+     - 78.88 GHz, 0.42 V
+     - 77.43 GHz, 0.34 V (chosen)
+     - 83.32 GHz, 0.59 V
+   * - 1
+     - 77.05 GHz, 0.38 V (chosen)
+     - 75.69 GHz, 0.28 V
+     - 81.63 GHz, 0.54 V
+   * - 2
+     - 75.25 GHz, 0.34 V
+     - 73.96 GHz, 0.22 V
+     - 79.85 GHz, 0.49 V
+   * - 3
+     - 73.78 GHz, 0.31 V
+     - no start, 0.11 V
+     - 78.31 GHz, 0.45 V
+
+BAND1 carries the high bit. The locked centre sits about 0.5 GHz below the
+undriven frequency at tt, because the pair's driven current adds to Q1's
+diffusion capacitance.
 
 5. Changes from the reference design
 ====================================
@@ -108,4 +213,10 @@ arrives.
 7. Verification
 ===============
 
-VERIFICATION
+Every row of the specification has a bench in ``signoff/ilft.toml``, and
+``signoff run`` judges all of them at the four corners. The measurement code
+under ``measure/`` has its own tests (``make test``). One circuit fault is
+planted (``tests/faults/osc_starved.patch``, the tail resistor drawn ten times
+too long); it stops code 3 from starting at tt. The model, the drawn core and
+their faults are not built yet, and the macro contains no logic, so it has no
+logic fault. ``signoff/pending`` lists every open item with its figure.

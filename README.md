@@ -20,7 +20,52 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst). The review of the plan 
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/ilft.toml` on the schematic (estimated wire loads, no layout drawn yet), with the band code of `benches/band_codes.txt`. Each names its bench; `tt` is the typical corner. Rows not met at every corner are listed, with their reasons, in `signoff/pending`.
+
+| Figure | Value | Bench, corner |
+|---|---|---|
+| Locked at 76.0, 77.1 and 78.0 GHz, 0 dBm | yes at tt (code 1) and slow_cold (code 0); no code at slow_hot or fast_cold | lock |
+| Lock range, 0 dBm | 74.80 to 78.27 GHz (3.47 GHz) | model, tt |
+| Output power, 76.0 / 77.1 / 78.0 GHz | -5.45 / -5.03 / -5.33 dBm | lock, tt |
+| Lowest output power | -9.09 dBm | lock, slow_cold |
+| 25.7 GHz component, worst of three | -52.7 dBc (tt), -50.0 dBc (slow_cold) | lock |
+| 51.4 GHz component, worst of three | -106.0 dBc (tt); -48.9 dBc worst of 8 mismatch samples at 77.1 GHz | lock, function |
+| Locked with -6 dBm at 77.0 GHz, output | yes, -5.40 dBm | weak, tt |
+| Output phase moved by 20 mV at 100 MHz on VIN | 0.82 degree peak, with 1.39 mV peak on VCORE | neighbour, tt |
+| Regulator phase margin, 1 / 60 mA | 73.1 / 97.8 degrees at tt; at least 72.6 at every corner and load | ldo_pm |
+| Total power from VIN, locked at 77.1 GHz | 92.5 mW | lock, tt |
+| Highest npn13G2 collector-emitter voltage | 1.45 V (locked, tt), 1.45 V (free-running, fast_cold) | lock, freerun |
+| Highest sg13_lv terminal voltage | 1.13 V | lock, freerun |
+| Start-up from a 1 mV kick to 0.2 V, worst code | 0.49 ns (tt), 0.21 ns (fast_cold); code 3 fails at slow_cold, every code at slow_hot | freerun |
+| VCORE within 2% after VIN crosses 3.0 V | at once; VCORE peaks at 1.526 V during the ramp | ldo_startup, tt |
+| Phase noise added above 20log10(3) at 1 MHz | 4e-6 dB, an estimate from .noise of the pair and buffer | pn, tt |
+
+The free-running frequency of each band code (freerun bench, input undriven) is given in the table below, with the differential tank amplitude. At slow_hot the oscillator does not start at any code.
+
+| Code | tt | slow_cold | fast_cold |
+|---|---|---|---|
+| 0 | 78.88 GHz, 0.42 V | 77.43 GHz, 0.34 V | 83.32 GHz, 0.59 V |
+| 1 | 77.05 GHz, 0.38 V | 75.69 GHz, 0.28 V | 81.63 GHz, 0.54 V |
+| 2 | 75.25 GHz, 0.34 V | 73.96 GHz, 0.22 V | 79.85 GHz, 0.49 V |
+| 3 | 73.78 GHz, 0.31 V | does not start (0.11 V) | 78.31 GHz, 0.45 V |
+
+Against typical, code 0 runs 1.8% lower at slow_cold and 5.6% higher at fast_cold, where the plan allowed for -6% to +7%. The bank spans 6.5% at typical.
+
+`make halfstep` reran code 0 free-running at 0.1 ps. The 0.2 ps step of every RF bench reads 40 MHz low at tt (78.88 against 78.92 GHz), 45 MHz low at slow_cold and 30 MHz low at fast_cold.
+
+The last whole sign-off run took 39 minutes on 8 cores and 116 CPU-minutes. The table below gives each bench's CPU time summed over its corners and samples. slow_hot and fast_cold have no band code, so their RF benches stopped at once; with codes there, the run would take about 55 CPU-minutes more.
+
+| Bench | CPU time | Runs |
+|---|---|---|
+| model | 27.3 min | 15 driven runs at tt, one at a time |
+| function | 26.3 min | tt with 8 mismatch samples, slow_cold |
+| lock | 17.5 min | tt, slow_cold, three frequencies each |
+| neighbour | 15.9 min | tt, slow_cold, two 25.6 ns runs each |
+| freerun | 10.2 min | four codes at every corner |
+| ldo_startup | 8.6 min | tt, slow_cold |
+| weak | 6.3 min | tt, slow_cold |
+| pn, ldo_pm | under 1 min | every corner |
+| fault osc_starved | 2.0 min | freerun at every corner, patched copy |
 
 ## Use
 
@@ -31,7 +76,7 @@ Two commands do all the set-up and checking, from a clone:
 | `make tt` | netlists the leaves and runs the whole macro at typical through `signoff sim`, locked at 77.1 GHz and at the band edges, printing its figures |
 | `make check` | the test command: the measurement tests, then `signoff run` whole on each configuration in `signoff/` |
 
-`.ci/run` installs what is missing and calls `make check`. Further targets are `make bands` (band code search at every corner, written to `benches/band_codes.txt`) and `make halfstep` (one free-running frequency a corner at half the time step).
+`.ci/run` installs what is missing, calls `make check` and prints `signoff/pending`. The macro has no logic (the band code is two static pins), so it has no Liberty view, logic bench or logic fault. Further targets are `make bands` (band code search at every corner, written to `benches/band_codes.txt`) and `make halfstep` (one free-running frequency a corner at half the time step).
 
 ## Tools
 
