@@ -18,7 +18,6 @@ from measure import MeasureError                                    # noqa: E402
 from measure.phase import lockin, locked, phase_slices, ripple_phase, whole_periods  # noqa: E402
 from measure.rawfile import read                                    # noqa: E402
 from measure.spectrum import components, dbc, dbm                   # noqa: E402
-from measure.startup import LEVEL                                   # noqa: E402
 from measure.worst import all_locked, lowest_power, worst_dbc       # noqa: E402
 
 CODES = ROOT / "benches" / "band_codes.txt"
@@ -45,7 +44,7 @@ RIPPLE_F  = 100e6       # Hz
 T_SETTLE  = 5e-9        # s, lock settling before the ripple window
 
 # ---------------------------------------------------------------- probes
-# collector, emitter of every npn13G2 in the core
+# collector, emitter of every npn13G2
 NPN = {
     "q1": ("xdut.cp", "xdut.ep"),
     "q2": ("xdut.cn", "xdut.en"),
@@ -55,6 +54,10 @@ NPN = {
     "q6": ("xdut.xcore.xbuf.midn", "xdut.xcore.xbuf.emittern"),
     "q7": ("xdut.blp", "xdut.xcore.xbuf.midp"),
     "q8": ("xdut.bln", "xdut.xcore.xbuf.midn"),
+    "qp": ("xdut.vb_pair", "0"),
+    "qb": ("xdut.vb_buf", "xdut.xbias.ebuf"),
+    "qs1": ("xdut.vb_osc", "0"),
+    "qs2": ("xdut.vb_cas", "0"),
 }
 # self-heating nodes of every npn13G2, started at ambient for the operating point
 THERMAL = ["xdut.xcore.xpair.xq3", "xdut.xcore.xpair.xq4", "xdut.xcore.xosc.xq1",
