@@ -30,20 +30,20 @@ current and the chip's 1.2 V reference.
 
 The macro has the following pins.
 
-=========  =========  ======================================================
-Pin        Type       Description
-=========  =========  ======================================================
-VIN        supply     3.0 to 3.6 V, 3.3 V nominal
-VSS        ground
-VREF       input      1.2 V from the chip's bandgap, drives MOS gates only
-IBIAS      input      10 uA sourced into the macro
-INP, INN   input      25.33 to 26.00 GHz, 100 ohm differential source,
-                      -6 to 0 dBm available, DC-blocked inside
-BAND1,     input      static band code, 0 V or the logic level (at most
-BAND0                 1.2 V)
-OUTP,      output     76 to 78 GHz into 100 ohm differential, DC-blocked
-OUTN                  inside
-=========  =========  ======================================================
+============  =========  ===================================================
+Pin           Type       Description
+============  =========  ===================================================
+VIN           supply     3.0 to 3.6 V, 3.3 V nominal
+VSS           ground
+VREF          input      1.2 V from the chip's bandgap, drives MOS gates only
+IBIAS         input      10 uA sourced into the macro
+INP, INN      input      25.33 to 26.00 GHz, 100 ohm differential source,
+                         -6 to 0 dBm available, DC-blocked inside
+BAND1, BAND0  input      static band code, 0 V or the logic level (at most
+                         1.2 V)
+OUTP, OUTN    output     76 to 78 GHz into 100 ohm differential, DC-blocked
+                         inside
+============  =========  ===================================================
 
 3. Characteristics
 ==================

@@ -9,11 +9,10 @@ Design review
 1. Result
 =========
 
-The plan was read against the specification by reviewers who had no part in
-it. Each case below was worked by hand, and the plan was changed before design
-work started. A second reading of the plan added cases R1 to R4, which were
-checked by simulation once the circuit existed. No limit of the specification
-was eased.
+The plan was reviewed against the specification before design work started,
+and each case below was worked through it and fixed in the plan. A second
+review added cases R1 to R4, which were checked by simulation once the
+circuit existed. No limit of the specification was eased.
 
 The table below gives each failing case, its severity, the fix taken and the
 test or run that covers it.
@@ -115,8 +114,10 @@ test or run that covers it.
    * - R2
      - Injection, current and lock-width budgets contradict each other.
      - fails weak_lock
-     - Proved on a joint pair-and-oscillator deck before block design; the
-       pair bias was moved (case 2) and the tail set by RE.
+     - Checked on a joint pair-and-oscillator deck with ideal bias before
+       block design (not kept); the pair bias was moved (case 2) and the tail
+       set by RE. On the whole macro the lock range at tt is 3.47 GHz, so the
+       budgets close at tt but not yet at every corner.
      - weak row; model bench lock range at tt.
    * - R3
      - VCORE above the HBT rating when VIN rises before IBIAS.

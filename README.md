@@ -40,6 +40,8 @@ The figures below come from `signoff run signoff/ilft.toml` on the schematic (es
 | VCORE within 2% after VIN crosses 3.0 V | at once; VCORE peaks at 1.526 V during the ramp | ldo_startup, tt |
 | Phase noise added above 20log10(3) at 1 MHz | 4e-6 dB, an estimate from .noise of the pair and buffer | pn, tt |
 
+The plan's lock budget does not close on transistors. It asked for a half-width of at least 2.5 GHz at 0 dBm, and the model bench finds 1.73 GHz at tt (3.47 GHz in all), which still covers 76 to 78 GHz with the chosen code. At slow_hot the oscillator does not start, and at fast_cold no code reaches the band. `doc/failures/lock-range-budget.rst` gives the cause.
+
 The free-running frequency of each band code (freerun bench, input undriven) is given in the table below, with the differential tank amplitude. At slow_hot the oscillator does not start at any code.
 
 | Code | tt | slow_cold | fast_cold |
