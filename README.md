@@ -55,19 +55,19 @@ Against typical, code 0 runs 1.8% lower at slow_cold and 5.6% higher at fast_col
 
 `make halfstep` reran code 0 free-running at 0.1 ps. The 0.2 ps step of every RF bench reads 40 MHz low at tt (78.88 against 78.92 GHz), 45 MHz low at slow_cold and 30 MHz low at fast_cold.
 
-The last whole sign-off run took 39 minutes on 8 cores and 116 CPU-minutes. The table below gives each bench's CPU time summed over its corners and samples. slow_hot and fast_cold have no band code, so their RF benches stopped at once; with codes there, the run would take about 55 CPU-minutes more.
+The last whole sign-off run (`.ci/run` in a clean clone) took 39 minutes on 8 cores and 109 CPU-minutes. The table below gives each bench's CPU time summed over its corners and samples. slow_hot and fast_cold have no band code, so their RF benches stopped at once; with codes there, the run would take about 55 CPU-minutes more.
 
 | Bench | CPU time | Runs |
 |---|---|---|
-| model | 27.3 min | 15 driven runs at tt, one at a time |
-| function | 26.3 min | tt with 8 mismatch samples, slow_cold |
-| lock | 17.5 min | tt, slow_cold, three frequencies each |
-| neighbour | 15.9 min | tt, slow_cold, two 25.6 ns runs each |
-| freerun | 10.2 min | four codes at every corner |
-| ldo_startup | 8.6 min | tt, slow_cold |
-| weak | 6.3 min | tt, slow_cold |
+| model | 27.6 min | 15 driven runs at tt, one at a time |
+| function | 22.2 min | tt with 8 mismatch samples, slow_cold |
+| ldo_startup | 14.2 min | every corner, a coarse ramp pass and a fine pass for each of two bias orders |
+| lock | 13.5 min | tt, slow_cold, three frequencies each |
+| neighbour | 12.3 min | tt, slow_cold, two 25.6 ns runs each |
+| freerun | 7.9 min | four codes at every corner |
+| weak | 4.2 min | tt, slow_cold |
 | pn, ldo_pm | under 1 min | every corner |
-| fault osc_starved | 2.0 min | freerun at every corner, patched copy |
+| fault osc_starved | 2.6 min | freerun at every corner, patched copy |
 
 ## Use
 
