@@ -52,7 +52,8 @@ check: test signoff
 # band code a corner, found with the input applied
 bands: netlist
 	@for corner in $(CORNERS); do \
-	    signoff sim signoff/ilft.toml bands --corner $$corner | tee build/bands_$$corner.log; \
+	    signoff sim signoff/ilft.toml bands --corner $$corner > build/bands_$$corner.log \
+	        || { cat build/bands_$$corner.log; exit 1; }; cat build/bands_$$corner.log; \
 	done
 	$(PYTHON) benches/bands_table.py $(addprefix build/bands_,$(addsuffix .log,$(CORNERS))) \
 	    > benches/band_codes.txt
@@ -60,7 +61,8 @@ bands: netlist
 # one free-running frequency a corner rechecked at 0.1 ps
 halfstep: netlist
 	@for corner in $(CORNERS); do \
-	    signoff sim signoff/ilft.toml halfstep --corner $$corner | tee build/halfstep_$$corner.log; \
+	    signoff sim signoff/ilft.toml halfstep --corner $$corner > build/halfstep_$$corner.log \
+	        || { cat build/halfstep_$$corner.log; exit 1; }; cat build/halfstep_$$corner.log; \
 	done
 
 clean:

@@ -49,32 +49,35 @@ option method=trap
 option reltol=1e-4 itl1=500 rshunt=1e10
 option klu
 
+* device terminals that the post script reads
+set probes = ( v(xdut.bp) v(xdut.bn) v(xdut.cp) v(xdut.cn) v(xdut.ep) v(xdut.en) v(xdut.blp) v(xdut.bln) v(xdut.xcore.xbuf.midp) v(xdut.xcore.xbuf.midn) v(xdut.xcore.xbuf.emitterp) v(xdut.xcore.xbuf.emittern) v(xdut.xcore.xbank.s0p) v(xdut.xcore.xbank.s0n) v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.s1p) v(xdut.xcore.xbank.s1n) v(xdut.xcore.xbank.g1) v(xdut.vb_pair) v(xdut.vb_buf) v(xdut.xbias.ebuf) v(xdut.vb_osc) v(xdut.vb_cas) )
+
 * code 0
 alterparam band1=0
 alterparam band0=0
 reset
 tran 0.2p 4.55n 0 0.2p
-write freerun0.raw v(xdut.bp) v(xdut.bn) v(xdut.cp) v(xdut.cn) v(xdut.ep) v(xdut.en) v(xdut.blp) v(xdut.bln) v(xdut.xcore.xbuf.midp) v(xdut.xcore.xbuf.midn) v(xdut.xcore.xbuf.emitterp) v(xdut.xcore.xbuf.emittern) v(xdut.xcore.xbank.s0p) v(xdut.xcore.xbank.s0n) v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.s1p) v(xdut.xcore.xbank.s1n) v(xdut.xcore.xbank.g1) v(xdut.vb_pair) v(xdut.vb_buf) v(xdut.xbias.ebuf) v(xdut.vb_osc) v(xdut.vb_cas)
+write freerun0.raw $probes
 
 * code 1
 alterparam band1=0
 alterparam band0=1
 reset
 tran 0.2p 4.55n 0 0.2p
-write freerun1.raw v(xdut.bp) v(xdut.bn) v(xdut.cp) v(xdut.cn) v(xdut.ep) v(xdut.en) v(xdut.blp) v(xdut.bln) v(xdut.xcore.xbuf.midp) v(xdut.xcore.xbuf.midn) v(xdut.xcore.xbuf.emitterp) v(xdut.xcore.xbuf.emittern) v(xdut.xcore.xbank.s0p) v(xdut.xcore.xbank.s0n) v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.s1p) v(xdut.xcore.xbank.s1n) v(xdut.xcore.xbank.g1) v(xdut.vb_pair) v(xdut.vb_buf) v(xdut.xbias.ebuf) v(xdut.vb_osc) v(xdut.vb_cas)
+write freerun1.raw $probes
 
 * code 2
 alterparam band1=1
 alterparam band0=0
 reset
 tran 0.2p 4.55n 0 0.2p
-write freerun2.raw v(xdut.bp) v(xdut.bn) v(xdut.cp) v(xdut.cn) v(xdut.ep) v(xdut.en) v(xdut.blp) v(xdut.bln) v(xdut.xcore.xbuf.midp) v(xdut.xcore.xbuf.midn) v(xdut.xcore.xbuf.emitterp) v(xdut.xcore.xbuf.emittern) v(xdut.xcore.xbank.s0p) v(xdut.xcore.xbank.s0n) v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.s1p) v(xdut.xcore.xbank.s1n) v(xdut.xcore.xbank.g1) v(xdut.vb_pair) v(xdut.vb_buf) v(xdut.xbias.ebuf) v(xdut.vb_osc) v(xdut.vb_cas)
+write freerun2.raw $probes
 
 * code 3
 alterparam band1=1
 alterparam band0=1
 reset
 tran 0.2p 4.55n 0 0.2p
-write freerun3.raw v(xdut.bp) v(xdut.bn) v(xdut.cp) v(xdut.cn) v(xdut.ep) v(xdut.en) v(xdut.blp) v(xdut.bln) v(xdut.xcore.xbuf.midp) v(xdut.xcore.xbuf.midn) v(xdut.xcore.xbuf.emitterp) v(xdut.xcore.xbuf.emittern) v(xdut.xcore.xbank.s0p) v(xdut.xcore.xbank.s0n) v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.s1p) v(xdut.xcore.xbank.s1n) v(xdut.xcore.xbank.g1) v(xdut.vb_pair) v(xdut.vb_buf) v(xdut.xbias.ebuf) v(xdut.vb_osc) v(xdut.vb_cas)
+write freerun3.raw $probes
 .endc
 .end

@@ -65,13 +65,19 @@ def density(path):
     return value
 
 
+def settled(t):
+    """Start and count of the whole input periods after the first nanosecond."""
+    periods = int((t[-1] - 1e-9) * F_IN)
+    return t[-1] - periods / F_IN, periods
+
+
 def pn(folder):
     t, vectors = read(folder / "pn_carrier.raw")
-    periods = int((t[-1] - 1e-9) * F_IN)
+    start, periods = settled(t)
     pair = components(t, vectors["v(ipair)"] - vectors["v(ipairn)"], F_IN,
-                      t[-1] - periods / F_IN, periods, (3,))[0]
+                      start, periods, (3,))[0]
     buffer = components(t, vectors["v(outp)"] - vectors["v(outn)"], F_IN,
-                        t[-1] - periods / F_IN, periods, (3,))[0]
+                        start, periods, (3,))[0]
     harm = density(folder / "pn_pair.txt") ** 2 / abs(pair) ** 2
     buf = density(folder / "pn_buffer.txt") ** 2 / abs(buffer) ** 2
     tripled = 10 ** ((INPUT_DBCHZ + 20 * np.log10(3)) / 10)
@@ -89,8 +95,7 @@ def pair(folder):
     for path in runs:
         bias, emf = (float(field) for field in path.name[len("pair"):].split("+"))
         t, vectors = read(path)
-        periods = int((t[-1] - 1e-9) * F_IN)
-        start = t[-1] - periods / F_IN
+        start, periods = settled(t)
         current = vectors["v(ipair)"] - vectors["v(ipairn)"]
         third = components(t, current, F_IN, start, periods, (3,))[0]
         keep = t >= start

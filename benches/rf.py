@@ -230,7 +230,7 @@ def driven(name, code, f_in, pin_dbm, freerun=None):
     """One run: free-running before the input, then locked; its figures.
 
     Given the free-running amplitude of the code from an earlier run, the
-    run starts the input at once and is 3.8 ns shorter.
+    run starts the input at once and is 3.3 ns shorter.
     """
     t_input = T_INPUT if freerun is None else 0.2e-9
     t_lock = t_input + (T_LOCK - T_INPUT)
