@@ -1,16 +1,32 @@
-* ilft harmonic pair alone against its bias
+* ilft harmonic pair alone against its drive
 * ---------------------------------------------------------------------------
-* pair.sp   third-harmonic and DC current of the pair against bias
+* pair.sp   third-harmonic and DC current of the pair against drive
 * ---------------------------------------------------------------------------
 
-* The collectors sit on the oscillator's emitter level, 0.45 V, through
-* noiseless transresistances that read the collector currents.
+* The coupling caps feed oscillator emitters held at 0.45 V, and noiseless
+* transresistances read the injected currents. The chokes return to a 1.5 V
+* source whose current is the pair's DC current.
 
-.param vbias=0.89 emf=0.447
+.include $ROOT/spice/ilft_lines.spice
+.include $ROOT/build/xschem/ilft_pair.spice
 
-vbp     vbps    0       {vbias}
-rbp     vbps    vbpair  100
-xpair   inp inn vbpair ep en 0  ilft_pair
+.param emf=0.447
+
+* tail bias from a replica at 1 mA, as in the bias generator, and base bias
+* at the VB_OSC level
+ibp     0       vbpair  1m
+xqp     vbpair  vbpair  0  0  npn13G2 Nx=1
+xcp     vbpair  0       cap_cmim w=36.5e-6 l=36.5e-6 m=1
+vbo     vbos    0       1.35
+rbo     vbos    vbosc   100
+xpair   inp inn vbpair vbosc pcp pcn ep en 0  ilft_pair
+
+* collector feeds and injected currents
+vcc     vccs    0       1.5
+vsc     vccs    vcore   0
+hdc     idc     0       vsc  1
+xlpp    pcp     vcore   0  ilft_line l=107p q=15
+xlpn    pcn     vcore   0  ilft_line l=107p q=15
 vep     epsrc   0       0.45
 vsep    epsrc   ep      0
 ven     ensrc   0       0.45
@@ -24,17 +40,16 @@ vsn     srcn    0       dc 0 sin(0 {emf} 25.7e9 0 0 180)
 rsp     srcp    inp     50
 rsn     srcn    inn     50
 
+.nodeset v(xqp.t)=0 v(xpair.xq3.t)=0 v(xpair.xq4.t)=0 v(xpair.xq9a.t)=0 v(xpair.xq9b.t)=0
+
 .control
 set num_threads=1
 option method=trap reltol=1e-4 itl1=500
-foreach bias 0.60 0.65 0.70 0.75 0.80 0.85 0.89 0.95
-  foreach drive 0.447 0.224
-    alterparam vbias = $bias
-    alterparam emf = $drive
-    reset
-    tran 0.2p 2n 0 0.2p
-    write pair$bias+$drive v(ipair) v(ipairn)
-  end
+foreach drive 0.447 0.316 0.224
+  alterparam emf = $drive
+  reset
+  tran 0.2p 2n 0 0.2p
+  write pair+$drive v(ipair) v(ipairn) v(idc)
 end
 .endc
 .end

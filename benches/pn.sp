@@ -8,13 +8,20 @@
 * transients. benches/post.py pn turns the two into added phase noise.
 
 .include $ROOT/spice/ilft_lines.spice
+.include $ROOT/build/xschem/ilft_pair.spice
+.include $ROOT/build/xschem/ilft_buf.spice
 
 * ---------------------------------------------------------------- pair
-* collectors on the oscillator emitters, held at their 0.45 V by a source
-* whose current a noiseless transresistance reads
-vbp     vbps    0       0.89
+* tail and base bias from sources at their macro levels; the coupling caps
+* into oscillator emitters held at 0.45 V by a source whose current a
+* noiseless transresistance reads
+vbp     vbps    0       0.88
 rbp     vbps    vbpair  100
-xpair   inp inn vbpair ep en 0  ilft_pair
+vbo     vbos    0       1.35
+rbo     vbos    vbosc   100
+xpair   inp inn vbpair vbosc pcp pcn ep en 0  ilft_pair
+xlpp    pcp     vcore   0  ilft_line l=107p q=15
+xlpn    pcn     vcore   0  ilft_line l=107p q=15
 vep     epsrc   0       0.45
 vsep    epsrc   ep      0
 ven     ensrc   0       0.45
@@ -38,8 +45,8 @@ xldo    vin vcore vref ib 0  ilft_ldo
 
 * ---------------------------------------------------------------- buffer
 * collector node fed by the oscillator's 77.1 GHz current, 6 mA peak a side
-xlcp    cp      vcore   0  ilft_line l=25p q=15
-xlcn    cn      vcore   0  ilft_line l=25p q=15
+xlcp    cp      vcore   0  ilft_line l=20p q=15
+xlcn    cn      vcore   0  ilft_line l=20p q=15
 icp     vcore   cp      dc 0 ac 1 sin(0 6m 77.1e9 0 0 0)
 icn     vcore   cn      dc 0 sin(0 6m 77.1e9 0 0 180)
 vbb     vbb     0       1.056

@@ -18,7 +18,7 @@ from measure.rawfile import read                                  # noqa: E402
 from measure.spectrum import components                            # noqa: E402
 from measure.startup import StartupFailed, startup                # noqa: E402
 
-KICK = 0.1e-9         # s, as in freerun.sp
+KICK = 0.1e-9         # s, as in rf.py
 NEVER = 1e3           # ns, printed for a code that never starts
 CODES = 4
 
@@ -43,6 +43,25 @@ def freerun(folder):
     figures["startup_ns"] = max(startups)
     figures["vce_peak_v"] = max(vce)
     figures["lv_vmax_v"] = max(lv)
+    report(figures)
+
+
+def core_freerun(folder):
+    """Start-up of the drawn core alone, worst code, with each code's tank."""
+    figures, startups = {}, []
+    for code in range(CODES):
+        t, vectors = read(folder / f"core_freerun{code}.raw")
+        tank = difference(vectors, "bp", "bn")
+        try:
+            result = startup(t, tank, KICK)
+            startups.append(result.time_ns)
+            figures[f"amp_c{code}_v"] = result.amplitude_v
+            figures[f"f0_c{code}_ghz"] = frequency(t, tank) / 1e9
+        except StartupFailed as failure:
+            print(f"post.py: code {code}: {failure}", file=sys.stderr)
+            startups.append(NEVER)
+            figures[f"amp_c{code}_v"] = failure.amplitude_v
+    figures["startup_ns"] = max(startups)
     report(figures)
 
 
@@ -87,27 +106,27 @@ def pn(folder):
 
 
 def pair(folder):
-    """I3 and DC current a side of the pair at each bias and drive."""
-    runs = sorted(folder.glob("pair*+*"))
+    """I3 into each oscillator emitter and DC current a side of the pair at each drive."""
+    runs = sorted(folder.glob("pair+*"))
     if not runs:
-        raise MeasureError(f"no pairBIAS+EMF runs in {folder}")
+        raise MeasureError(f"no pair+EMF runs in {folder}")
     figures = {}
     for path in runs:
-        bias, emf = (float(field) for field in path.name[len("pair"):].split("+"))
+        emf = float(path.name[len("pair+"):])
         t, vectors = read(path)
         start, periods = settled(t)
         current = vectors["v(ipair)"] - vectors["v(ipairn)"]
         third = components(t, current, F_IN, start, periods, (3,))[0]
         keep = t >= start
-        dc = np.mean(vectors["v(ipair)"][keep] + vectors["v(ipairn)"][keep]) / 2
-        drive = "0dbm" if emf > 0.3 else "m6dbm"
-        name = f"b{bias * 1000:.0f}_{drive}"
+        dc = np.mean(vectors["v(idc)"][keep]) / 2
+        level = round(10 * np.log10(emf ** 2 / (2 * 100 * 1e-3)))
+        name = f"{'p' if level >= 0 else 'm'}{abs(level)}dbm"
         figures[f"i3_{name}_ma"] = abs(third) / 2 * 1e3
         figures[f"idc_{name}_ma"] = dc * 1e3
     report(figures)
 
 
-POSTS = {"freerun": freerun, "pn": pn, "pair": pair}
+POSTS = {"freerun": freerun, "core_freerun": core_freerun, "pn": pn, "pair": pair}
 
 
 def main(argv=None):

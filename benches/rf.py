@@ -15,29 +15,33 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError                                    # noqa: E402
-from measure.phase import lockin, locked, phase_slices, ripple_phase, whole_periods  # noqa: E402
+from measure.adler import adler                                     # noqa: E402
+from measure.phase import (lockin, locked, phase_slices, ripple_phase,  # noqa: E402
+                           settle_time, whole_periods)
 from measure.rawfile import read                                    # noqa: E402
 from measure.spectrum import components, dbc, dbm                   # noqa: E402
-from measure.worst import all_locked, lowest_power, worst_dbc       # noqa: E402
+from measure.worst import all_locked, lowest_power, withhold, worst_dbc  # noqa: E402
 
 CODES = ROOT / "benches" / "band_codes.txt"
 
 # ---------------------------------------------------------------- timeline
-# The driven pair draws about 3 mA more than the idle core, and the regulator
-# takes some 50 ns to recover from that step at turn-on. VCORE bottoms out 12
-# to 16 ns after the input arrives, so the lock window sits there, where the
-# locked phase stands still.
+# The pair runs from a tail source, so the supply current moves by only a few
+# tenths of a milliamp when the input arrives, and the lock window opens 5 ns
+# later. Each run prints how far VCORE moves in the window.
 STEP      = 0.2e-12     # s, largest step, trapezoidal
 RUNOUT    = 50e-12      # s, run past the last measured point
 KICK      = 0.1e-9      # s, differential kick into the tank
 FREERUN   = (2.5e-9, 3.5e-9)   # s, free-running amplitude before the input
 T_INPUT   = 3.5e-9      # s, input switched on
-T_LOCK    = 15.5e-9     # s, lock window start, 12 ns after the input
-T_STOP    = 19.5e-9     # s, end of the 4 ns lock window
+T_LOCK    = 8.5e-9      # s, lock window start, 5 ns after the input
+T_STOP    = 12.5e-9     # s, end of the 4 ns lock window
+FREERUN_STOP = 4.5e-9   # s, end of a free-running start-up run
 
 # 40 aC into the tank's 40 fF gives about 1 mV
 KICK_AMP  = 20e-6       # A
 KICK_LEN  = 1.5e-12     # s
+
+DRIVE_DBM = -10.0       # dBm, least output of a usable band code
 
 RIPPLE_V  = 20e-3       # V peak on VIN
 RIPPLE_F  = 100e6       # Hz
@@ -48,8 +52,12 @@ T_SETTLE  = 5e-9        # s, lock settling before the ripple window
 NPN = {
     "q1": ("xdut.cp", "xdut.ep"),
     "q2": ("xdut.cn", "xdut.en"),
-    "q3": ("xdut.ep", "0"),
-    "q4": ("xdut.en", "0"),
+    "q3": ("xdut.pcp", "xdut.xcore.xpair.tail"),
+    "q4": ("xdut.pcn", "xdut.xcore.xpair.tail"),
+    "q9a": ("xdut.xcore.xpair.tail", "0"),
+    "q9b": ("xdut.xcore.xpair.tail", "0"),
+    "q10a": ("xdut.et", "0"),
+    "q10b": ("xdut.et", "0"),
     "q5": ("xdut.xcore.xbuf.midp", "xdut.xcore.xbuf.emitterp"),
     "q6": ("xdut.xcore.xbuf.midn", "xdut.xcore.xbuf.emittern"),
     "q7": ("xdut.blp", "xdut.xcore.xbuf.midp"),
@@ -58,17 +66,61 @@ NPN = {
     "qb": ("xdut.vb_buf", "xdut.xbias.ebuf"),
     "qs1": ("xdut.vb_osc", "0"),
     "qs2": ("xdut.vb_cas", "0"),
+    "qpa": ("xdut.xbias.ca", "0"),
+    "qpb": ("xdut.xbias.cb", "xdut.xbias.eb"),
+    "qpt": ("xdut.vb_tail", "0"),
 }
 # self-heating nodes of every npn13G2, started at ambient for the operating point
-THERMAL = ["xdut.xcore.xpair.xq3", "xdut.xcore.xpair.xq4", "xdut.xcore.xosc.xq1",
-           "xdut.xcore.xosc.xq2", "xdut.xcore.xbuf.xq5", "xdut.xcore.xbuf.xq6",
-           "xdut.xcore.xbuf.xq7", "xdut.xcore.xbuf.xq8", "xdut.xbias.xqp", "xdut.xbias.xqb",
-           "xdut.xbias.xqs1", "xdut.xbias.xqs2"]
+THERMAL = ["xdut.xcore.xpair.xq3", "xdut.xcore.xpair.xq4", "xdut.xcore.xpair.xq9a",
+           "xdut.xcore.xpair.xq9b", "xdut.xcore.xosc.xq1", "xdut.xcore.xosc.xq2",
+           "xdut.xcore.xosc.xq10a", "xdut.xcore.xosc.xq10b", "xdut.xcore.xbuf.xq5",
+           "xdut.xcore.xbuf.xq6", "xdut.xcore.xbuf.xq7", "xdut.xcore.xbuf.xq8",
+           "xdut.xbias.xqp", "xdut.xbias.xqb", "xdut.xbias.xqs1", "xdut.xbias.xqs2",
+           "xdut.xbias.xqpa", "xdut.xbias.xqpb", "xdut.xbias.xqpt"]
+# bias levels that the -40 C operating point is started from
+REFERENCES = {"xdut.vcore": 1.5, "xdut.vb_osc": 1.35, "xdut.vb_cas": 1.3, "xdut.vb_buf": 1.0,
+              "xdut.vb_pair": 0.93, "xdut.vb_tail": 0.92}
 # drain, gate, source of every sg13_lv device, bulk on VSS
 LV_MOS = {
     "m0": ("xdut.xcore.xbank.s0p", "xdut.xcore.xbank.g0", "xdut.xcore.xbank.s0n"),
     "m1": ("xdut.xcore.xbank.s1p", "xdut.xcore.xbank.g1", "xdut.xcore.xbank.s1n"),
 }
+
+
+def core_is_flat():
+    """True where the sign-off supplies the extracted core, one flat subcircuit."""
+    text = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text(errors="replace").lower()
+    return ".subckt ilft_core" in text and ".subckt ilft_pair" not in text
+
+
+def node(name, flat):
+    """A core net under its schematic name, or as the flat extracted core names it."""
+    if flat and name.startswith("xdut.xcore."):
+        return "xdut.xcore." + name[len("xdut.xcore."):].replace(".", "_")
+    return name
+
+
+def thermal_nodes(flat):
+    """Self-heating nodes of every npn13G2, to start at ambient."""
+    if not flat:
+        return [f"{device}.t" for device in THERMAL]
+    # The extracted core keeps the name of a device drawn in one piece and
+    # numbers the emitters of the tail devices, so its own npn13G2 lines are
+    # read from the netlist.
+    text = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text(errors="replace")
+    body = text[text.lower().index(".subckt ilft_core"):]
+    body = body[:body.lower().index(".ends")]
+    core = [f"xdut.xcore.{line.split()[0].lower()}.t" for line in body.splitlines()
+            if line.strip() and not line.startswith(("*", "+")) and "npn13g2" in line.lower()]
+    return core + [f"{device}.t" for device in THERMAL if not device.startswith("xdut.xcore.")]
+
+
+def npn_pins(flat):
+    return {name: tuple(node(pin, flat) for pin in pins) for name, pins in NPN.items()}
+
+
+def lv_pins(flat):
+    return {name: tuple(node(pin, flat) for pin in pins) for name, pins in LV_MOS.items()}
 
 
 class BenchError(Exception):
@@ -109,18 +161,19 @@ def deck(title, code, f_in, pin_dbm, t_input, t_stop, ripple=0, kick=True,
     vdig = float(environment("SIGNOFF_VDIG"))
     emf = source_amplitude(pin_dbm) if f_in else 0.0
     band = [vdig if code >> bit & 1 else 0.0 for bit in (1, 0)]
+    steady = supply is None
     if supply is None:
         supply = (f"dc {vdd} sin({vdd} {ripple * RIPPLE_V:g} {RIPPLE_F:g} 0 0 0)" if ripple
                   else f"dc {vdd}")
-    probes = sorted({node for pins in list(NPN.values()) + list(LV_MOS.values())
-                     for node in pins if node != "0"})
+    flat = core_is_flat()
+    probes = sorted({pin for pins in list(npn_pins(flat).values()) + list(lv_pins(flat).values())
+                     for pin in pins if pin != "0"})
 
     lines = [
         f"* ilft {title}",
         f".include {environment('SIGNOFF_HEADER')}",
         f".include {environment('SIGNOFF_NETLIST')}",
         f".include {ROOT}/spice/ilft_lines.spice",
-        f".include {ROOT}/spice/ilft_core.spice",
         f".include {ROOT}/spice/ilft.spice",
         "",
         "* supply, reference and bias current",
@@ -150,7 +203,9 @@ def deck(title, code, f_in, pin_dbm, t_input, t_stop, ripple=0, kick=True,
     ]
     # The operating point at -40 C stalls in the self-heating network unless
     # every thermal node starts at ambient and every node has a 10 Gohm shunt.
-    lines.append(".nodeset " + " ".join(f"v({device}.t)=0" for device in THERMAL))
+    lines.append(".nodeset " + " ".join(f"v({thermal})=0" for thermal in thermal_nodes(flat)))
+    if steady:
+        lines.append(".nodeset " + " ".join(f"v({node})={level}" for node, level in REFERENCES.items()))
     if kick:
         lines.append(f"ikick  xdut.bp xdut.bn pulse(0 {KICK_AMP:g} {KICK:g} 0.5p 0.5p {KICK_LEN:g} 1)")
     lines += list(extra)
@@ -178,16 +233,29 @@ def deck(title, code, f_in, pin_dbm, t_input, t_stop, ripple=0, kick=True,
 
 
 def simulate(name, text, t_stop):
-    """Runs one deck in its own folder under SIGNOFF_DIR; returns t and vectors."""
+    """Runs one deck in its own folder under SIGNOFF_DIR; returns t and vectors.
+
+    KLU sometimes loses the operating point at -40 C, where the sparse
+    solver finds it, so a run whose operating point fails under KLU is run
+    once more without it, and stderr says so.
+    """
     folder = pathlib.Path(environment("SIGNOFF_DIR")) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
     raw = folder / "run.raw"
-    raw.unlink(missing_ok=True)
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
-    if done.returncode != 0:
+    for attempt in ("klu", "sparse"):
+        (folder / "run.sp").write_text(text)
+        raw.unlink(missing_ok=True)
+        with open(folder / "run.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT)
+        lost = "initial timepoint" in (folder / "run.log").read_text(errors="replace")
+        if attempt == "klu" and lost and "\noption klu\n" in text:
+            print(f"rf.py {name}: operating point lost under KLU, run again without it",
+                  file=sys.stderr)
+            text = text.replace("\noption klu\n", "\n")
+            continue
+        break
+    if done.returncode != 0 or not raw.exists():
         raise BenchError(f"ngspice failed in {folder} (exit {done.returncode})")
     t, vectors = read(raw)
     if t[-1] < t_stop:
@@ -213,24 +281,27 @@ def envelope(t, values, start, stop):
 def stress(t, vectors, start=0.0):
     """Highest npn13G2 Vce, highest sg13_lv terminal voltage, Q1 forward Vbc, pair's lowest Vce."""
     keep = t >= start
-    vce = max(difference(vectors, c, e)[keep].max() for c, e in NPN.values())
+    flat = core_is_flat()
+    npn = npn_pins(flat)
+    vce = max(difference(vectors, c, e)[keep].max() for c, e in npn.values())
     lv = 0.0
-    for pins in LV_MOS.values():
+    for pins in lv_pins(flat).values():
         nodes = [vectors[f"v({pin})"][keep] for pin in pins] + [np.zeros(keep.sum())]
         for i in range(len(nodes)):
             for j in range(i + 1, len(nodes)):
                 lv = max(lv, float(np.abs(nodes[i] - nodes[j]).max()))
     vbc = max(difference(vectors, "xdut.bp", "xdut.cp")[keep].max(),
               difference(vectors, "xdut.bn", "xdut.cn")[keep].max())
-    pair_vce = min(vectors["v(xdut.ep)"][keep].min(), vectors["v(xdut.en)"][keep].min())
+    pair_vce = min(difference(vectors, c, e)[keep].min() for c, e in (npn["q3"], npn["q4"]))
     return float(vce), lv, float(vbc), float(pair_vce)
 
 
-def driven(name, code, f_in, pin_dbm, freerun=None):
+def driven(name, code, f_in, pin_dbm, freerun=None, settle=False):
     """One run: free-running before the input, then locked; its figures.
 
     Given the free-running amplitude of the code from an earlier run, the
-    run starts the input at once and is 3.3 ns shorter.
+    run starts the input at once and is 3.3 ns shorter. With settle, a
+    locked run also gives the time from the input to a settled phase.
     """
     t_input = T_INPUT if freerun is None else 0.2e-9
     t_lock = t_input + (T_LOCK - T_INPUT)
@@ -247,10 +318,20 @@ def driven(name, code, f_in, pin_dbm, freerun=None):
     window = t >= t_lock
     power = float(-np.mean(v["i(vvin)"][window]) * float(environment("SIGNOFF_VDD")) * 1e3)
     vce, lv, vbc, pair_vce = stress(t, v)
-    return dict(locked=int(verdict.locked), phase_pp_deg=verdict.phase_pp_deg,
-                freerun_v=freerun, pout_dbm=dbm(third), fund_dbc=dbc(fund, third),
-                h2_dbc=dbc(second, third), power_mw=power, vce_peak_v=vce,
-                lv_vmax_v=lv, q1_vbc_fwd_v=vbc, pair_vce_min_v=pair_vce)
+    figures = dict(locked=int(verdict.locked), phase_pp_deg=verdict.phase_pp_deg,
+                   phase_deg=verdict.phase_deg, freerun_v=freerun, pout_dbm=dbm(third),
+                   fund_dbc=dbc(fund, third), h2_dbc=dbc(second, third), power_mw=power,
+                   vce_peak_v=vce, lv_vmax_v=lv, q1_vbc_fwd_v=vbc, pair_vce_min_v=pair_vce,
+                   vcore_move_mv=float(np.ptp(v["v(xdut.vcore)"][window])) * 1e3)
+    if settle and verdict.locked:
+        # no row reads the lock time, so one that can't be measured is left out
+        # rather than voiding the lock verdict
+        slices = phase_slices(t, out, src, f_in, t_input, whole_periods(t_stop - t_input, f_in))
+        try:
+            figures["lock_time_ns"] = settle_time(slices, t_input) * 1e9
+        except MeasureError as error:
+            print(f"rf.py {name}: lock_time_ns left out: {error}", file=sys.stderr)
+    return figures
 
 
 def report(figures, prefix=""):
@@ -260,40 +341,80 @@ def report(figures, prefix=""):
         print(f"{prefix}{name} = {value:.6g}")
 
 
+def report_locked(bench, figures, prefix=""):
+    """Prints a run's figures, holding back those that need lock when it did not lock."""
+    shown, held = withhold(figures)
+    if held:
+        print(f"rf.py {bench}: {prefix}locked = 0 (phase moved {figures['phase_pp_deg']:.0f} "
+              f"degrees in the window), so {', '.join(prefix + name for name in held)} "
+              f"left out", file=sys.stderr)
+    report(shown, prefix)
+
+
 # ---------------------------------------------------------------------------
 # benches
 # ---------------------------------------------------------------------------
 
+def freerun_bench(corner):
+    """Free-running start-up of every band code from a 1 mV kick, input undriven.
+
+    Each code is a deck of its own, so that a lost operating point at -40 C
+    can be retried, and the figures come from post.py as for a plain deck.
+    """
+    from post import freerun
+
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    for code in range(4):
+        simulate(f"freerun_c{code}", deck(f"freerun code {code}", code, 0.0, 0.0, 0.0, FREERUN_STOP),
+                 FREERUN_STOP)
+        (folder / f"freerun{code}.raw").unlink(missing_ok=True)
+        (folder / f"freerun{code}.raw").symlink_to(folder / f"freerun_c{code}" / "run.raw")
+    freerun(folder)
+
+
 def function_bench(corner):
     """Locked at 77.1 GHz with 0 dBm, whole macro from VIN."""
-    figures = driven("function", band_code(corner), 77.1e9 / 3, 0.0)
-    report(figures)
+    figures = driven("function", band_code(corner), 77.1e9 / 3, 0.0, settle=True)
+    report_locked("function", figures)
 
 
 def lock_bench(corner):
-    """0 dBm at 76.0, 77.1 and 78.0 GHz with the table code."""
+    """0 dBm at 76.0, 77.1 and 78.0 GHz with the table code.
+
+    The worst purity and lowest power are printed only when all three
+    points lock, so their rows fail when any point does not.
+    """
     code = band_code(corner)
     points = {}
     for f_out in (76.0e9, 77.1e9, 78.0e9):
         name = f"lock_{f_out / 1e9:.1f}"
         points[f_out] = driven(name, code, f_out / 3, 0.0)
-        report(points[f_out], prefix=f"f{f_out / 1e8:.0f}_")
-    report({
-        "locked":       all_locked(p["locked"] for p in points.values()),
-        "fund_dbc":     worst_dbc(p["fund_dbc"] for p in points.values()),
-        "h2_dbc":       worst_dbc(p["h2_dbc"] for p in points.values()),
-        "pout_min_dbm": lowest_power(p["pout_dbm"] for p in points.values()),
+        report_locked("lock", points[f_out], prefix=f"f{f_out / 1e8:.0f}_")
+    every = all_locked(p["locked"] for p in points.values())
+    figures = {"locked": every}
+    if every:
+        figures.update({
+            "fund_dbc":     worst_dbc(p["fund_dbc"] for p in points.values()),
+            "h2_dbc":       worst_dbc(p["h2_dbc"] for p in points.values()),
+            "pout_min_dbm": lowest_power(p["pout_dbm"] for p in points.values()),
+        })
+    else:
+        missed = ", ".join(f"{f_out / 1e9:.1f}" for f_out, p in points.items() if not p["locked"])
+        print(f"rf.py lock: not locked at {missed} GHz, so fund_dbc, h2_dbc and "
+              f"pout_min_dbm left out", file=sys.stderr)
+    figures.update({
         "power_mw":     points[77.1e9]["power_mw"],
         "vce_peak_v":   max(p["vce_peak_v"] for p in points.values()),
         "lv_vmax_v":    max(p["lv_vmax_v"] for p in points.values()),
         "q1_vbc_fwd_v": max(p["q1_vbc_fwd_v"] for p in points.values()),
         "pair_vce_min_v": min(p["pair_vce_min_v"] for p in points.values()),
     })
+    report(figures)
 
 
 def weak_bench(corner):
     """-6 dBm at 77.0 GHz with the table code."""
-    report(driven("weak", band_code(corner), 77.0e9 / 3, -6.0))
+    report_locked("weak", driven("weak", band_code(corner), 77.0e9 / 3, -6.0))
 
 
 def neighbour_bench(corner):
@@ -326,17 +447,23 @@ def neighbour_bench(corner):
 def bands_bench(corner):
     """Band code search with the input applied, printed as code (-1 for none).
 
-    Every code is tried at 76.0 and 78.0 GHz with 0 dBm. Where more than one
-    code locks at both, the one that also locks at 75.5 and 78.5 GHz wins,
-    else the lowest.
+    A code is usable where it locks at 76.0 and 78.0 GHz with 0 dBm and
+    gives the drive row's -10 dBm at both, because a code that locks only by
+    swamping the oscillator gives too little output. Where more than one
+    code is usable, the one that also locks at 75.5 and 78.5 GHz wins, else
+    the lowest.
     """
     candidates = []
     for code in range(4):
-        verdicts = [driven(f"bands_c{code}_{f_out / 1e9:.1f}", code, f_out / 3, 0.0)["locked"]
-                    for f_out in (76.0e9, 78.0e9)]
-        print(f"c{code}_locked = {all_locked(verdicts)}")
-        if all(verdicts):
-            candidates.append(code)
+        runs = [driven(f"bands_c{code}_{f_out / 1e9:.1f}", code, f_out / 3, 0.0)
+                for f_out in (76.0e9, 78.0e9)]
+        locked_both = all_locked(run["locked"] for run in runs)
+        print(f"c{code}_locked = {locked_both}")
+        if locked_both:
+            weakest = lowest_power(run["pout_dbm"] for run in runs)
+            print(f"c{code}_pout_min_dbm = {weakest:.6g}")
+            if weakest >= DRIVE_DBM:
+                candidates.append(code)
     chosen = candidates[0] if candidates else -1
     if len(candidates) > 1:
         for code in candidates:
@@ -373,32 +500,100 @@ def frequency(t, values, span=1e-9):
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
-def edge(code, freerun, locked_at, unlocked_at, resolution):
-    """Bisects between a locked and an unlocked output frequency (Hz)."""
-    while abs(unlocked_at - locked_at) > resolution:
-        middle = (locked_at + unlocked_at) / 2
-        if driven(f"edge_{middle / 1e9:.3f}", code, middle / 3, 0.0, freerun)["locked"]:
-            locked_at = middle
-        else:
-            unlocked_at = middle
-    return (locked_at + unlocked_at) / 2
+def strides(first):
+    """Step sizes of an edge search, doubling from first."""
+    step = first
+    while True:
+        yield step
+        step *= 2
 
 
 def model_bench(corner):
-    """Transistor lock edges with 0 dBm, bisected to 0.1 GHz."""
+    """Transistor lock edges with 0 dBm, to 0.1 GHz.
+
+    Locked runs at 76.0, 77.1 and 78.0 GHz fit Adler's equation, and each
+    edge it predicts is confirmed by a locked run 0.05 GHz inside it and an
+    unlocked run 0.05 GHz outside. Where a confirmation fails, the search
+    steps on past the failed run, then bisects, until a locked and an
+    unlocked run lie at most 0.1 GHz apart. An edge is printed as the middle
+    of that pair.
+    """
     code = band_code(corner)
-    centre, span, resolution = 77.1e9, 6.0e9, 0.1e9
-    first = driven("edge_centre", code, centre / 3, 0.0)
+    centre, outer, span = 77.1e9, (76.0e9, 78.0e9), 6.0e9
+    resolution, margin = 0.1e9, 0.05e9
+
+    # runs on a 1 MHz grid, each made once
+    runs = {}
+
+    def run(f_out, freerun=None):
+        f_out = round(f_out / 1e6) * 1e6
+        if f_out not in runs:
+            runs[f_out] = driven(f"edge_{f_out / 1e9:.3f}", code, f_out / 3, 0.0, freerun)
+        return runs[f_out]
+
+    # Adler fit
+    first = run(centre)
     if not first["locked"]:
         raise BenchError(f"not locked at {centre / 1e9:g} GHz with code {code}")
     freerun = first["freerun_v"]
-    for outer in (centre - span, centre + span):
-        if driven(f"edge_{outer / 1e9:.3f}", code, outer / 3, 0.0, freerun)["locked"]:
-            raise BenchError(f"still locked at {outer / 1e9:g} GHz; widen the search")
-    low = edge(code, freerun, centre, centre - span, resolution)
-    high = edge(code, freerun, centre, centre + span, resolution)
+    points = [centre]
+    for f_out in outer:
+        # an outer point that misses is moved halfway to the centre once
+        for candidate in (f_out, (f_out + centre) / 2):
+            if run(candidate, freerun)["locked"]:
+                points.append(round(candidate / 1e6) * 1e6)
+                break
+        else:
+            raise BenchError(f"not locked at {f_out / 1e9:g} GHz nor halfway to "
+                             f"{centre / 1e9:g} GHz, too few points for Adler's equation")
+    points.sort()
+    fit = adler(points, [runs[f]["phase_deg"] for f in points],
+                [runs[f]["locked"] for f in points])
+
+    # confirmed edges
+    edges = []
+    for side, guess, known in ((-1, fit.low, points[0]), (1, fit.high, points[-1])):
+        locked_at, unlocked_at = known, None
+        inside = round((guess - side * margin) / 10e6) * 10e6
+        if side * (inside - known) > 0 and abs(inside - centre) <= span:
+            if run(inside, freerun)["locked"]:
+                locked_at = inside
+            else:
+                unlocked_at = inside
+
+        # The first step of 0.1 GHz completes the pair when the fit misses by
+        # a little, and steps that double from there keep a large miss to a
+        # few runs before the bisection.
+        steps = strides(resolution)
+        while unlocked_at is None:
+            probe = locked_at + side * next(steps)
+            if abs(probe - centre) > span:
+                raise BenchError(f"still locked at {locked_at / 1e9:.3f} GHz; widen the search")
+            if run(probe, freerun)["locked"]:
+                locked_at = probe
+            else:
+                unlocked_at = probe
+        while locked_at == known:
+            probe = unlocked_at - side * next(steps)
+            if side * (probe - known) <= 0:
+                break
+            if run(probe, freerun)["locked"]:
+                locked_at = probe
+            else:
+                unlocked_at = probe
+
+        while abs(unlocked_at - locked_at) > resolution + 1e3:
+            middle = (locked_at + unlocked_at) / 2
+            if run(middle, freerun)["locked"]:
+                locked_at = middle
+            else:
+                unlocked_at = middle
+        edges.append((locked_at + unlocked_at) / 2)
+
+    low, high = edges
     report({"tr_low_ghz": low / 1e9, "tr_high_ghz": high / 1e9,
-            "tr_range_ghz": (high - low) / 1e9})
+            "tr_range_ghz": (high - low) / 1e9, "adler_centre_ghz": fit.centre / 1e9,
+            "adler_half_ghz": fit.half_width / 1e9, "edge_runs": len(runs)})
 
 
 RAMP      = 10e-6       # s, VIN from 0 to its corner value
@@ -477,7 +672,7 @@ def ldo_startup_bench(corner):
     report(figures)
 
 
-BENCHES = {"function": function_bench, "lock": lock_bench, "weak": weak_bench,
+BENCHES = {"freerun": freerun_bench, "function": function_bench, "lock": lock_bench, "weak": weak_bench,
            "neighbour": neighbour_bench, "ldo_startup": ldo_startup_bench,
            "bands": bands_bench, "halfstep": halfstep_bench, "model": model_bench}
 

@@ -37,9 +37,9 @@ tt.
 1.2 Replicas
 ------------
 
-QP is an npn13G2 Nx=1 fed with 1.0 mA by MP1 (fifty units). It runs at the
-current density of Q3 and Q4 of the pair at 4 mA each, so VB_PAIR follows the
-pair's base-emitter voltage over process and temperature. QB is an Nx=1 device
+QP is an npn13G2 Nx=1 fed with 1.0 mA by MP1 (fifty units). VB_PAIR drives
+the bases of the pair's tail devices Q9A and Q9B (Nx=7 each), which run at
+QP's current density, so the pair's tail is 14 mA at every corner. QB is an Nx=1 device
 with an 839 ohm rppd (w=2 um, l=6.2 um) in its emitter, fed with 0.30 mA by
 MP2 (fifteen units). The replica recipe is that of the buffer design. CP
 (2 pF) and CB (1 pF) decouple the two outputs, and VB_BUF has no further series
@@ -80,14 +80,51 @@ draw at 10 mA each with the slow_hot current gain of 134
 (``failures/bias-osc-shunt-starved.rst``). VB_CAS is built in the same way with
 MP4 (0.16 mA) for up to 55 uA.
 
-1.4 Without IBIAS
+1.4 VB_TAIL
+-----------
+
+VB_TAIL drives the Colpitts tail devices Q10A and Q10B (Nx=7 each) from QPT,
+an Nx=1 replica fed by MPO (32 PMOS units from VIN). MPO copies the current
+of a delta-Vbe cell, so the Colpitts tail follows absolute temperature and
+the oscillation amplitude stays nearly constant across the corners
+(``failures/osc-amplitude-lock-range.rst``).
+
+- QPA (Nx=1) and QPB (Nx=8) share their base node NA. QPA's collector is
+  tied to NA through the cascode MCA, and QPB's emitter returns to VSS
+  through RPT (rppd 1 x 8 um), so RPT carries VT ln 8 over its resistance.
+- MPA and MPB, two PMOS units, force equal collector currents. MCA and MCB,
+  sg13_hv_nmos with their gates on VB_OSC, hold both collectors under
+  1 V, because the PMOS diode sits near VIN - 1.1 V and would otherwise put
+  more than the 1.6 V rating across QPB.
+- MNS, one NMOS unit from the IBIAS mirror with a 100 kohm source resistor,
+  pulls about 1 uA from NB at all times. The cell has a second stable state
+  at zero current, and this pull leaves it no way to stay there.
+
+The table below gives the cell's current and the Colpitts tail at the
+operating point of the whole macro, code 0, schematic. The resistor corners
+work against the temperature (bcs lowers RPT at the cold fast corner), so
+the ratio between slow_hot and fast_cold is 1.33 where the temperature alone
+gives 1.7.
+
+=========  ==========  ==========  ==============  =============
+Corner     QPB         QPT         Q10A and Q10B   Q9A and Q9B
+=========  ==========  ==========  ==============  =============
+tt         27.1 uA     0.91 mA     11.9 mA         13.2 mA
+slow_hot   32.4 uA     1.02 mA     13.7 mA         12.8 mA
+slow_cold  19.3 uA     0.66 mA     8.7 mA          12.9 mA
+fast_cold  23.3 uA     0.80 mA     10.3 mA         13.2 mA
+=========  ==========  ==========  ==============  =============
+
+1.5 Without IBIAS
 -----------------
 
 Every current of the block is a copy of IBIAS, so all outputs are off while
 IBIAS is absent. The divider is switched by MS, whose gate DIV_EN_N is pulled
 to VCORE by the long device MPU (0.2 uA) and held low by MN3 (5 uA) while
 IBIAS flows. RL1 and RL2 (103 kohm) hold VB_OSC and VB_CAS at VSS, and the
-replica diodes hold VB_PAIR and VB_BUF below 0.45 V. The highest voltage
+replica diodes hold VB_PAIR and VB_BUF below 0.45 V. With VB_OSC at VSS
+the cascodes MCA and MCB are off, so the delta-Vbe cell carries no current
+and VB_TAIL falls to VSS as well. The highest voltage
 across any device in this state is VIN, from drain to source of MI1 and MI2,
 whose taps fall to VSS.
 
@@ -104,9 +141,10 @@ VCORE    supply     1.50 V from ilft_ldo, feeds the divider only
 IBIAS    input      10 uA sourced into the pin, sits at 0.89 to 1.02 V
 IB_LDO   output     20 uA sink for the regulator bias, pin near VIN - 1 V
 VB_OSC   output     0.900 x VCORE, oscillator base reference
-VB_PAIR  output     QP replica voltage, pair base reference
+VB_PAIR  output     QP replica voltage, pair tail reference
 VB_BUF   output     QB replica voltage, buffer base reference
 VB_CAS   output     0.967 x VCORE, cascode base reference
+VB_TAIL  output     QPT replica voltage, PTAT Colpitts tail reference
 VSS      ground
 =======  =========  ==========================================================
 
@@ -136,6 +174,16 @@ CP        cap_cmim 36.5 x 36.5 um                 2 pF decoupling of VB_PAIR
 QB        npn13G2 Nx=1                            buffer replica at 0.30 mA
 RB        rppd 2 x 6.2 um                         839 ohm, sets the buffer current with R3, R4
 CB        cap_cmim 26 x 26 um                     1 pF decoupling of VB_BUF
+QPA       npn13G2 Nx=1                            delta-Vbe cell, unit side
+QPB       npn13G2 Nx=8                            delta-Vbe cell, VT ln 8 across RPT
+RPT       rppd 1 x 8 um                           sets the PTAT current, 27 uA at tt
+MCA, MCB  hv nmos 5/1 um                          cascodes, hold QPA and QPB under 1 V
+MPA, RPA  PMOS cell x1                            forces QPA's current equal to QPB's
+MPB, RPB  PMOS cell x1                            PMOS diode of the cell
+MNS, RNS  NMOS cell, rppd 0.5 x 200 um            1 uA start-up pull on NB
+MPO, RPO  PMOS cell x32                           PTAT copy into QPT, 0.91 mA at tt
+QPT       npn13G2 Nx=1                            Colpitts tail replica
+CTL       cap_cmim 26 x 26 um                     1 pF decoupling of VB_TAIL
 MPU       hv pmos 0.5/20 um                       0.2 uA pull-up, turns MS off without IBIAS
 MS        hv pmos 100/0.5 um, ng=10               divider switch, 130 ohm (tt)
 RD1       rppd 1 x 3.42 um                        954 ohm, divider top

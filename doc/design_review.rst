@@ -12,7 +12,12 @@ Design review
 The plan was reviewed against the specification before design work started,
 and each case below was worked through it and fixed in the plan. A second
 review added cases R1 to R4, which were checked by simulation once the
-circuit existed. No limit of the specification was eased.
+circuit existed. The review of the first cut on transistors added R5 to R7,
+which changed the core's topology (AC-coupled injection and a temperature
+following Colpitts tail). The changed plan was then reviewed once more by a
+reviewer who read only the specification and the changed plan and worked
+its cases by hand, which gave C1 to C4. No limit of the specification was
+eased.
 
 The table below gives each failing case, its severity, the fix taken and the
 test or run that covers it.
@@ -133,3 +138,67 @@ test or run that covers it.
      - Phase taken in slices of one input period.
      - ``tests/test_measure.py``: pulled oscillators beating at 2.0 and
        4.0 GHz are reported unlocked.
+   * - R5
+     - Lock is judged on a supply that has not settled: the pair's DC
+       current rose by about 3 mA with drive, VCORE sagged 78 mV through the
+       lock window and recovered only after some 280 ns.
+     - false pass
+     - The pair runs from a tail source (Q9A, Q9B), so its DC current is
+       6.61 mA a side at 0, -3 and -6 dBm (pair bench, tt). The lock window
+       opens 5 ns after the input, and every driven run prints
+       ``vcore_move_mv``, the movement of VCORE across the window.
+     - ``vcore_move_mv`` of the lock, function and weak benches.
+   * - R6
+     - The stack fails its own trigger: the pair's lowest collector-emitter
+       voltage was 0.195 V at tt and 0.20 V at slow_cold (0.3 V set), Q1's
+       base-collector junction was forward by 0.44 V, and the pair's
+       rectified current moved the locked centre through Q1.
+     - blocks the design
+     - AC-coupled injection: the pair's collectors return to VCORE through
+       107 pH choke lines and couple to the Colpitts emitters through
+       0.3 pF. Decided by the corner budget (``doc/corner_budget.rst``): the
+       stack left slow_hot without start-up at any code, and the coupled
+       form starts every code at every corner.
+     - ``pair_vce_min_v`` and ``q1_vbc_fwd_v`` of every RF bench; freerun
+       at every corner.
+   * - R7
+     - The oscillation amplitude follows the loop gain, which is two to
+       three times larger at fast_cold than at slow_hot, and the lock range
+       falls as the amplitude rises (``doc/failures/osc-amplitude-lock-range.rst``).
+     - fails Locking at fast_cold
+     - Colpitts tail from a PTAT delta-Vbe cell in the bias generator.
+     - Lock and bands benches at every corner.
+   * - C1
+     - slow_hot code 0 is the highest code, and its lock reaches 77.1 GHz
+       but not 78.0 GHz with 0 dBm, nor 77.0 GHz with -6 dBm. The pair's I3
+       at slow_hot is 2.64 mA at 0 dBm and 0.80 mA at -6 dBm against 4.0 and
+       1.9 mA at tt (pair bench).
+     - fails Locking and weak input at slow_hot
+     - Not fixed. Raising slow_hot code 0 by 1.2 GHz without moving
+       fast_cold code 3 needs about 20% more bank capacitance, which stops
+       code 3 from starting at slow_hot. Listed in ``signoff/pending``.
+     - Lock and weak benches at slow_hot; ``make bands``.
+   * - C2
+     - The 107 pH choke and the 0.3 pF coupling capacitor resonate near
+       28 GHz, so the pair's fundamental, about three times its I3, reaches
+       the Colpitts emitters almost unattenuated.
+     - purity unproven
+     - Not changed. The purity rows are run at every corner, and the
+       fundamental at the output stayed 40 dB or more under the carrier in
+       every locked run of the band search.
+     - purity_fundamental and purity_second rows at every corner.
+   * - C3
+     - The pair's current pulses reach about 29 mA in an Nx=4 device, above
+       the model's 3 mA per emitter, so I3 is extrapolated.
+     - minor
+     - Not changed: Nx=6 and 8 were tried and gave less I3 at tt, slow_hot
+       and fast_cold with the choke retuned (pair with its emitters held,
+       exploratory runs, not kept). Stated in ``doc/corner_budget.rst``.
+     - pair bench.
+   * - C4
+     - The tail devices Q9 and Q10 sit near 0.4 V collector-emitter at
+       slow_cold, the lower end of the model's range.
+     - minor
+     - None within 1.5 V. Their collector-emitter voltages are among the
+       stress figures of every RF bench.
+     - ``vce_peak_v`` probes of Q9A, Q9B, Q10A and Q10B.

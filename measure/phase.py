@@ -13,10 +13,12 @@ SETTLE         = 5e-9      # s, from the input to the lock window
 WINDOW         = 4e-9      # s, lock window
 MIN_FREERUN    = 0.2       # V peak, free-running differential tank
 MAX_PHASE_PP   = 10.0      # deg, locked phase peak to peak
+SETTLED        = 5.0       # deg, either side of the final phase
+HOLD           = 1e-9      # s, least settled stretch at the end of a run
 RIPPLE         = 100e6     # Hz, supply ripple
 
 Slices = namedtuple("Slices", "centre phase_deg amplitude")
-Lock = namedtuple("Lock", "locked phase_pp_deg amp3_v")
+Lock = namedtuple("Lock", "locked phase_pp_deg amp3_v phase_deg")
 Ripple = namedtuple("Ripple", "phase_pk_deg drift_deg")
 
 
@@ -63,7 +65,8 @@ def locked(t, out, inp, f_in, t_start, freerun_amp, window=WINDOW, t_input=0.0):
     Locked needs a free-running tank amplitude (freerun_amp, V peak, from
     its own run) of at least MIN_FREERUN, and a phase that moves less than
     MAX_PHASE_PP peak to peak. Slices longer than one input period would
-    hide a pulled oscillator whose beat period equals the slice.
+    hide a pulled oscillator whose beat period equals the slice. The phase
+    given is the circular mean over the window, from -180 to 180 degrees.
     """
     if t_start < t_input + SETTLE - 1e-15:
         raise MeasureError(f"lock window starts {(t_start - t_input) * 1e9:.3g} ns "
@@ -71,7 +74,43 @@ def locked(t, out, inp, f_in, t_start, freerun_amp, window=WINDOW, t_input=0.0):
     slices = phase_slices(t, out, inp, f_in, t_start, whole_periods(window, f_in))
     phase_pp = float(np.ptp(slices.phase_deg))
     verdict = freerun_amp >= MIN_FREERUN and phase_pp < MAX_PHASE_PP
-    return Lock(bool(verdict), phase_pp, float(slices.amplitude.mean()))
+    mean = np.degrees(np.angle(np.exp(1j * np.radians(slices.phase_deg)).mean()))
+    return Lock(bool(verdict), phase_pp, float(slices.amplitude.mean()), float(mean))
+
+
+# ---------------------------------------------------------------------------
+# settling after the input arrives
+# ---------------------------------------------------------------------------
+
+def settle_time(slices, t_input, band=SETTLED, hold=HOLD):
+    """Time (s) from t_input until the output phase stays within band of its final value.
+
+    The final value is the phase of the last slice, and the time runs to the
+    start of the first slice from which every later slice lies within band
+    (deg) of it. The phase is unwrapped along the slices, so a cycle slipped
+    before lock counts as unsettled. A settled stretch shorter than hold is
+    no evidence of lock and is refused.
+    """
+    centre, phase = np.asarray(slices.centre), np.asarray(slices.phase_deg)
+    if len(centre) < 2 or len(phase) != len(centre):
+        raise MeasureError("settling needs at least two slices of phase")
+    if not (np.isfinite(centre).all() and np.isfinite(phase).all()):
+        raise MeasureError("phase or slice time is NaN or inf")
+    length = centre[1] - centre[0]
+    if length <= 0 or not np.allclose(np.diff(centre), length, rtol=1e-6, atol=0):
+        raise MeasureError("slices are not evenly spaced in time")
+    starts = centre - length / 2
+    if t_input > starts[0] + 1e-3 * length:
+        raise MeasureError(f"slices start {(t_input - starts[0]) * 1e9:.3g} ns "
+                           f"before the input at {t_input:.4g} s")
+
+    outside = np.flatnonzero(np.abs(phase - phase[-1]) > band)
+    first = outside[-1] + 1 if outside.size else 0
+    settled = starts[-1] + length - starts[first]
+    if settled < hold - 1e-3 * length:
+        raise MeasureError(f"phase holds within {band:g} degrees for only "
+                           f"{settled * 1e9:.3g} ns at the end, {hold * 1e9:g} ns needed")
+    return float(starts[first] - t_input)
 
 
 # ---------------------------------------------------------------------------

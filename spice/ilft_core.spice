@@ -3,15 +3,15 @@
 * ---------------------------------------------------------------------------
 
 * Line ends leave the core as pins: BP/BN/BT tank, EP/EN/ET oscillator
-* degeneration, CP/CN collector loads, BEP/BEN buffer degeneration, BLP/BLN
-* buffer loads.
+* degeneration, CP/CN collector loads, PCP/PCN pair collector feeds,
+* BEP/BEN buffer degeneration, BLP/BLN buffer loads.
 
-.subckt ilft_core INP INN BAND0 BAND1 VB_PAIR VB_OSC VB_BUF VB_CAS
-+ BP BN BT EP EN ET CP CN BEP BEN BLP BLN OUTP OUTN VCORE VSS
+.subckt ilft_core INP INN BAND0 BAND1 VB_PAIR VB_OSC VB_TAIL VB_BUF VB_CAS
++ BP BN BT EP EN ET CP CN PCP PCN BEP BEN BLP BLN OUTP OUTN VCORE VSS
 
-* harmonic pair into the Colpitts emitters
-xpair  INP INN VB_PAIR EP EN VSS                  ilft_pair
-xosc   BP BN BT EP EN ET CP CN VB_OSC VSS         ilft_osc
+* harmonic pair, AC-coupled into the Colpitts emitters
+xpair  INP INN VB_PAIR VB_OSC PCP PCN EP EN VSS   ilft_pair
+xosc   BP BN BT EP EN ET CP CN VB_OSC VB_TAIL VSS ilft_osc
 xbank  BP BN BAND0 BAND1 VCORE VSS                ilft_bank
 
 * output buffer from the collectors

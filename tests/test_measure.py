@@ -2,20 +2,25 @@
 # tests/test_measure.py   known-answer tests of the measure package
 # ---------------------------------------------------------------------------
 
+import contextlib
+import io
 import subprocess
 import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 
-from measure import (MeasureError, StartupFailed, all_locked,
+from measure import (MeasureError, StartupFailed, adler, all_locked,
                      components, dbc, dbm, locked, lowest_power, phase_slices, read,
-                     resample, ripple_phase, startup, worst_dbc)
+                     resample, ripple_phase, settle_time, startup, withhold, worst_dbc)
 from measure.phase import Slices, whole_periods
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import rf  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 DECKS = ("measure_tone", "measure_tone_ascii", "measure_startup")
 
@@ -306,6 +311,17 @@ class PhaseTest(unittest.TestCase):
         self.assertFalse(self.lock(out, inp, freerun_amp=0.19).locked)
         self.assertTrue(self.lock(out, inp, freerun_amp=0.2).locked)
 
+    def test_locked_phase(self):
+        out, inp = tripler(self.t)
+        self.assertAlmostEqual(self.lock(out, inp).phase_deg, np.degrees(0.4), delta=0.05)
+        self.assertAlmostEqual(self.lock(-out, inp).phase_deg, np.degrees(0.4) - 180, delta=0.05)
+
+        # a mean across the wrap at 180 degrees, where a plain mean reads near 0
+        wobble = np.radians(179.0) - 0.4 + np.radians(3) * np.sin(2 * np.pi * 0.5e9 * self.t)
+        result = self.lock(*tripler(self.t, wobble))
+        self.assertTrue(result.locked)
+        self.assertAlmostEqual(abs(result.phase_deg), 179.0, delta=0.1)
+
     def test_refusals(self):
         out, inp = tripler(self.t)
         with self.assertRaisesRegex(MeasureError, "3 ns after the input"):
@@ -314,6 +330,86 @@ class PhaseTest(unittest.TestCase):
             locked(self.t, out, inp, F_IN, 6e-9, 0.35)
         with self.assertRaisesRegex(MeasureError, "input has no component"):
             self.slices(out, 0 * inp)
+
+
+# ---------------------------------------------------------------------------
+# settling after the input arrives
+# ---------------------------------------------------------------------------
+
+class SettleTest(unittest.TestCase):
+
+    T_INPUT = 1e-9
+
+    @classmethod
+    def setUpClass(cls):
+        cls.t = simulator_times(9.2e-9)
+        cls.n_slices = whole_periods(8e-9, F_IN)
+
+    def settle(self, extra_phase, out_sign=1):
+        out, inp = tripler(self.t, extra_phase)
+        slices = phase_slices(self.t, out_sign * out, inp, F_IN, self.T_INPUT, self.n_slices)
+        return settle_time(slices, self.T_INPUT)
+
+    def even(self, phase):
+        centre = self.T_INPUT + (np.arange(len(phase)) + 0.5) / F_IN
+        return Slices(centre, np.asarray(phase, dtype=float), None)
+
+    def test_exponential(self):
+        # 60 degrees decaying in 1 ns crosses 5 degrees at ln(12) ns
+        age = np.clip(self.t - self.T_INPUT, 0, None)
+        expected = np.log(12) * 1e-9
+        for name, sign, out_sign in (("from above", 1, 1), ("from below", -1, 1),
+                                     ("swapped outputs", 1, -1)):
+            with self.subTest(name):
+                phase = sign * np.radians(60) * np.exp(-age / 1e-9)
+                self.assertAlmostEqual(self.settle(phase, out_sign), expected,
+                                       delta=0.6 / F_IN)
+
+    def test_slipped_cycles(self):
+        # free-running 1 GHz away for 2 ns, then locked at once
+        age = np.clip(self.t - self.T_INPUT, 0, 2e-9)
+        self.assertAlmostEqual(self.settle(2 * np.pi * 1e9 * age), 2e-9, delta=1.5 / F_IN)
+
+    def test_stays_not_enters(self):
+        # inside the band early, out again at slice 50, settled from slice 51 on
+        phase = np.zeros(300)
+        phase[:10] = 40.0
+        phase[50] = -6.0
+        phase[120] = 4.9
+        self.assertAlmostEqual(settle_time(self.even(phase), self.T_INPUT), 51 / F_IN,
+                               delta=1e-15)
+        phase[50] = 6.0
+        self.assertAlmostEqual(settle_time(self.even(phase), self.T_INPUT), 51 / F_IN,
+                               delta=1e-15)
+
+    def test_final_value(self):
+        # settled at 100 degrees, with an early dwell near 0 that must not count
+        phase = np.full(300, 100.0)
+        phase[:80] = 2.0
+        self.assertAlmostEqual(settle_time(self.even(phase), self.T_INPUT), 80 / F_IN,
+                               delta=1e-15)
+        self.assertAlmostEqual(settle_time(self.even(np.full(300, 7.0)), self.T_INPUT), 0.0,
+                               delta=1e-15)
+
+    def test_refusals(self):
+        beat = 360 * 0.5e9 * np.arange(300) / F_IN
+        late = np.zeros(300)
+        late[:280] = 30.0
+        broken = np.zeros(300)
+        broken[7] = np.nan
+        uneven = self.even(np.zeros(300))
+        uneven = Slices(uneven.centre * np.linspace(1, 1.01, 300), uneven.phase_deg, None)
+        cases = [
+            ("beat", self.even(beat), self.T_INPUT, "for only"),
+            ("settled late", self.even(late), self.T_INPUT, "for only 0.778 ns"),
+            ("one slice", self.even([0.0]), self.T_INPUT, "at least two slices"),
+            ("nan", self.even(broken), self.T_INPUT, "NaN"),
+            ("uneven", uneven, self.T_INPUT, "not evenly spaced"),
+            ("input late", self.even(np.zeros(300)), self.T_INPUT + 0.5e-9, "before the input"),
+        ]
+        for name, slices, t_input, message in cases:
+            with self.subTest(name), self.assertRaisesRegex(MeasureError, message):
+                settle_time(slices, t_input)
 
 
 # ---------------------------------------------------------------------------
@@ -419,6 +515,209 @@ class WorstTest(unittest.TestCase):
                     helper([])
                 with self.assertRaisesRegex(MeasureError, "NaN"):
                     helper([1.0, float("nan")])
+
+    def test_withhold(self):
+        run = {"locked": 1, "phase_pp_deg": 2.0, "phase_deg": 30.0, "pout_dbm": -5.0,
+               "fund_dbc": -50.0, "h2_dbc": -48.9, "lock_time_ns": 11.0, "vce_peak_v": 1.4}
+        shown, held = withhold(run)
+        self.assertEqual(shown, run)
+        self.assertEqual(held, [])
+
+        run["locked"] = 0
+        shown, held = withhold(run)
+        self.assertEqual(list(shown), ["locked", "phase_pp_deg", "vce_peak_v"])
+        self.assertEqual(held, ["phase_deg", "pout_dbm", "fund_dbc", "h2_dbc", "lock_time_ns"])
+        self.assertEqual(run["h2_dbc"], -48.9)
+
+    def test_withhold_refusals(self):
+        for name, run, message in (("no verdict", {"h2_dbc": -48.9}, "no lock verdict"),
+                                   ("nan", {"locked": float("nan")}, "not 0 or 1"),
+                                   ("two", {"locked": 2}, "not 0 or 1")):
+            with self.subTest(name), self.assertRaisesRegex(MeasureError, message):
+                withhold(run)
+
+
+# ---------------------------------------------------------------------------
+# lock range by Adler's equation
+# ---------------------------------------------------------------------------
+
+def adler_phases(frequencies, centre, half_width, phase0_deg, branch=1):
+    """Locked phases (deg) on one branch of sin(phi - phi0) = (f - fc) / h."""
+    turn = np.degrees(np.arcsin((np.asarray(frequencies) - centre) / half_width))
+    return phase0_deg + (turn if branch > 0 else 180 - turn)
+
+
+class AdlerTest(unittest.TestCase):
+
+    POINTS = np.array([76.0e9, 77.1e9, 78.0e9])
+
+    def test_three_points(self):
+        for branch in (1, -1):
+            for phase0 in (40.0, -170.0):
+                with self.subTest(branch=branch, phase0=phase0):
+                    phases = adler_phases(self.POINTS, 76.55e9, 1.73e9, phase0, branch)
+                    wrapped = (phases + 180) % 360 - 180
+                    fit = adler(self.POINTS, wrapped, [1, 1, 1])
+                    self.assertAlmostEqual(fit.centre, 76.55e9, delta=1e6)
+                    self.assertAlmostEqual(fit.half_width, 1.73e9, delta=1e6)
+                    self.assertAlmostEqual(fit.low, 74.82e9, delta=1e6)
+                    self.assertAlmostEqual(fit.high, 78.28e9, delta=1e6)
+                    turn = np.sin(np.radians(wrapped - fit.phase0_deg))
+                    np.testing.assert_allclose(turn, (self.POINTS - 76.55e9) / 1.73e9,
+                                               atol=1e-6)
+
+    def test_order_of_points(self):
+        phases = adler_phases(self.POINTS, 77.0e9, 1.2e9, 10.0)
+        forward = adler(self.POINTS, phases, [1, 1, 1])
+        backward = adler(self.POINTS[::-1], phases[::-1], [1, 1, 1])
+        self.assertAlmostEqual(forward.centre, 77.0e9, delta=1e6)
+        self.assertAlmostEqual(forward.half_width, 1.2e9, delta=1e6)
+        self.assertAlmostEqual(backward.centre, forward.centre, delta=1e3)
+        self.assertAlmostEqual(backward.half_width, forward.half_width, delta=1e3)
+
+    def test_least_squares(self):
+        frequencies = np.linspace(75.5e9, 78.0e9, 6)
+        noise = np.random.default_rng(3).uniform(-0.3, 0.3, 6)
+        phases = adler_phases(frequencies, 76.55e9, 1.73e9, 40.0) + noise
+        fit = adler(frequencies, phases, [1] * 6)
+        self.assertAlmostEqual(fit.centre, 76.55e9, delta=30e6)
+        self.assertAlmostEqual(fit.half_width, 1.73e9, delta=30e6)
+
+    def test_refusals(self):
+        phases = adler_phases(self.POINTS, 76.55e9, 1.73e9, 40.0)
+        four = np.append(self.POINTS, 76.5e9)
+        cases = [
+            ("two points", self.POINTS[:2], phases[:2], [1, 1], "needs three"),
+            ("lengths", self.POINTS, phases[:2], [1, 1, 1], "2 phases"),
+            ("nan phase", self.POINTS, [phases[0], np.nan, phases[2]], [1, 1, 1], "NaN"),
+            ("nan frequency", [76.0e9, np.nan, 78.0e9], phases, [1, 1, 1], "NaN"),
+            ("unlocked", self.POINTS, phases, [1, 1, 0], "78 GHz is not locked"),
+            ("one way", self.POINTS, phases[[0, 2, 1]], [1, 1, 1], "one way"),
+            ("same phase", self.POINTS, [40.0, 40.0, 40.0], [1, 1, 1], "too close"),
+            ("misfit", four, np.append(phases, 90.0), [1] * 4, "miss Adler"),
+        ]
+        for name, frequencies, values, verdicts, message in cases:
+            with self.subTest(name), self.assertRaisesRegex(MeasureError, message):
+                adler(frequencies, values, verdicts)
+
+
+# ---------------------------------------------------------------------------
+# benches on stand-in runs
+# ---------------------------------------------------------------------------
+
+def stand_in(f_out, locked=1, h2_dbc=-48.9, pout_dbm=-5.0, vce=1.4, phase=30.0):
+    return {"locked": locked, "phase_pp_deg": 2.0 if locked else 2670.0, "phase_deg": phase,
+            "freerun_v": 0.38, "pout_dbm": pout_dbm, "fund_dbc": h2_dbc - 3,
+            "h2_dbc": h2_dbc, "power_mw": 92.5, "vce_peak_v": vce, "lv_vmax_v": 1.1,
+            "q1_vbc_fwd_v": 0.2, "pair_vce_min_v": 0.6}
+
+
+class AdlerCore:
+    """Lock and phase of an oscillator that follows Adler's equation, in output GHz."""
+
+    def __init__(self, centre, half_width, bend=0.0):
+        self.centre, self.half_width, self.bend = centre, half_width, bend
+        self.runs = []
+
+    def __call__(self, name, code, f_in, pin_dbm, freerun=None, settle=False):
+        f_out = 3 * f_in
+        self.runs.append(f_out)
+        detune = (f_out - self.centre) / self.half_width
+        if abs(detune) >= 1:
+            return stand_in(f_out, locked=0, phase=0.0)
+        # bend pulls the phase off the sine, so the fit misses the edges
+        return stand_in(f_out, phase=40 + np.degrees(np.arcsin(detune)) + self.bend * detune ** 2)
+
+
+class BenchTest(unittest.TestCase):
+
+    # a found edge is the middle of a locked and an unlocked run at most 0.1 GHz apart
+    EDGE = 0.05 + 1e-9
+
+    def bench(self, function, driven):
+        stdout, stderr = io.StringIO(), io.StringIO()
+        with mock.patch.object(rf, "driven", driven), \
+                mock.patch.object(rf, "band_code", lambda corner: 1), \
+                contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+            function("tt")
+        figures = dict(line.split(" = ") for line in stdout.getvalue().splitlines())
+        return {name: float(value) for name, value in figures.items()}, stderr.getvalue()
+
+    def test_function_unlocked(self):
+        figures, error = self.bench(rf.function_bench,
+                                    lambda *args, **kwargs: stand_in(77.1e9, locked=0))
+        self.assertEqual(figures["locked"], 0)
+        for name in ("h2_dbc", "fund_dbc", "pout_dbm", "lock_time_ns"):
+            self.assertNotIn(name, figures)
+        self.assertIn("vce_peak_v", figures)
+        self.assertRegex(error, r"locked = 0 \(phase moved 2670 degrees.*h2_dbc")
+
+    def test_weak_unlocked(self):
+        figures, _ = self.bench(rf.weak_bench, lambda *args, **kwargs: stand_in(77e9, locked=0))
+        self.assertEqual(figures["locked"], 0)
+        self.assertNotIn("pout_dbm", figures)
+
+    def test_lock_worst_of_three(self):
+        levels = {76.0e9: (-40.0, -6.0, 1.3), 77.1e9: (-50.0, -5.0, 1.5), 78.0e9: (-45.0, -7.0, 1.4)}
+        for order in (1, -1):
+            with self.subTest(order=order):
+                table = dict(zip(levels, list(levels.values())[::order]))
+
+                def driven(name, code, f_in, pin_dbm, freerun=None, settle=False):
+                    h2, pout, vce = table[round(3 * f_in / 1e8) * 1e8]
+                    return stand_in(3 * f_in, h2_dbc=h2, pout_dbm=pout, vce=vce)
+
+                figures, _ = self.bench(rf.lock_bench, driven)
+                self.assertEqual(figures["locked"], 1)
+                self.assertEqual(figures["h2_dbc"], -40.0)
+                self.assertEqual(figures["fund_dbc"], -43.0)
+                self.assertEqual(figures["pout_min_dbm"], -7.0)
+                self.assertEqual(figures["vce_peak_v"], 1.5)
+
+    def test_lock_one_unlocked(self):
+        for missed in (76.0e9, 78.0e9):
+            with self.subTest(missed=missed):
+                def driven(name, code, f_in, pin_dbm, freerun=None, settle=False):
+                    return stand_in(3 * f_in, locked=int(abs(3 * f_in - missed) > 1e6))
+
+                figures, error = self.bench(rf.lock_bench, driven)
+                self.assertEqual(figures["locked"], 0)
+                for name in ("h2_dbc", "fund_dbc", "pout_min_dbm"):
+                    self.assertNotIn(name, figures)
+                prefix = f"f{missed / 1e8:.0f}_"
+                self.assertNotIn(prefix + "h2_dbc", figures)
+                self.assertEqual(figures[prefix + "locked"], 0)
+                self.assertIn("f771_h2_dbc", figures)
+                self.assertIn("vce_peak_v", figures)
+                self.assertIn(f"not locked at {missed / 1e9:.1f} GHz", error)
+
+    def test_model_edges(self):
+        core = AdlerCore(76.55e9, 1.73e9)
+        figures, _ = self.bench(rf.model_bench, core)
+        self.assertAlmostEqual(figures["adler_centre_ghz"], 76.55, delta=0.001)
+        self.assertAlmostEqual(figures["adler_half_ghz"], 1.73, delta=0.001)
+        self.assertAlmostEqual(figures["tr_low_ghz"], 74.82, delta=self.EDGE)
+        self.assertAlmostEqual(figures["tr_high_ghz"], 78.28, delta=self.EDGE)
+        self.assertEqual(figures["edge_runs"], 7)
+
+    def test_model_edges_off_fit(self):
+        for bend, runs in ((10.0, 11), (-10.0, 14), (-25.0, 19)):
+            with self.subTest(bend=bend):
+                core = AdlerCore(76.55e9, 1.73e9, bend)
+                figures, _ = self.bench(rf.model_bench, core)
+                self.assertGreater(abs(figures["adler_centre_ghz"] - 76.55), 0.15)
+                self.assertAlmostEqual(figures["tr_low_ghz"], 74.82, delta=self.EDGE)
+                self.assertAlmostEqual(figures["tr_high_ghz"], 78.28, delta=self.EDGE)
+                self.assertLessEqual(figures["edge_runs"], runs)
+                self.assertEqual(figures["edge_runs"], len(set(core.runs)))
+
+    def test_strides(self):
+        steps = rf.strides(0.1)
+        self.assertEqual([next(steps) for _ in range(5)], [0.1, 0.2, 0.4, 0.8, 1.6])
+
+    def test_model_never_unlocks(self):
+        with self.assertRaisesRegex(rf.BenchError, "widen the search"):
+            self.bench(rf.model_bench, AdlerCore(77.0e9, 20e9))
 
 
 # ---------------------------------------------------------------------------

@@ -13,25 +13,25 @@ C {devices/iopin.sym} 0 -180 0 0 {name=p5 lab=VCORE}
 C {devices/iopin.sym} 0 -150 0 0 {name=p6 lab=VSS}
 
 T {bit 0} 200 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C0P model=cap_cmim w=2.35e-6 l=2.35e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C0P model=cap_cmim w=2.85e-6 l=2.85e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 1 {name=l1 lab=BP}
 C {devices/lab_pin.sym} 200 30 0 1 {name=l2 lab=S0P}
-T {8 fF: 1.6 GHz step against the off switch} 220 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C0N model=cap_cmim w=2.35e-6 l=2.35e-6 m=1 spiceprefix=X}
+T {12 fF: 1.9 GHz step against the off switch} 220 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C0N model=cap_cmim w=2.85e-6 l=2.85e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 1 {name=l3 lab=BN}
 C {devices/lab_pin.sym} 500 30 0 1 {name=l4 lab=S0N}
 T {matches C0P} 520 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 330 150 0 0 {name=M0 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.18p ad=4.18p ps=25.84u pd=25.84u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 330 150 0 0 {name=M0 l=0.13u w=29u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.06p ad=6.06p ps=37.5u pd=37.5u}
 C {devices/lab_pin.sym} 350 120 0 1 {name=l5 lab=S0P}
 C {devices/lab_pin.sym} 310 150 0 0 {name=l6 lab=G0}
 C {devices/lab_pin.sym} 350 180 0 1 {name=l7 lab=S0N}
 C {devices/lab_pin.sym} 350 150 0 1 {name=l8 lab=VSS}
-T {20/0.13: 48 ohm at tt, Ron x Coff balanced for lock range} 370 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 150 250 0 0 {name=R0G w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {29/0.13: 33 ohm at tt, Ron x Coff balanced for lock range} 370 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 150 250 0 0 {name=R0G w=0.5e-6 l=4.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 150 220 0 1 {name=l9 lab=BAND0}
 C {devices/lab_pin.sym} 150 280 0 1 {name=l10 lab=G0}
-T {5 kohm with R0S: gate at 0.95 of BAND} 170 240 0 0 0.2 0.2 {}
+T {2.4 kohm with R0S: gate at 0.976 of BAND, 30 mV under the 1.2 V rating at tt} 170 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 350 250 0 0 {name=R0P w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 350 220 0 1 {name=l11 lab=S0P}
 C {devices/lab_pin.sym} 350 280 0 1 {name=l12 lab=VCH}
@@ -42,22 +42,22 @@ C {devices/lab_pin.sym} 500 280 0 1 {name=l14 lab=VCH}
 T {matches R0P} 520 240 0 0 0.2 0.2 {}
 
 T {bit 1} 800 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1P model=cap_cmim w=3.3e-6 l=3.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1P model=cap_cmim w=4.05e-6 l=4.05e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l15 lab=BP}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l16 lab=S1P}
-T {16 fF: twice the step of bit 0} 820 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=C1N model=cap_cmim w=3.3e-6 l=3.3e-6 m=1 spiceprefix=X}
+T {25 fF: twice the step of bit 0} 820 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=C1N model=cap_cmim w=4.05e-6 l=4.05e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l17 lab=BN}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l18 lab=S1N}
 T {matches C1P} 1120 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 930 150 0 0 {name=M1 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.98p ad=7.98p ps=48.9u pd=48.9u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 930 150 0 0 {name=M1 l=0.13u w=58u ng=23 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=11.6p ad=11.6p ps=71.0u pd=71.0u}
 C {devices/lab_pin.sym} 950 120 0 1 {name=l19 lab=S1P}
 C {devices/lab_pin.sym} 910 150 0 0 {name=l20 lab=G1}
 C {devices/lab_pin.sym} 950 180 0 1 {name=l21 lab=S1N}
 C {devices/lab_pin.sym} 950 150 0 1 {name=l22 lab=VSS}
 T {twice M0, same branch Q} 970 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 750 250 0 0 {name=R1G w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 750 250 0 0 {name=R1G w=0.5e-6 l=4.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 750 220 0 1 {name=l23 lab=BAND1}
 C {devices/lab_pin.sym} 750 280 0 1 {name=l24 lab=G1}
 T {matches R0G} 770 240 0 0 0.2 0.2 {}
@@ -87,16 +87,16 @@ C {devices/lab_pin.sym} 650 370 0 1 {name=l49 lab=G1}
 C {devices/lab_pin.sym} 650 430 0 1 {name=l50 lab=VSS}
 T {matches C0G} 670 390 0 0 0.2 0.2 {}
 
-T {channel bias near 0.15 V} 200 580 0 0 0.3 0.3 {}
-T {Holding the channel above ground keeps the gate-to-channel voltage with RF under 1.2 V.} 200 600 0 0 0.2 0.2 {}
+T {channel bias near 0.05 V} 200 580 0 0 0.3 0.3 {}
+T {Holding the channel just above ground keeps the gate-to-channel voltage with RF under 1.2 V.} 200 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 700 0 0 {name=RD1 w=0.5e-6 l=262.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 670 0 1 {name=l29 lab=VCORE}
 C {devices/lab_pin.sym} 300 730 0 1 {name=l30 lab=VCH}
 T {135 kohm} 320 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 700 0 0 {name=RD2 w=0.5e-6 l=28.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 700 0 0 {name=RD2 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 500 670 0 1 {name=l31 lab=VCH}
 C {devices/lab_pin.sym} 500 730 0 1 {name=l32 lab=VSS}
-T {15 kohm: 0.15 V from 1.5 V at 10 uA} 520 690 0 0 0.2 0.2 {}
+T {5 kohm: 0.05 V from 1.5 V, the most gate drive the 1.2 V rating allows} 520 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 700 0 0 {name=CD model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 670 0 1 {name=l33 lab=VCH}
 C {devices/lab_pin.sym} 700 730 0 1 {name=l34 lab=VSS}

@@ -15,36 +15,37 @@ C {devices/iopin.sym} 0 -150 0 0 {name=p6 lab=ET}
 C {devices/iopin.sym} 0 -120 0 0 {name=p7 lab=CP}
 C {devices/iopin.sym} 0 -90 0 0 {name=p8 lab=CN}
 C {devices/ipin.sym} 0 -60 0 0 {name=p9 lab=VB_OSC}
-C {devices/iopin.sym} 0 -30 0 0 {name=p10 lab=VSS}
+C {devices/ipin.sym} 0 -30 0 0 {name=p11 lab=VB_TAIL}
+C {devices/iopin.sym} 0 0 0 0 {name=p10 lab=VSS}
 
-C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=5}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l1 lab=CP}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l2 lab=BP}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l3 lab=EP}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l4 lab=VSS}
-T {Nx=4: 6 to 10 mA, 2.5 mA per finger at peak fT} 440 -60 0 0 0.2 0.2 {}
+T {Nx=5: 5 to 8 mA, rb low enough to start every code at slow_hot} 440 -60 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=5}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l5 lab=CN}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l6 lab=BN}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l7 lab=EN}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l8 lab=VSS}
 T {matches Q1} 740 -60 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 250 200 0 0 {name=C2P model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 200 0 0 {name=C2P model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 170 0 1 {name=l9 lab=EP}
 C {devices/lab_pin.sym} 250 230 0 1 {name=l10 lab=VSS}
-T {150 fF: emitter swing under 0.1 V} 270 190 0 0 0.2 0.2 {}
+T {100 fF: with the degeneration line, sets the negative resistance} 270 190 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 550 200 0 0 {name=C2N model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 550 200 0 0 {name=C2N model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 550 170 0 1 {name=l11 lab=EN}
 C {devices/lab_pin.sym} 550 230 0 1 {name=l12 lab=VSS}
 T {matches C2P} 570 190 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 850 200 0 0 {name=RT w=1e-6 l=9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 850 200 0 0 {name=RT w=0.5e-6 l=18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 850 170 0 1 {name=l13 lab=BP}
 C {devices/lab_pin.sym} 850 230 0 1 {name=l14 lab=BN}
-T {2.4 kohm across the tank: lowers Q for lock range} 870 190 0 0 0.2 0.2 {}
+T {9.4 kohm across the tank: damps the widest swing} 870 190 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 250 400 0 0 {name=RB w=2e-6 l=2.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 250 370 0 1 {name=l15 lab=VB_OSC}
@@ -52,10 +53,18 @@ C {devices/lab_pin.sym} 250 430 0 1 {name=l16 lab=BT}
 T {300 ohm: damps the common-mode tank} 270 390 0 0 0.2 0.2 {}
 T {A decoupled centre tap would let the tank run in common mode.} 270 410 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 550 400 0 0 {name=RE w=2e-6 l=0.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 550 370 0 1 {name=l17 lab=ET}
-C {devices/lab_pin.sym} 550 430 0 1 {name=l18 lab=VSS}
-T {140 ohm: 3 mA tail per side, common-mode damping} 570 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 550 400 0 0 {name=Q10A model=npn13G2 spiceprefix=X Nx=7}
+C {devices/lab_pin.sym} 570 370 0 1 {name=l17 lab=ET}
+C {devices/lab_pin.sym} 530 400 0 0 {name=l35 lab=VB_TAIL}
+C {devices/lab_pin.sym} 570 430 0 1 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 570 400 0 1 {name=l36 lab=VSS}
+T {Nx=7 at the PTAT replica density: 5 to 8 mA} 590 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 750 400 0 0 {name=Q10B model=npn13G2 spiceprefix=X Nx=7}
+C {devices/lab_pin.sym} 770 370 0 1 {name=l37 lab=ET}
+C {devices/lab_pin.sym} 730 400 0 0 {name=l38 lab=VB_TAIL}
+C {devices/lab_pin.sym} 770 430 0 1 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 770 400 0 1 {name=l40 lab=VSS}
+T {matches Q10A. A current tail keeps the swing from growing with the gain.} 790 390 0 0 0.2 0.2 {}
 
 T {estimated wire loads} 0 520 0 0 0.25 0.25 {}
 C {devices/capa.sym} 100 600 0 0 {name=CW1 value=5f lvs_ignore=true}

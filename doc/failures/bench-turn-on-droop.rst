@@ -29,9 +29,10 @@ buffer was not the cause.
 Fix
 ---
 
-The lock window now starts 12 ns after the input and ends 16 ns after it,
-where VCORE passes its minimum and moves by only 2 to 3 mV. The free-running
-amplitude is taken from 2.5 to 3.5 ns, before the input. The supply-ripple
-bench runs twice with opposite ripple and takes half the difference, which
-removes the common recovery. The droop itself remains, and the datasheet
-states it as a turn-on transient of the macro.
+The lock window first moved to 12 to 16 ns after the input, where VCORE
+passed its minimum. The droop itself is now gone: the pair runs from a tail
+source, so its DC current is the same at 0, -3 and -6 dBm (pair bench), and
+VCORE moves by 0.4 to 5 mV across the lock window, which now opens 5 ns
+after the input (read from the raw files of the band search at every
+corner; the lock, function and weak benches print it as ``vcore_move_mv``). The supply-ripple bench still runs twice with opposite ripple and
+takes half the difference.

@@ -1,0 +1,712 @@
+# ---------------------------------------------------------------------------
+# ilft_core.tcl   Magic layout of the ILFT drawn core
+# ---------------------------------------------------------------------------
+
+# ---------------------------------------------------------------- sizes
+
+# npn13G2: emitters, each a kit cell of Nx=1. cmim: side. rppd: w, l and
+# straight segments in series. nmos: w, l and fingers (ng). um. A cap or
+# npn13G2 listed once stands for its mirrored partner too.
+set sizes {
+    osc/Q1    npn   5     -      -
+    osc/C2P   cmim  8     -      -
+    osc/RT    rppd  0.5   18     1
+    osc/RB    rppd  2     2      1
+    osc/Q10A  npn   7     -      -
+    osc/Q10B  npn   7     -      -
+    bank/C0P  cmim  2.85  -      -
+    bank/C1P  cmim  4.05  -      -
+    bank/M0   nmos  29    0.13   12
+    bank/M1   nmos  58    0.13   23
+    bank/R0P  rppd  0.5   19     1
+    bank/R1P  rppd  0.5   19     1
+    bank/R0G  rppd  0.5   4.5    1
+    bank/R1G  rppd  0.5   4.5    1
+    bank/R0S  rppd  0.5   194    12
+    bank/R1S  rppd  0.5   194    12
+    bank/C0G  cmim  8.2   -      -
+    bank/C1G  cmim  8.2   -      -
+    bank/RD1  rppd  0.5   262.5  16
+    bank/RD2  rppd  0.5   9.5    1
+    bank/CD   cmim  18    -      -
+    buf/C1    cmim  5     -      -
+    buf/R1    rppd  0.5   2      1
+    buf/Q5    npn   4     -      -
+    buf/Q7    npn   8     -      -
+    buf/R3    rppd  20    1      1
+    buf/C3    cmim  12    -      -
+    buf/C5    cmim  3.2   -      -
+    buf/C7    cmim  20    -      -
+    buf/C8    cmim  10    -      -
+    pair/Q3   npn   4     -      -
+    pair/Q9A  npn   7     -      -
+    pair/Q9B  npn   7     -      -
+    pair/CT   cmim  20    -      -
+    pair/C3   cmim  11.5  -      -
+    pair/R3   rppd  0.5   3.7    1
+    pair/CCP  cmim  14    -      -
+    pair/C5   cmim  26    -      -
+}
+
+set pitch   5.8       ;# kit npn13G2 cells share their substrate rings
+set xq      17.0      ;# centre of the innermost npn13G2 column
+set cascode 4         ;# Q7 (Q8) cells in one row
+set tails   5         ;# Q9 and Q10 cells in one row
+set margin  2.5       ;# between device groups
+
+# ---------------------------------------------------------------- set-up
+
+drc off
+locking disable
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+
+foreach {name model a b n} $sizes {
+    set size($name) [list $model $a $b $n]
+}
+set size(npn) {npn - - -}
+
+proc a {name} {lindex $::size($name) 1}
+proc b {name} {lindex $::size($name) 2}
+proc n {name} {lindex $::size($name) 3}
+
+# Extents of the generated devices: a cap_cmim's Metal5 plate and TopMetal1
+# top (half sides), an upright rppd's segment, half height and half width
+# with its guard ring, the offset of its terminals, an nmos guard ring and
+# its finger width.
+proc plate {name} {expr {[a $name] / 2.0 + 0.6}}
+proc top   {name} {expr {[a $name] / 2.0 - 0.2}}
+proc rlen  {name} {expr {round(double([b $name]) / [n $name] / 0.005) * 0.005}}
+proc rhalf {name} {expr {[rlen $name] / 2.0 + 1.17}}
+proc rwide {name} {expr {([n $name] - 1) * ([a $name] + 0.48) / 2.0 + [a $name] / 2.0 + 0.74}}
+proc rpad  {name} {expr {[rlen $name] / 2.0 + 0.28}}
+proc mhalf {name} {expr {[n $name] / 2.0 * ([b $name] + 0.38) + 0.69}}
+proc mtall {name} {expr {[finger $name] / 2.0 + 0.77}}
+proc finger {name} {expr {round(double([a $name]) / [n $name] / 0.01) * 0.01}}
+
+# ---------------------------------------------------------------- drawing
+
+load ilft_core -silent
+set drawn ilft_core
+
+# Every shape is given for the P half (x <= 0) and drawn with its mirror
+# image, so the two halves stay alike. Shapes of a device on the axis are
+# drawn once, inside single.
+set mirrored 1
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    paint_box $layer $x1 $y1 $x2 $y2
+    if {$::mirrored} {
+        paint_box $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
+    }
+}
+
+proc single {body} {
+    set ::mirrored 0
+    uplevel 1 $body
+    set ::mirrored 1
+}
+
+proc hwire {layer width x1 x2 y} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire {layer width x y1 y2} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# via stack between metal levels (6 and 7 are TopMetal1 and 2), centred
+# on x y. TopVia1 is kept to one cut, so that TopMetal1 encloses it by
+# 0.42 um (TV1.d).
+proc via {from to x y {w 0.6} {h 0.6}} {
+    for {set level $from} {$level < $to} {incr level} {
+        set cw [expr {max($w, 0.4) / 2.0}]
+        set ch [expr {max($h, 0.4) / 2.0}]
+        switch $level {
+            5 { set cw 0.45; set ch 0.45 }
+            6 { set cw [expr {max($cw, 1.0)}]; set ch [expr {max($ch, 1.0)}] }
+        }
+        rect via$level [expr {$x - $cw}] [expr {$y - $ch}] [expr {$x + $cw}] [expr {$y + $ch}]
+    }
+    if {$to == 6} {
+        rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+    }
+}
+
+# port label, with the N name at the mirrored place
+proc pin {layer x y name {image ""}} {
+    foreach xx [list $x [expr {-$x}]] text [list $name $image] {
+        if {$text ne ""} {
+            box $xx $y $xx $y
+            label $text c $layer
+            port make
+        }
+    }
+}
+
+# ---------------------------------------------------------------- devices
+
+# Each size is generated once, in a scratch cell, and placed by its centre.
+proc generate {name} {
+    lassign $::size($name) model a b n
+    if {$model eq "npn"} {
+        return npn13G2
+    }
+    if {[info exists ::made($::size($name))]} {
+        return $::made($::size($name))
+    }
+    load scratch -silent
+    box 0 0 0 0
+    switch $model {
+        cmim { magic::gencell sg13g2::cap_cmim proto w $a l $a }
+        rppd { magic::gencell sg13g2::rppd proto w $a l [format %.3f [rlen $name]] nx $n bar 0 }
+        nmos { magic::gencell sg13g2::sg13_lv_nmos proto w [format %.2f [finger $name]] l $b nf $n \
+                   conn_gates 1 guard 1 viasrc 0 viadrn 0 viagate 100 }
+    }
+    select cell proto
+    set cell [lindex [what -list] 2 0 1]
+    delete
+    load $::drawn -silent
+    set ::made($::size($name)) $cell
+    return $cell
+}
+
+# A device at x y, and its mirror image (the same device, or a second
+# name) at -x y.
+proc place {names x y {orient 0}} {
+    lassign $names left right
+    if {$right eq ""} {
+        set right $left
+    }
+    box 0 0 0 0
+    getcell [generate $left] $orient child 0 0 parent $x $y
+    if {$x != 0} {
+        set image [dict get {0 h 90 90h 180 v 270 270h} $orient]
+        getcell [generate $right] $image child 0 0 parent [expr {-$x}] $y
+    }
+}
+
+# A row of npn13G2 cells outward from the inner column: Metal1 base bus
+# below, collector bus above, Metal3 emitter bus through the middle. The
+# buses of every row span the widest row.
+proc npn_row {count y} {
+    set y_base [expr {$y + $::base}]
+    set y_coll [expr {$y + $::coll}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {-($::xq + $k * $::pitch)}]
+        place npn $x $y
+        vwire metal1 1.0 $x $y_base [expr {$y - 1.1}]
+        vwire metal1 1.0 $x [expr {$y + 1.1}] $y_coll
+        via 2 3 $x $y 1.0 1.0
+    }
+    hwire metal1 0.7 -$::inner -$::outer $y_base
+    hwire metal1 0.7 -$::inner -$::outer $y_coll
+    hwire metal3 1.0 [expr {-$::xq + 0.5}] [expr {-$::last - 0.5}] $y
+}
+
+# count cells in rows of per, 10 um apart from y up (step 1) or down (-1);
+# returns the row heights
+proc npn_block {count per y step} {
+    set rows {}
+    for {set left $count} {$left > 0} {incr left -$per} {
+        npn_row [expr {min($left, $per)}] $y
+        lappend rows $y
+        set y [expr {$y + 10.0 * $step}]
+    }
+    return $rows
+}
+
+# a cap drawn as two equal halves in parallel, beside each other in y
+proc halves {name} {expr {round([a $name] / sqrt(2.0) / 0.005) * 0.005}}
+
+# Straps that join the segments of an upright rppd in series. Returns the
+# places of its two free terminals: the first segment's top, then the last
+# segment's top (even count) or bottom (odd count).
+proc series {name x y} {
+    set n [n $name]
+    set step [expr {[a $name] + 0.48}]
+    set pad [rpad $name]
+    set first [expr {$x - ($n - 1) / 2.0 * $step}]
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set x1 [expr {$first + $k * $step}]
+        set yy [expr {$k % 2 ? $y + $pad : $y - $pad}]
+        hwire metal2 0.37 [expr {$x1 - 0.18}] [expr {$x1 + $step + 0.18}] $yy
+    }
+    set last [expr {$first + ($n - 1) * $step}]
+    return [list $first [expr {$y + $pad}] $last [expr {$n % 2 ? $y - $pad : $y + $pad}]]
+}
+
+# ---------------------------------------------------------------- floorplan
+
+# columns (P half); the pair's row keeps a free column for its base feeds
+set row     [expr {max([a osc/Q1], [a pair/Q3] + 1, [a buf/Q5], $cascode, $tails)}]
+set last    [expr {$xq + ($row - 1) * $pitch}]
+set inner   [expr {$xq - 0.975}]               ;# bus ends at the cells' strips
+set outer   [expr {$last + 0.975}]
+set xo      [expr {$last + 3.35}]              ;# outer edge of the npn rows
+set xs      [expr {-($xo + 1.0)}]              ;# stacks beside the rows
+set xe      [expr {-($outer + 0.5)}]           ;# joins at the outer bus ends
+set xj      [expr {-($xq - 3.6)}]              ;# joins at the inner bus ends
+set xcap    [expr {-($xo + $margin + 0.5)}]    ;# inner edge of the outer caps
+set size(pair/CT/2) [list cmim [halves pair/CT] - -]
+set widest  [expr {2 * max([plate osc/C2P], [plate buf/C1], [plate buf/C3], [plate buf/C5], \
+                           [plate pair/CCP], [plate pair/CT/2])}]
+set edge    [expr {$xo + 2 * $margin + 0.5 + $widest + 2.0}]
+set ring    [expr {$edge - 1.0}]               ;# centre of the substrate ring
+
+# bank columns: switches on the axis, feeds beside them, caps outside
+set x_feed0 [expr {[mhalf bank/M0] + 0.67}]
+set x_feed1 [expr {max([mhalf bank/M1] + 1.13, $x_feed0 + 2.5)}]
+set x_bank  [expr {-($x_feed1 + 0.45 + max([plate bank/C0P], [plate bank/C1P]))}]
+
+# rows of npn13G2 and the offsets of their buses
+set base    -3.95
+set coll     4.3
+set y_pair  -10.5
+set y_osc    0.0
+set y_buf   14.5
+set y_cas   24.5
+set rows_cas  [expr {([a buf/Q7] + $cascode - 1) / $cascode}]
+set rows_tail [expr {([a osc/Q10A] + $tails - 1) / $tails}]
+set rows_pair [expr {([a pair/Q9A] + $tails - 1) / $tails}]
+set y_cas2  [expr {$y_cas + 10.0 * ($rows_cas - 1)}]
+set y_et    [expr {$y_cas2 + 10.0}]
+set y_et2   [expr {$y_et + 10.0 * ($rows_tail - 1)}]
+set y_q9    [expr {$y_pair - 10.0}]
+set y_q92   [expr {$y_q9 - 10.0 * ($rows_pair - 1)}]
+
+# outer caps beside the oscillator and the pair, from the top down
+set y_cp    [expr {$y_osc + $coll}]
+set y_c2p   [expr {$y_cp - [plate buf/C1] - $margin - [plate osc/C2P]}]
+set y_ccp   [expr {$y_c2p - [plate osc/C2P] - $margin - [plate pair/CCP]}]
+set y_ct    [expr {$y_ccp - [plate pair/CCP] - $margin - [plate pair/CT/2]}]
+
+# bank and its networks under the oscillator, the pair's input caps
+# beside them
+set y_bp    [expr {$y_osc + $base}]
+set y_bit1  [expr {$y_bp - [a osc/RT] / 2.0 - 0.74 - 1.5 - max([mtall bank/M1], [plate bank/C1P])}]
+set y_bit0  [expr {$y_bit1 - max([mtall bank/M1], [plate bank/C1P]) - 1.5 - max([mtall bank/M0], [plate bank/C0P])}]
+set y_feed  [expr {$y_bit0 - [mtall bank/M0] - 1.0 - max([rhalf bank/R0P], [rhalf bank/R1P])}]
+set y_c3    [expr {$y_q92 + $base - 0.35 - $margin - [plate pair/C3]}]
+set y_rowb  [expr {min($y_feed - max([rhalf bank/R0P], [rhalf bank/R1P]), \
+                       $y_c3 - [plate pair/C3], $y_ct - [plate pair/CT/2]) - $margin}]
+set y_rail  [expr {$y_rowb + 1.25}]
+set y_gate  [expr {$y_rowb + 2.6}]
+set y_rowc  [expr {$y_rowb - max(2 * [plate pair/C5], 2 * [rhalf bank/R0S], \
+                   2 * [plate bank/C0G] + $margin + 2 * [rhalf bank/R0G]) - $margin - 0.5}]
+set y_rd    [expr {$y_rowc - max([rhalf bank/RD1], [rhalf bank/RD2])}]
+set bottom  [expr {-$y_rowc + 2 * max([plate bank/CD], [rhalf bank/RD1], [rhalf bank/RD2]) + $margin + 2.0}]
+
+# base feed of the tank above the oscillator tail
+set y_rb    [expr {$y_et2 + $coll + 0.35 + $margin + [rhalf osc/RB]}]
+set top     [expr {$y_rb + [rhalf osc/RB] + $margin + 2.0}]
+
+proc outer_x {name} {expr {$::xcap - [plate $name]}}
+
+# ---------------------------------------------------------------- oscillator
+
+npn_row [a osc/Q1] $y_osc
+
+# tank resistor RT across the base buses (BP, BN), which leave on Metal4
+place osc/RT 0 $y_bp 90
+via 1 2 [expr {-$inner - 0.3}] $y_bp 0.5 0.5
+hwire metal2 0.5 [expr {-$inner - 0.3}] [expr {-[rpad osc/RT]}] $y_bp
+hwire metal1 0.7 -$outer [expr {-$outer - 1.2}] $y_bp
+via 1 4 [expr {-$outer - 0.9}] $y_bp
+hwire metal4 0.7 [expr {-$outer - 0.9}] -$edge $y_bp
+pin metal4 [expr {-$edge + 1}] $y_bp BP BN
+
+# collectors (CP, CN) onto the buffer input cap bottoms
+hwire metal1 0.7 -$outer $xs $y_cp
+via 1 5 $xs $y_cp
+set x_c1 [outer_x buf/C1]
+place buf/C1 $x_c1 $y_cp
+hwire metal5 1.0 $xs -$edge $y_cp
+pin metal5 [expr {-$edge + 1}] $y_cp CP CN
+
+# emitters (EP, EN) onto the degeneration cap top, and on Metal5 to the
+# bottom of the pair's coupling cap
+hwire metal3 1.0 [expr {-$last - 0.5}] $xs $y_osc
+vwire metal3 1.0 $xs $y_osc $y_c2p
+via 3 6 $xs $y_c2p
+set x_c2 [outer_x osc/C2P]
+place osc/C2P $x_c2 $y_c2p
+hwire metal6 1.64 $xs $x_c2 $y_c2p
+hwire metal6 2.0 $x_c2 -$edge $y_c2p
+pin metal6 [expr {-$edge + 1}] $y_c2p EP EN
+hwire metal5 1.5 [expr {$x_c2 - [plate osc/C2P]}] -$ring [expr {$y_c2p - 2.3}]
+via 1 5 -$ring [expr {$y_c2p - 2.3}] 1.0 0.8
+vwire metal5 1.0 $xs $y_c2p $y_ccp
+hwire metal5 1.0 $xs $xcap $y_ccp
+
+# tail sources Q10A and Q10B above the cascodes: collectors (ET) joined at
+# the inner ends and across the axis, bases (VB_TAIL) at the outer ends
+# and across, emitters to the ring
+set tail_rows [npn_block [a osc/Q10A] $tails $y_et 1]
+foreach y $tail_rows {
+    hwire metal1 0.7 -$inner [expr {$xj - 0.25}] [expr {$y + $coll}]
+    via 1 2 $xj [expr {$y + $coll}] 0.5 0.5
+    hwire metal1 0.7 -$outer [expr {$xe - 0.25}] [expr {$y + $base}]
+    via 1 2 $xe [expr {$y + $base}] 0.5 0.5
+    hwire metal3 1.0 [expr {-$last - 0.5}] -$ring $y
+    via 1 3 -$ring $y
+}
+vwire metal2 0.5 $xj [expr {$y_et + $coll}] [expr {$y_et2 + $coll}]
+hwire metal2 0.5 $xj 0 [expr {$y_et2 + $coll}]
+vwire metal2 0.5 $xe [expr {$y_et + $base}] [expr {$y_et2 + $base}]
+hwire metal1 0.7 -$inner [expr {$xj + 0.85}] [expr {$y_et + $base}]
+via 1 2 [expr {$xj + 0.6}] [expr {$y_et + $base}] 0.5 0.5
+hwire metal2 0.5 [expr {$xj + 0.6}] 0 [expr {$y_et + $base}]
+
+# RB (VB_OSC to BT) on the axis at the top; VB_OSC runs down Metal4 to the
+# pair's base feeds
+place osc/RB 0 $y_rb
+set x_vbo [expr {-($xq + [a pair/Q3] * $pitch)}]
+set y_vbo [expr {$y_rb - [rpad osc/RB]}]
+hwire metal2 0.4 $x_vbo 0 $y_vbo
+via 2 4 $x_vbo $y_vbo 0.5 0.4
+vwire metal4 0.6 $x_vbo [expr {$y_pair + [rpad pair/R3]}] $top
+single {
+    set yy [expr {$y_rb + [rpad osc/RB]}]
+    paint_box via2 -0.5 [expr {$yy - 0.2}] 0.5 [expr {$yy + 0.2}]
+    paint_box metal3 -0.5 $yy 0.5 $top
+    pin metal3 0 [expr {$top - 1}] BT
+    set yy [expr {$y_et2 + $coll}]
+    paint_box via2 2.8 [expr {$yy - 0.2}] 3.2 [expr {$yy + 0.2}]
+    paint_box metal3 2.8 $yy 3.2 $top
+    pin metal3 3.0 [expr {$top - 1}] ET
+    set yy [expr {$y_et + $base}]
+    paint_box via2 -6.7 [expr {$yy - 0.2}] -6.3 [expr {$yy + 0.2}]
+    paint_box metal3 -6.7 $yy -6.3 $top
+    pin metal3 -6.5 [expr {$top - 1}] VB_TAIL
+    pin metal4 $x_vbo [expr {$top - 1}] VB_OSC
+}
+
+# ---------------------------------------------------------------- bank
+
+# BP (BN) from the RT terminal down the cap tops on TopMetal1
+via 2 6 $x_bank $y_bp
+place bank/C1P $x_bank $y_bit1
+place bank/C0P $x_bank $y_bit0
+vwire metal6 1.64 $x_bank $y_bp $y_bit0
+
+# Switch on the axis, odd strips (S0P, S1P) on a Metal2 bus to the left cap
+# and even strips (S0N, S1N) to the right one. Each bus drops on Metal4 to
+# its feed resistor. Returns the gate bar's height and the x of the gate
+# contact nearest 0.7 um from the axis.
+proc bank_bit {switch cap feed y x_feed} {
+    set n [n $switch]
+    set w [finger $switch]
+    set step [expr {[b $switch] + 0.38}]
+    set half [expr {$n / 2.0 * $step}]
+    set buses [list [expr {$y - $w / 4.0}] [expr {$y + $w / 4.0}]]
+    set reach [list [expr {$half - ($n % 2 ? 0 : $step) + 0.13}] [expr {-$half - 0.13}]]
+    set plate_edge [expr {-$::x_bank - [plate $cap]}]
+    set y_pad [expr {$::y_feed + [rpad $feed]}]
+    place $switch 0 $y
+    single {
+        for {set k 0} {$k <= $n} {incr k} {
+            set x [expr {($k - $n / 2.0) * $step}]
+            set yy [lindex $buses [expr {1 - $k % 2}]]
+            paint_box via1 [expr {$x - 0.13}] [expr {$yy - 0.2}] [expr {$x + 0.13}] [expr {$yy + 0.2}]
+        }
+        foreach side {-1 1} yy $buses end $reach {
+            set xx [expr {$side * $x_feed}]
+            paint_box metal5 [expr {$side * $plate_edge}] [expr {$yy - 0.3}] $xx [expr {$yy + 0.3}]
+            paint_box metal2 $xx [expr {$yy - 0.2}] $end [expr {$yy + 0.2}]
+            foreach level {via2 via3 via4} {
+                paint_box $level [expr {$xx - 0.3}] [expr {$yy - 0.3}] [expr {$xx + 0.3}] [expr {$yy + 0.3}]
+            }
+            paint_box metal4 [expr {$xx - 0.3}] $yy [expr {$xx + 0.3}] $y_pad
+        }
+    }
+    place $feed [expr {-$x_feed}] $::y_feed
+    via 2 4 [expr {-$x_feed}] $y_pad 0.4 0.4
+    set contact [expr {(ceil(0.7 / $step - ($n % 2 ? 0 : 0.5)) + ($n % 2 ? 0 : 0.5)) * $step}]
+    return [list [expr {$y + $w / 2.0 + 0.22}] $contact]
+}
+
+lassign [bank_bit bank/M1 bank/C1P bank/R1P $y_bit1 $x_feed1] gate1 x_gate1
+lassign [bank_bit bank/M0 bank/C0P bank/R0P $y_bit0 $x_feed0] gate0 x_gate0
+
+# feed resistors to VCH
+set y_vch [expr {$y_feed - [rpad bank/R0P]}]
+hwire metal2 0.37 -$x_feed1 0 $y_vch
+
+# G0 down the left of the axis and G1 down the right, on Metal3
+single {
+    foreach y [list $gate0 $gate1] x [list -$x_gate0 $x_gate1] {
+        paint_box via2 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+        paint_box metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $y_gate
+    }
+}
+
+# Row B: each gate's shunt R0S (R1S), cap C0G (C1G) and series R0G (R1G)
+set x_rs [expr {-([plate pair/C5] + $margin + [rwide bank/R0S])}]
+set y_rs [expr {$y_rowb - [rhalf bank/R0S]}]
+place {bank/R0S bank/R1S} $x_rs $y_rs
+lassign [series bank/R0S $x_rs $y_rs] x_g y_g x_s y_s
+set x_cg [expr {$x_rs - [rwide bank/R0S] - $margin - [plate bank/C0G]}]
+set y_cg [expr {$y_rowb - [plate bank/C0G]}]
+place {bank/C0G bank/C1G} $x_cg $y_cg
+set y_rg [expr {$y_rowb - 2 * [plate bank/C0G] - $margin - [rhalf bank/R0G]}]
+place {bank/R0G bank/R1G} $x_cg $y_rg
+
+single {
+    paint_box metal3 -$x_gate0 [expr {$y_gate - 0.2}] $x_cg [expr {$y_gate + 0.2}]
+    paint_box metal3 $x_gate1 [expr {$y_gate - 0.2}] [expr {-$x_cg}] [expr {$y_gate + 0.2}]
+}
+via 2 3 $x_g $y_g 0.4 0.4
+vwire metal3 0.4 $x_g $y_g $y_gate
+via 3 6 $x_cg $y_gate
+vwire metal6 1.64 $x_cg [expr {$y_gate + 0.82}] $y_cg
+via 2 3 $x_cg [expr {$y_rg + [rpad bank/R0G]}] 0.4 0.4
+vwire metal3 0.4 $x_cg [expr {$y_rg + [rpad bank/R0G]}] $y_gate
+
+# BAND0 (BAND1) into the series resistor
+set y_band [expr {$y_rg - [rpad bank/R0G]}]
+via 2 3 $x_cg $y_band 0.4 0.4
+vwire metal3 0.4 $x_cg $y_band -$bottom
+pin metal3 $x_cg [expr {-$bottom + 1}] BAND0 BAND1
+
+# VSS rail on Metal5 under the feeds, and the shunt and cap returns
+hwire metal5 1.0 -$ring 0 $y_rail
+via 1 5 -$ring $y_rail 1.0 0.8
+via 2 5 $x_s $y_s 0.4 0.4
+vwire metal5 0.6 $x_s $y_s $y_rail
+vwire metal5 2.0 $x_cg [expr {$y_cg + [plate bank/C0G]}] $y_rail
+
+# Row C: VCH divider RD1 (from VCORE) and RD2, and its cap CD on the axis
+set y_cd [expr {$y_rowc - [plate bank/CD]}]
+place bank/CD 0 $y_cd
+set x_rd [expr {-([plate bank/CD] + $margin + max([rwide bank/RD1], [rwide bank/RD2]))}]
+place {bank/RD1 bank/RD2} $x_rd $y_rd
+set y_vchc [expr {$y_rowc + 0.9}]
+via 2 4 0 $y_vch 0.5 0.4
+via 2 6 0 $y_vchc
+vwire metal6 1.64 0 $y_vchc $y_cd
+single {
+    lassign [series bank/RD1 $x_rd $y_rd] x_core y_core x_top y_top
+    lassign [series bank/RD2 [expr {-$x_rd}] $y_rd] x_low y_low x_gnd y_gnd
+    paint_box metal4 -0.3 $y_vch 0.3 $y_vchc
+    paint_box metal2 $x_top [expr {$y_vchc - 0.2}] $x_low [expr {$y_vchc + 0.2}]
+    foreach x [list $x_top $x_low] yy [list $y_top $y_low] {
+        paint_box metal2 [expr {$x - 0.18}] $yy [expr {$x + 0.18}] $y_vchc
+    }
+
+    # VCORE, and the RD2 and CD returns to the bottom of the ring
+    paint_box via2 [expr {$x_core - 0.2}] [expr {$y_core - 0.2}] [expr {$x_core + 0.2}] [expr {$y_core + 0.2}]
+    paint_box metal3 [expr {$x_core - 0.2}] $y_core [expr {$x_core + 0.2}] -$bottom
+    pin metal3 $x_core [expr {-$bottom + 1}] VCORE
+    foreach level {via2 via3 via4} {
+        paint_box $level [expr {$x_gnd - 0.2}] [expr {$y_gnd - 0.2}] [expr {$x_gnd + 0.2}] [expr {$y_gnd + 0.2}]
+    }
+    paint_box metal5 [expr {$x_gnd - 0.3}] $y_gnd [expr {$x_gnd + 0.3}] [expr {-$bottom + 1.0}]
+    paint_box metal5 -1.0 [expr {$y_cd - [plate bank/CD]}] 1.0 [expr {-$bottom + 1.0}]
+    foreach x [list $x_gnd 0] {
+        foreach level {via1 via2 via3 via4} {
+            paint_box $level [expr {$x - 0.3}] [expr {-$bottom + 0.7}] [expr {$x + 0.3}] [expr {-$bottom + 1.3}]
+        }
+    }
+}
+
+# ---------------------------------------------------------------- buffer
+
+npn_row [a buf/Q5] $y_buf
+npn_block [a buf/Q7] $cascode $y_cas 1
+
+# Q5 collectors to the cascode emitters (MIDP, MIDN)
+set y_mid [expr {$y_buf + $coll}]
+for {set k 0} {$k < min([a buf/Q5], $cascode, [a buf/Q7])} {incr k} {
+    set x [expr {-($xq + $k * $pitch)}]
+    via 1 3 $x $y_mid
+    vwire metal3 1.0 $x $y_mid $y_cas2
+}
+
+# emitter resistor R3 (R4) under the row, BEP (BEN) up Metal4 to its cap
+set y_re [expr {$y_cp + 0.35 + 1.0 + [rhalf buf/R3]}]
+set x_re [expr {-($xq + ([a buf/Q5] - 1) / 2.0 * $pitch)}]
+set rail [expr {[a buf/R3] / 2.0 - 0.07}]
+place buf/R3 $x_re $y_re
+set y_emit [expr {$y_re + [rpad buf/R3]}]
+for {set k 0} {$k < [a buf/Q5]} {incr k} {
+    set x [expr {-($xq + $k * $pitch)}]
+    if {abs($x - $x_re) <= $rail - 0.5} {
+        via 2 3 $x $y_emit 0.5 0.4
+        vwire metal3 1.0 $x $y_emit $y_buf
+    }
+}
+set y_base [expr {$y_buf + $base}]
+set y_bep [expr {$y_base + 0.82 + 1.64 + [top buf/C3] + 0.5}]
+set x_bep [expr {$x_re - $rail + 0.3}]
+via 2 4 $x_bep [expr {$y_re - [rpad buf/R3]}] 0.5 0.4
+vwire metal4 0.6 $x_bep [expr {$y_re - [rpad buf/R3]}] $y_bep
+via 4 6 $x_bep $y_bep
+set x [outer_x buf/C3]
+place buf/C3 $x $y_bep
+hwire metal6 1.64 $x_bep $x $y_bep
+hwire metal6 2.0 $x -$edge $y_bep
+pin metal6 [expr {-$edge + 1}] $y_bep BEP BEN
+hwire metal5 1.0 [expr {$x - [plate buf/C3]}] -$ring [expr {$y_bep - 3.0}]
+via 1 5 -$ring [expr {$y_bep - 3.0}] 1.0 0.8
+
+# BASEP (BASEN): input cap top onto the Q5 base bus, bias through R1 (R2)
+hwire metal1 0.7 -$outer $xs $y_base
+via 1 6 $xs $y_base
+hwire metal6 1.64 $xs $x_c1 $y_base
+vwire metal6 1.64 $x_c1 [expr {$y_base + 0.82}] $y_cp
+set x_r1 [expr {-($xq - 4.7)}]
+set y_r1 [expr {$y_base - [rpad buf/R1]}]
+place buf/R1 $x_r1 $y_r1
+via 1 2 [expr {-$inner - 0.3}] $y_base 0.5 0.5
+hwire metal2 0.5 [expr {-$inner - 0.3}] $x_r1 $y_base
+
+# VB_BUF across the axis onto its cap C8, and up Metal4 to the top edge
+set y_vbb [expr {$y_r1 - [rpad buf/R1]}]
+set y_c8 [expr {$y_vbb - 2.3 - [plate buf/C8]}]
+place buf/C8 0 $y_c8
+hwire metal2 0.4 $x_r1 0 $y_vbb
+via 2 6 -3.0 $y_vbb
+vwire metal6 1.64 -3.0 $y_vbb $y_c8
+single {
+    paint_box metal4 -3.3 $y_vbb -2.7 $top
+    pin metal4 -3.0 [expr {$top - 1}] VB_BUF
+}
+
+# VB_CAS: cascode bases joined at the inner ends, onto its cap C7 and up
+for {set y $y_cas} {$y <= $y_cas2} {set y [expr {$y + 10.0}]} {
+    hwire metal1 0.7 -$inner [expr {$xj - 0.25}] [expr {$y + $base}]
+    via 1 2 $xj [expr {$y + $base}] 0.5 0.5
+}
+vwire metal2 0.5 $xj [expr {$y_cas + $base}] [expr {$y_cas2 + $base}]
+set y_c7 [expr {$y_vbb + 2.3 + [plate buf/C7]}]
+place buf/C7 0 $y_c7
+via 2 6 $xj $y_c7
+hwire metal6 1.64 $xj [expr {-[top buf/C7]}] $y_c7
+single {
+    paint_box metal6 -0.82 $y_c7 0.82 $top
+    pin metal6 0 [expr {$top - 1}] VB_CAS
+}
+
+# LP (LN): cascode collectors onto the output cap top; OUTP (OUTN) below
+for {set y $y_cas} {$y <= $y_cas2} {set y [expr {$y + 10.0}]} {
+    hwire metal1 0.7 -$outer $xs [expr {$y + $coll}]
+    via 1 6 $xs [expr {$y + $coll}]
+}
+vwire metal6 1.64 $xs [expr {$y_cas + $coll}] [expr {$y_cas2 + $coll}]
+set y_c5 [expr {($y_cas + $y_cas2) / 2.0 + $coll}]
+set x [outer_x buf/C5]
+place buf/C5 $x $y_c5
+hwire metal6 1.64 $xs $x $y_c5
+hwire metal6 2.0 $x -$edge $y_c5
+pin metal6 [expr {-$edge + 1}] $y_c5 BLP BLN
+set y_out [expr {$y_c5 - [plate buf/C5] - 1.0}]
+vwire metal5 1.0 $x $y_c5 $y_out
+hwire metal5 1.0 $x -$edge $y_out
+pin metal5 [expr {-$edge + 1}] $y_out OUTP OUTN
+
+# VSS spine on the axis: C7 and C8 down to the rail
+single {
+    paint_box metal5 -0.5 $y_rail 0.5 [expr {$y_c7 - [plate buf/C7]}]
+}
+
+# ---------------------------------------------------------------- pair
+
+npn_row [a pair/Q3] $y_pair
+
+# collectors (PCP, PCN) down Metal4 to the coupling cap top; its bottom is EP
+set y_pcp [expr {$y_pair + $coll}]
+set x_pcp [expr {-($outer + 0.6)}]
+hwire metal1 0.7 -$outer [expr {$x_pcp - 0.3}] $y_pcp
+via 1 4 $x_pcp $y_pcp
+vwire metal4 0.6 $x_pcp $y_pcp $y_ccp
+via 4 6 $x_pcp $y_ccp
+set x_ccp [outer_x pair/CCP]
+place pair/CCP $x_ccp $y_ccp
+hwire metal6 1.64 $x_pcp $x_ccp $y_ccp
+hwire metal6 2.0 $x_ccp -$edge $y_ccp
+pin metal6 [expr {-$edge + 1}] $y_ccp PCP PCN
+
+# emitters (TAIL) joined across the axis on TopMetal2, and down to the
+# collectors of the tail sources Q9A and Q9B
+set q9_rows [npn_block [a pair/Q9A] $tails $y_q9 -1]
+for {set k 0} {$k < min([a pair/Q3], $tails, [a pair/Q9A])} {incr k} {
+    set x [expr {-($xq + $k * $pitch)}]
+    via 1 3 $x [expr {$y_q9 + $coll}]
+    vwire metal3 1.0 $x [expr {$y_q9 + $coll}] $y_pair
+}
+via 3 7 -$inner $y_pair 2.0 2.0
+hwire metal7 2.0 -$inner 0 $y_pair
+
+# tail source collectors joined at the outer ends and onto the tail cap,
+# drawn as two halves; bases (VB_PAIR) at the inner ends, emitters to the ring
+foreach y $q9_rows {
+    hwire metal1 0.7 -$outer [expr {$xe - 0.25}] [expr {$y + $coll}]
+    via 1 2 $xe [expr {$y + $coll}] 0.5 0.5
+    hwire metal1 0.7 -$inner [expr {$xj - 0.25}] [expr {$y + $base}]
+    via 1 2 $xj [expr {$y + $base}] 0.5 0.5
+    hwire metal3 1.0 [expr {-$last - 0.5}] -$ring $y
+    via 1 3 -$ring $y
+}
+vwire metal2 0.5 $xe [expr {$y_q9 + $coll}] [expr {$y_q92 + $coll}]
+vwire metal2 0.5 $xj [expr {$y_q9 + $base}] [expr {$y_q92 + $base}]
+via 2 6 $xe [expr {$y_q92 + $coll}]
+vwire metal6 1.64 $xe [expr {$y_q92 + $coll + 0.82}] [expr {$y_ct - 0.82}]
+set x_ct [outer_x pair/CT/2]
+place pair/CT/2 $x_ct $y_ct
+hwire metal6 1.64 $xe $x_ct $y_ct
+hwire metal5 1.5 [expr {$x_ct - [plate pair/CT/2]}] -$ring $y_ct
+via 1 5 -$ring $y_ct 1.0 0.8
+
+# input caps C3 (C4) from INP (INN) onto the bases
+set y_b3 [expr {$y_pair + $base}]
+set x_c3 [expr {-($xq + 1.5 * $pitch)}]
+place pair/C3 $x_c3 $y_c3
+vwire metal5 1.0 $x_c3 [expr {$y_c3 + [plate pair/C3]}] $y_b3
+via 1 5 $x_c3 $y_b3
+vwire metal6 2.0 $x_c3 $y_c3 -$bottom
+pin metal6 $x_c3 [expr {-$bottom + 1}] INP INN
+
+# base feed R3 (R4) from VB_OSC in the row's free column
+place pair/R3 $x_vbo $y_pair
+via 2 4 $x_vbo [expr {$y_pair + [rpad pair/R3]}] 0.4 0.4
+via 1 2 $x_vbo $y_b3 0.4 0.4
+vwire metal2 0.36 $x_vbo $y_b3 [expr {$y_pair - [rpad pair/R3]}]
+
+# VB_PAIR from the tail bases down Metal4 to its cap C5 and the bottom edge
+set y_c5p [expr {$y_rowb - [plate pair/C5]}]
+place pair/C5 0 $y_c5p
+vwire metal5 2.0 [expr {-[plate pair/C5] / 2}] $y_rowb $y_rail
+via 2 4 $xj [expr {$y_q92 + $base}] 0.5 0.5
+vwire metal4 0.6 $xj [expr {$y_q92 + $base}] -$bottom
+set x_vbp [expr {-[plate pair/C5] - 0.9}]
+hwire metal4 0.6 $xj $x_vbp $y_c5p
+via 4 6 $x_vbp $y_c5p
+hwire metal6 1.64 $x_vbp [expr {-[top pair/C5]}] $y_c5p
+pin metal4 $xj [expr {-$bottom + 1}] VB_PAIR
+
+# ---------------------------------------------------------------- substrate ring
+
+single {
+    foreach {layer inset} {psubdiff 0 psc 0.5 metal1 0 via1 0.4 metal2 0} {
+        set x1 [expr {-$edge + $inset}]
+        set x2 [expr {-$edge + 2.0 - $inset}]
+        set y1 [expr {-$bottom + $inset}]
+        set y2 [expr {$top - $inset}]
+        paint_box $layer $x1 $y1 $x2 $y2
+        paint_box $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
+        paint_box $layer $x1 $y1 [expr {-$x1}] [expr {-$bottom + 2.0 - $inset}]
+        paint_box $layer $x1 [expr {$top - 2.0 + $inset}] [expr {-$x1}] $y2
+    }
+    pin metal1 -$ring $y_osc VSS
+}
+
+select top cell
+gds write build/layout/ilft_core.gds
