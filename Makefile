@@ -60,8 +60,8 @@ doc/ilft_core.png: build/layout/ilft_core.gds doc/layout_png.py
 # ---------------------------------------------------------------- runs
 
 # whole macro at typical, locked at 77.1 GHz
-tt: netlist
-	signoff sim signoff/ilft.toml function --corner tt
+tt: netlist layout
+	signoff sim signoff/ilft.toml function --corner tt --samples 0
 	signoff sim signoff/ilft.toml lock --corner tt
 
 # measurement code
@@ -86,16 +86,18 @@ signoff: netlist layout
 check: test signoff
 
 # band code a corner, found with the input applied
-bands: netlist
+bands: netlist layout
 	@for corner in $(CORNERS); do \
-	    signoff sim signoff/ilft.toml bands --corner $$corner > build/bands_$$corner.log \
-	        || { cat build/bands_$$corner.log; exit 1; }; cat build/bands_$$corner.log; \
+	    ( signoff sim signoff/ilft.toml bands --corner $$corner --out build/signoff/bands_$$corner \
+	        > build/bands_$$corner.log 2>&1; echo $$? > build/bands_$$corner.rc ) & \
+	done; wait
+	@for corner in $(CORNERS); do \
+	    cat build/bands_$$corner.log; [ "$$(cat build/bands_$$corner.rc)" = 0 ] || exit 1; \
 	done
 	$(PYTHON) benches/bands_table.py $(addprefix build/bands_,$(addsuffix .log,$(CORNERS))) \
 	    > benches/band_codes.txt
 
-# one free-running frequency a corner rechecked at 0.1 ps
-halfstep: netlist
+halfstep: netlist layout
 	@for corner in $(CORNERS); do \
 	    signoff sim signoff/ilft.toml halfstep --corner $$corner > build/halfstep_$$corner.log \
 	        || { cat build/halfstep_$$corner.log; exit 1; }; cat build/halfstep_$$corner.log; \
@@ -128,7 +130,7 @@ END {
 endef
 export TABLE
 
-mismatch: netlist
+mismatch: netlist layout
 	@printf '%s\n' "# $(RULE)" '# $(notdir $(RECORD))   mismatch samples of the function bench' "# $(RULE)" \
 	    '# Written by make mismatch from the command.log of every run. A dash is' \
 	    '# a figure that the bench held back from an unlocked run, or never printed.' \

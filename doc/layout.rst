@@ -51,10 +51,11 @@ Cascode     24.5, 34.5           Q7 and Q8, two rows of four, C5 and C6
                                  outside, C7 on the axis
 Buffer      14.5                 Q5 and Q6, R3 and R4 below them, C1 to C4
                                  outside
-Osc         0                    Q1 and Q2, RT between the base buses, C2P
-                                 and C2N outside, C8 on the axis
+Osc         0                    Q1 and Q2, RT between the base buses, C8
+                                 on the axis
 Pair        -10.5                Q3 and Q4 with R3 and R4 in the free column,
-                                 the bank switches and caps on the axis
+                                 C2P and C2N outside, the bank switches and
+                                 caps on the axis
 Pair tail   -20.5, -30.5         Q9A and Q9B, rows of five and two cells,
                                  CCP, CCN and the CT halves outside, the feed
                                  resistors R0P to R1N on the axis
@@ -64,9 +65,13 @@ Row B       -52.5 to -79.7       the VB_PAIR cap C5 on the axis, each bit's
 Row C       -82.7 to -101.9      the VCH divider RD1 and RD2 and its cap CD
 ==========  ===================  ============================================
 
-The emitters of Q3 and Q4 (TAIL) are joined across the axis on TopMetal2,
-over the bank. VB_OSC runs from RB down Metal4 in the pair's free column
-to the base feeds R3 and R4.
+The base bus of each oscillator half (BP, BN) leaves the row's outer end
+on Metal4 at y = -3.95 and runs to the side edge over no cap plate,
+because the plates of C2P and C2N start 1.3 um below the line's centre,
+with CCP, CCN and the CT halves under them. The emitters of Q3 and Q4 (TAIL) are joined across the axis on
+TopMetal2 at the collector bus of the lower Q9 row (y = -26.2), below the
+bank switches and caps. VB_OSC runs from RB down Metal4 in the pair's free
+column to the base feeds R3 and R4.
 
 A substrate ring of pSD contacts under Metal1 and Metal2, 2 um wide, runs
 round the cell and carries VSS. The emitters of the tail sources, a Metal5
@@ -90,9 +95,41 @@ rppd            Magic's generator with ``bar 0``, in straight segments joined
                 adds EXTBlock (111/0) 0.18 um round each resistor's poly,
                 which Magic leaves out of its GDS.
 sg13_lv_nmos    Magic's generator with a guard ring and gate contacts at both
-                ends, each finger W/ng rounded to 10 nm. The drain and source
-                strips are joined by Metal2 buses across the fingers.
+                ends, each finger W/ng rounded to 10 nm, then edited in its
+                cell as described in Section 1.3.
 ==============  ==============================================================
+
+1.3 Bank
+--------
+
+Each bit is one row on the axis: the switch in the middle, its series caps
+(C0P and C0N, C1P and C1N) 0.45 um outside the Metal4 drops of its buses,
+and the top plates of both bits joined to BP and BN by a TopMetal1 strap
+down from the Metal2 link to RT. Bit 1 is the upper row. The feed resistors
+stand below bit 0 and are reached on Metal4 0.3 um wide.
+
+The capacitance of the switched nodes (S0P, S0N, S1P, S1N) across an open
+switch counts twice against the step, so the switches are drawn to keep
+the two sides apart. Each source and drain strip keeps its contacts on one
+half of the finger only, the P strips below the middle and the N strips
+above it, with 0.2 um between the two halves and 0.15 um given up at the
+outer end next to the gate bar. No P strip then faces an N strip on
+Metal1, and the silicide carries the current along the bare half. About
+37% of each finger's width is contacted, which adds a little source and
+drain resistance that the extraction (capacitance only) does not see. The
+P strips join on a Metal2 bus 0.4 um
+wide over their contacts, 0.5 um inside the lower edge of the diffusion,
+and the N strips on a like bus at the upper edge, the two buses 1.0 um
+(M0) and 1.1 um (M1) apart. Each bus leaves on its own side, up a stack to
+Metal5 and straight into the bottom plate of its cap.
+
+The Metal2 and Via1 of the generator's gate bars are removed, but for a
+0.6 um window on the lower bar where the gate line is contacted, left of
+the axis for G0 and right of it for G1. The gate lines run down on Metal3
+to the gate networks in row B. Note that the P and N sides of a switch
+are not mirror images, since the N bus lies above the P bus and drops
+further to its feed resistor. The extraction puts at most 0.25 fF between
+the loads of a P node and its N node.
 
 2. Ports
 ========
@@ -104,9 +141,9 @@ table. The N port of a pair lies at the mirror image of the P port.
 Port               Layer       Place
 =================  ==========  ==============================================
 BP, BN             Metal4      side edges, y = -3.95
-EP, EN             TopMetal1   side edges, y = -5.9
+EP, EN             TopMetal1   side edges, y = -9.85
 CP, CN             Metal5      side edges, y = 4.3
-PCP, PCN           TopMetal1   side edges, y = -20.6
+PCP, PCN           TopMetal1   side edges, y = -24.55
 BEP, BEN           TopMetal1   side edges, y = 19.31
 OUTP, OUTN         Metal5      side edges, y = 30.6
 BLP, BLN           TopMetal1   side edges, y = 33.8
@@ -131,7 +168,9 @@ LVS by Magic and Netgen against the schematic, capacitance extraction and
 the row core_startup. Its bench, ``benches/core_freerun.sp``, runs the
 extracted core with the lumped lines of ``spice/ilft.spice``, fed from
 1.5 V through 0.1 ohm and the regulator's 390 pF, biased by the schematic
-ilft_bias, and kicked at each band code as the freerun bench is.
+ilft_bias, and kicked at each band code as the freerun bench is. The fault
+``bank_gate_crossed`` draws the bit 1 gate line on the wrong side of the
+axis, and LVS must fail.
 
 The results of ``signoff run signoff/ilft_core.toml`` are given in the
 following table.
@@ -141,30 +180,78 @@ Check or figure                             Result
 ==========================================  ==============================
 DRC, KLayout deck                           0 errors
 LVS                                         match
+Fault bank_gate_crossed                     caught by LVS
 Area (ilft_core.area_um2)                   23,506 um2
-Wiring capacitance (ilft_core.wiring_fF)    627 fF
-Start-up, worst code, tt                    0.40 ns
-Start-up, worst code, slow_hot              1.34 ns
-Start-up, worst code, slow_cold             0.95 ns
-Start-up, worst code, fast_cold             0.27 ns
+Wiring capacitance (ilft_core.wiring_fF)    608 fF
+Start-up, worst code, tt                    0.39 ns
+Start-up, worst code, slow_hot              1.44 ns
+Start-up, worst code, slow_cold             0.96 ns
+Start-up, worst code, fast_cold             0.26 ns
 ==========================================  ==============================
 
 The free-running tank of the drawn core is given in the following table,
 with the same bench run on the schematic (``--schematic``), whose leaves
-carry no wire loads.
+carry no wire loads. The span is the fall from code 0 to code 3 as a
+fraction of code 0.
 
 ======  ==================  ==================  ==================
 Code    Drawn, tt           Schematic, tt       Drawn, fast_cold
 ======  ==================  ==================  ==================
-0       74.57 GHz, 0.72 V   83.52 GHz, 0.73 V   78.33 GHz, 0.74 V
-1       73.22 GHz, 0.65 V   80.78 GHz, 0.66 V   76.95 GHz, 0.66 V
-2       71.87 GHz, 0.59 V   78.17 GHz, 0.59 V   75.57 GHz, 0.60 V
-3       70.74 GHz, 0.54 V   76.02 GHz, 0.54 V   74.41 GHz, 0.55 V
+0       76.37 GHz, 0.71 V   83.52 GHz, 0.73 V   80.27 GHz, 0.74 V
+1       74.55 GHz, 0.64 V   80.78 GHz, 0.66 V   78.43 GHz, 0.66 V
+2       72.72 GHz, 0.58 V   78.17 GHz, 0.59 V   76.55 GHz, 0.60 V
+3       71.22 GHz, 0.53 V   76.02 GHz, 0.54 V   74.99 GHz, 0.54 V
+Span    6.7%                9.0%                6.6%
 ======  ==================  ==================  ==================
 
-The drawn wiring pulls code 0 down by 8.9 GHz and code 3 by 5.3 GHz at
-tt, so that no code reaches 76 GHz there, and the bank spans 5.1% in place
-of 9.0%. The largest extracted loads are on the tank and the bank: BP
-12 fF, EP 17 fF, CP 9 fF, S1P 16 fF (of which 9 fF to S1N across its
-switch) and TAIL 49 fF. The tank and the bank must be re-centred on the
-extracted core.
+3.1 Wiring loads
+----------------
+
+The extracted wiring capacitance of the tank, emitter and bank nodes is
+given in the following table. The N nodes carry the same loads within
+0.25 fF.
+
+=================  ===========  ==========  ==================================
+Node               Total (fF)   VSS (fF)    Largest other loads (fF)
+=================  ===========  ==========  ==================================
+BP                 10.6         7.3         EP 1.4, S1P 0.6, PCP 0.5, S0P 0.3
+EP                 17.6         12.4        PCP 2.2, BP 1.4, CP 1.0
+S1P                5.7          2.2         S1N 1.2, G1 1.1, BP 0.6, S0P 0.4
+S0P                3.7          1.5         S0N 0.6, G0 0.6, S1P 0.4, BP 0.3
+=================  ===========  ==========  ==================================
+
+The drawn wiring still pulls code 0 down by 7.1 GHz and code 3 by 4.8 GHz
+at tt, so that only code 0 reaches 76 GHz there, and the bank spans 6.7%
+in place of 9.0%. Most of the loss is the fixed load on BP and BN. A run
+with the BP and BN wiring taken out of the extracted netlist gave 81.4 and
+75.2 GHz for codes 0 and 3, so those 10.6 fF alone cost 5 GHz and 0.8
+points of span. Most of it belongs to the base bus and its stubs along the
+five Q1 cells and the 24 um Metal4 line past the outer caps to the edge,
+which only a narrower or rearranged floorplan would shorten. The wiring of
+the switched nodes now costs 0.8 GHz at code 0 (1.9 GHz in the first
+drawing). The tank and the bank must still be re-centred on the extracted
+core.
+
+3.2 Changes from the first drawing
+----------------------------------
+
+The first drawing ran at 74.57, 73.22, 71.87 and 70.74 GHz for codes 0 to
+3 at tt (a 5.1% span) with 627 fF of wiring, 12.1 fF of it on BP and
+15.8 fF on S1P. The changes and the loads they removed are given in the
+following table.
+
+==========================================  ==================================
+Change                                      Effect on the extracted loads
+==========================================  ==================================
+Switch strips contacted on one half and     S1P to S1N 9.3 to 1.2 fF, S0P to
+trimmed at the gate bars, buses at the      S0N 4.7 to 0.6 fF, S1P to G1 3.0
+diffusion edges, gate bars without Metal2   to 1.1 fF, S0P to G0 1.6 to
+but for the contact window                  0.6 fF
+TAIL joined below the bank in place of      BP to TAIL 0.47 to 0.07 fF, S1P
+over it                                     to TAIL 0.27 to 0.04 fF
+C2P, CCP and CT moved about 4 um down,      BP to VSS 8.3 to 7.3 fF, EP 17.0
+clear of the BP line                        to 17.6 fF (a longer riser to C2P)
+==========================================  ==================================
+
+The PCP and PCN links to the top plates of CCP and CCN run at the upper
+edge of the plates, clear of the TAIL risers to the CT halves.

@@ -94,8 +94,12 @@ set drawn ilft_core
 # drawn once, inside single.
 set mirrored 1
 
-proc paint_box {layer x1 y1 x2 y2} {
+proc area {x1 y1 x2 y2} {
     box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
     paint $layer
 }
 
@@ -173,9 +177,64 @@ proc generate {name} {
     select cell proto
     set cell [lindex [what -list] 2 0 1]
     delete
+    if {$model eq "nmos"} {
+        load $cell
+        stagger $name
+    }
     load $::drawn -silent
     set ::made($::size($name)) $cell
     return $cell
+}
+
+# Bank switch, edited inside its generated cell. Each strip keeps its
+# contacts on one half of the finger, the P strips (odd) below the middle
+# and the N strips (even) above it, so that no P strip faces an N strip on
+# Metal1. The silicide carries the current along the bare half. Each strip
+# also gives up 0.15 um at its outer end, away from the gate bar. The gate
+# bars lose their Metal2 and Via1 but for a window on the lower bar where
+# the gate line is contacted.
+proc stagger {name} {
+    set n [n $name]
+    set w [finger $name]
+    set step [expr {[b $name] + 0.38}]
+    set reach [expr {$w / 2.0 - 0.07}]
+
+    # strips
+    for {set k 0} {$k <= $n} {incr k} {
+        set x [expr {($k - $n / 2.0) * $step}]
+        set bare [expr {$k % 2 ? 1 : -1}]
+        foreach {y1 y2} [list [expr {-$bare * 0.1}] [expr {$bare * $reach}] \
+                              [expr {-$bare * $reach}] [expr {-$bare * ($reach - 0.15)}]] {
+            area [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+            erase ndc
+            erase m1
+            paint ndiff
+        }
+    }
+
+    # gate bars
+    set edge [expr {$n / 2.0 * $step}]
+    set x_gate [expr {$::line_side($name) * [gate_x $name]}]
+    foreach side {-1 1} {
+        set spans [list -$edge $edge]
+        if {$side < 0} {
+            set spans [list -$edge [expr {$x_gate - 0.3}] [expr {$x_gate + 0.3}] $edge]
+        }
+        foreach {x1 x2} $spans {
+            area $x1 [expr {$side * ($w / 2.0 + 0.07)}] $x2 [expr {$side * ($w / 2.0 + 0.37)}]
+            erase via1
+            erase m2
+            area $x1 [expr {$side * ($w / 2.0 + 0.115)}] $x2 [expr {$side * ($w / 2.0 + 0.325)}]
+            paint m1
+        }
+    }
+}
+
+# distance from the axis of the gate contact nearest 0.7 um
+proc gate_x {name} {
+    set n [n $name]
+    set step [expr {[b $name] + 0.38}]
+    expr {(ceil(0.7 / $step - ($n % 2 ? 0 : 0.5)) + ($n % 2 ? 0 : 0.5)) * $step}
 }
 
 # A device at x y, and its mirror image (the same device, or a second
@@ -265,6 +324,8 @@ set ring    [expr {$edge - 1.0}]               ;# centre of the substrate ring
 set x_feed0 [expr {[mhalf bank/M0] + 0.67}]
 set x_feed1 [expr {max([mhalf bank/M1] + 1.13, $x_feed0 + 2.5)}]
 set x_bank  [expr {-($x_feed1 + 0.45 + max([plate bank/C0P], [plate bank/C1P]))}]
+set line_side(bank/M0) -1                      ;# G0 runs down left of the axis
+set line_side(bank/M1)  1                      ;# and G1 right of it
 
 # rows of npn13G2 and the offsets of their buses
 set base    -3.95
@@ -282,9 +343,10 @@ set y_et2   [expr {$y_et + 10.0 * ($rows_tail - 1)}]
 set y_q9    [expr {$y_pair - 10.0}]
 set y_q92   [expr {$y_q9 - 10.0 * ($rows_pair - 1)}]
 
-# outer caps beside the oscillator and the pair, from the top down
+# Outer caps beside the oscillator and the pair, from the top down. C2P
+# sits below the BP line to the edge, so that BP runs over no plate.
 set y_cp    [expr {$y_osc + $coll}]
-set y_c2p   [expr {$y_cp - [plate buf/C1] - $margin - [plate osc/C2P]}]
+set y_c2p   [expr {min($y_cp - [plate buf/C1] - $margin, $y_osc + $base - 1.3) - [plate osc/C2P]}]
 set y_ccp   [expr {$y_c2p - [plate osc/C2P] - $margin - [plate pair/CCP]}]
 set y_ct    [expr {$y_ccp - [plate pair/CCP] - $margin - [plate pair/CT/2]}]
 
@@ -397,16 +459,16 @@ place bank/C1P $x_bank $y_bit1
 place bank/C0P $x_bank $y_bit0
 vwire metal6 1.64 $x_bank $y_bp $y_bit0
 
-# Switch on the axis, odd strips (S0P, S1P) on a Metal2 bus to the left cap
-# and even strips (S0N, S1N) to the right one. Each bus drops on Metal4 to
-# its feed resistor. Returns the gate bar's height and the x of the gate
-# contact nearest 0.7 um from the axis.
+# Switch on the axis. The P strips join on a Metal2 bus along their
+# contacts below the middle, the N strips on one above it, each bus
+# leaving on its own side to the cap and down Metal4 to the feed
+# resistor. Returns the height of the lower gate bar.
 proc bank_bit {switch cap feed y x_feed} {
     set n [n $switch]
     set w [finger $switch]
     set step [expr {[b $switch] + 0.38}]
     set half [expr {$n / 2.0 * $step}]
-    set buses [list [expr {$y - $w / 4.0}] [expr {$y + $w / 4.0}]]
+    set buses [list [expr {$y - $w / 2.0 + 0.5}] [expr {$y + $w / 2.0 - 0.5}]]
     set reach [list [expr {$half - ($n % 2 ? 0 : $step) + 0.13}] [expr {-$half - 0.13}]]
     set plate_edge [expr {-$::x_bank - [plate $cap]}]
     set y_pad [expr {$::y_feed + [rpad $feed]}]
@@ -415,7 +477,7 @@ proc bank_bit {switch cap feed y x_feed} {
         for {set k 0} {$k <= $n} {incr k} {
             set x [expr {($k - $n / 2.0) * $step}]
             set yy [lindex $buses [expr {1 - $k % 2}]]
-            paint_box via1 [expr {$x - 0.13}] [expr {$yy - 0.2}] [expr {$x + 0.13}] [expr {$yy + 0.2}]
+            paint_box via1 [expr {$x - 0.13}] [expr {$yy - 0.15}] [expr {$x + 0.13}] [expr {$yy + 0.15}]
         }
         foreach side {-1 1} yy $buses end $reach {
             set xx [expr {$side * $x_feed}]
@@ -424,17 +486,18 @@ proc bank_bit {switch cap feed y x_feed} {
             foreach level {via2 via3 via4} {
                 paint_box $level [expr {$xx - 0.3}] [expr {$yy - 0.3}] [expr {$xx + 0.3}] [expr {$yy + 0.3}]
             }
-            paint_box metal4 [expr {$xx - 0.3}] $yy [expr {$xx + 0.3}] $y_pad
+            paint_box metal4 [expr {$xx - 0.15}] $yy [expr {$xx + 0.15}] $y_pad
         }
     }
     place $feed [expr {-$x_feed}] $::y_feed
     via 2 4 [expr {-$x_feed}] $y_pad 0.4 0.4
-    set contact [expr {(ceil(0.7 / $step - ($n % 2 ? 0 : 0.5)) + ($n % 2 ? 0 : 0.5)) * $step}]
-    return [list [expr {$y + $w / 2.0 + 0.22}] $contact]
+    return [expr {$y - $w / 2.0 - 0.22}]
 }
 
-lassign [bank_bit bank/M1 bank/C1P bank/R1P $y_bit1 $x_feed1] gate1 x_gate1
-lassign [bank_bit bank/M0 bank/C0P bank/R0P $y_bit0 $x_feed0] gate0 x_gate0
+set gate1 [bank_bit bank/M1 bank/C1P bank/R1P $y_bit1 $x_feed1]
+set gate0 [bank_bit bank/M0 bank/C0P bank/R0P $y_bit0 $x_feed0]
+set x_gate1 [gate_x bank/M1]
+set x_gate0 [gate_x bank/M0]
 
 # feed resistors to VCH
 set y_vch [expr {$y_feed - [rpad bank/R0P]}]
@@ -626,24 +689,28 @@ set y_pcp [expr {$y_pair + $coll}]
 set x_pcp [expr {-($outer + 0.6)}]
 hwire metal1 0.7 -$outer [expr {$x_pcp - 0.3}] $y_pcp
 via 1 4 $x_pcp $y_pcp
-vwire metal4 0.6 $x_pcp $y_pcp $y_ccp
-via 4 6 $x_pcp $y_ccp
+set y_pcc [expr {$y_ccp + [top pair/CCP] - 0.82}]
+vwire metal4 0.6 $x_pcp $y_pcp $y_pcc
+via 4 6 $x_pcp $y_pcc
 set x_ccp [outer_x pair/CCP]
 place pair/CCP $x_ccp $y_ccp
-hwire metal6 1.64 $x_pcp $x_ccp $y_ccp
+hwire metal6 1.64 $x_pcp $x_ccp $y_pcc
 hwire metal6 2.0 $x_ccp -$edge $y_ccp
 pin metal6 [expr {-$edge + 1}] $y_ccp PCP PCN
 
-# emitters (TAIL) joined across the axis on TopMetal2, and down to the
-# collectors of the tail sources Q9A and Q9B
+# emitters (TAIL) down to the collectors of the tail sources Q9A and Q9B
 set q9_rows [npn_block [a pair/Q9A] $tails $y_q9 -1]
 for {set k 0} {$k < min([a pair/Q3], $tails, [a pair/Q9A])} {incr k} {
     set x [expr {-($xq + $k * $pitch)}]
     via 1 3 $x [expr {$y_q9 + $coll}]
     vwire metal3 1.0 $x [expr {$y_q9 + $coll}] $y_pair
 }
-via 3 7 -$inner $y_pair 2.0 2.0
-hwire metal7 2.0 -$inner 0 $y_pair
+
+# TAIL joined across the axis on TopMetal2 at the lowest collector bus,
+# below the bank switches and caps
+set y_tail [expr {$y_q92 + $coll}]
+via 1 7 [expr {-$inner + 0.5}] $y_tail 2.0 2.0
+hwire metal7 2.0 [expr {-$inner + 0.5}] 0 $y_tail
 
 # tail source collectors joined at the outer ends and onto the tail cap,
 # drawn as two halves; bases (VB_PAIR) at the inner ends, emitters to the ring
