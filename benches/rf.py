@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import subprocess
@@ -428,51 +429,66 @@ def neighbour_bench(corner):
     f_in = 77.0e9 / 3
     t_input = 0.5e-9
     t_start = t_input + T_SETTLE
-    t_stop = t_start + 2 / RIPPLE_F + 0.1e-9
-    n_slices = whole_periods(2 / RIPPLE_F, f_in)
-    grid = t_start + np.arange(20000) * (2 / RIPPLE_F) / 20000
-    runs, vcore = [], []
-    for name, sign in (("plus", 1), ("minus", -1)):
+    t_stop = t_start + 1 / RIPPLE_F + 0.1e-9
+    n_slices = whole_periods(1 / RIPPLE_F, f_in)
+    grid = t_start + np.arange(10000) * (1 / RIPPLE_F) / 10000
+
+    # the two runs are independent, so they run side by side, a thread each
+    def one(name, sign):
         t, v = simulate(f"neighbour_{name}",
                         deck(f"neighbour {name}", code, f_in, 0.0, t_input, t_stop,
                              ripple=sign, kick=False), t_stop)
-        runs.append(phase_slices(t, difference(v, "outp", "outn"),
-                                 difference(v, "srcp", "srcn"), f_in, t_start, n_slices))
-        vcore.append(np.interp(grid, t, v["v(xdut.vcore)"]))
+        return (phase_slices(t, difference(v, "outp", "outn"),
+                             difference(v, "srcp", "srcn"), f_in, t_start, n_slices),
+                np.interp(grid, t, v["v(xdut.vcore)"]))
+
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        done = [pool.submit(one, name, sign) for name, sign in (("plus", 1), ("minus", -1))]
+        runs, vcore = zip(*(future.result() for future in done))
     moved = ripple_phase(*runs)
     report({"phase_pk_deg": moved.phase_pk_deg, "drift_deg": moved.drift_deg,
             "vcore_ripple_mv": lockin(grid, (vcore[0] - vcore[1]) / 2, RIPPLE_F) * 1e3})
 
 
 def bands_bench(corner):
-    """Band code search with the input applied, printed as code (-1 for none).
+    """Band code search with the input applied, printed as code and usable.
 
     A code is usable where it locks at 76.0 and 78.0 GHz with 0 dBm and
     gives the drive row's -10 dBm at both, because a code that locks only by
-    swamping the oscillator gives too little output. Where more than one
-    code is usable, the one that also locks at 75.5 and 78.5 GHz wins, else
-    the lowest.
+    swamping the oscillator gives too little output. The first usable code
+    that also locks at 75.5 and 78.5 GHz wins, else the lowest usable one.
+    Where none is usable, usable = 0 and the code printed is the fallback.
     """
-    candidates = []
+    candidates, scores = [], {}
     for code in range(4):
         runs = [driven(f"bands_c{code}_{f_out / 1e9:.1f}", code, f_out / 3, 0.0)
                 for f_out in (76.0e9, 78.0e9)]
         locked_both = all_locked(run["locked"] for run in runs)
         print(f"c{code}_locked = {locked_both}")
+        weakest = lowest_power(run["pout_dbm"] for run in runs)
         if locked_both:
-            weakest = lowest_power(run["pout_dbm"] for run in runs)
             print(f"c{code}_pout_min_dbm = {weakest:.6g}")
             if weakest >= DRIVE_DBM:
                 candidates.append(code)
-    chosen = candidates[0] if candidates else -1
-    if len(candidates) > 1:
-        for code in candidates:
-            verdicts = [driven(f"bands_c{code}_{f_out / 1e9:.1f}", code, f_out / 3, 0.0)["locked"]
-                        for f_out in (75.5e9, 78.5e9)]
-            print(f"c{code}_margin_locked = {all_locked(verdicts)}")
-            if all(verdicts):
-                chosen = code
-                break
+        # a run that both locks and drives counts towards the fallback
+        scores[code] = (sum(bool(run["locked"]) and run["pout_dbm"] >= DRIVE_DBM
+                            for run in runs), weakest)
+    if not candidates:
+        # no code is usable: the benches still run the code that meets most
+        # of the two runs (then the higher output), and its rows fail
+        fallback = max(range(4), key=lambda code: scores[code])
+        print("usable = 0")
+        print(f"code = {fallback}")
+        return
+    print("usable = 1")
+    chosen = candidates[0]
+    for code in candidates:
+        verdicts = [driven(f"bands_c{code}_{f_out / 1e9:.1f}", code, f_out / 3, 0.0)["locked"]
+                    for f_out in (75.5e9, 78.5e9)]
+        print(f"c{code}_margin_locked = {all_locked(verdicts)}")
+        if all(verdicts):
+            chosen = code
+            break
     print(f"code = {chosen}")
 
 
@@ -516,7 +532,9 @@ def model_bench(corner):
     unlocked run 0.05 GHz outside. Where a confirmation fails, the search
     steps on past the failed run, then bisects, until a locked and an
     unlocked run lie at most 0.1 GHz apart. An edge is printed as the middle
-    of that pair.
+    of that pair. Where the locked phases do not fit Adler's equation, the
+    search steps out from the outer locked runs instead. The two edges are
+    searched side by side, one ngspice run each at a time.
     """
     code = band_code(corner)
     centre, outer, span = 77.1e9, (76.0e9, 78.0e9), 6.0e9
@@ -531,28 +549,15 @@ def model_bench(corner):
             runs[f_out] = driven(f"edge_{f_out / 1e9:.3f}", code, f_out / 3, 0.0, freerun)
         return runs[f_out]
 
-    # Adler fit
-    first = run(centre)
-    if not first["locked"]:
-        raise BenchError(f"not locked at {centre / 1e9:g} GHz with code {code}")
-    freerun = first["freerun_v"]
-    points = [centre]
-    for f_out in outer:
+    def outer_point(f_out):
         # an outer point that misses is moved halfway to the centre once
         for candidate in (f_out, (f_out + centre) / 2):
             if run(candidate, freerun)["locked"]:
-                points.append(round(candidate / 1e6) * 1e6)
-                break
-        else:
-            raise BenchError(f"not locked at {f_out / 1e9:g} GHz nor halfway to "
-                             f"{centre / 1e9:g} GHz, too few points for Adler's equation")
-    points.sort()
-    fit = adler(points, [runs[f]["phase_deg"] for f in points],
-                [runs[f]["locked"] for f in points])
+                return round(candidate / 1e6) * 1e6
+        raise BenchError(f"not locked at {f_out / 1e9:g} GHz nor halfway to "
+                         f"{centre / 1e9:g} GHz, too few points for Adler's equation")
 
-    # confirmed edges
-    edges = []
-    for side, guess, known in ((-1, fit.low, points[0]), (1, fit.high, points[-1])):
+    def edge(side, guess, known):
         locked_at, unlocked_at = known, None
         inside = round((guess - side * margin) / 10e6) * 10e6
         if side * (inside - known) > 0 and abs(inside - centre) <= span:
@@ -588,12 +593,31 @@ def model_bench(corner):
                 locked_at = middle
             else:
                 unlocked_at = middle
-        edges.append((locked_at + unlocked_at) / 2)
+        return (locked_at + unlocked_at) / 2
 
-    low, high = edges
+    # Adler fit
+    first = run(centre)
+    if not first["locked"]:
+        raise BenchError(f"not locked at {centre / 1e9:g} GHz with code {code}")
+    freerun = first["freerun_v"]
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        points = sorted([centre] + list(pool.map(outer_point, outer)))
+    figures = {}
+    try:
+        fit = adler(points, [runs[f]["phase_deg"] for f in points],
+                    [runs[f]["locked"] for f in points])
+        guesses = (fit.low, fit.high)
+        figures = {"adler_centre_ghz": fit.centre / 1e9, "adler_half_ghz": fit.half_width / 1e9}
+    except MeasureError as error:
+        print(f"rf.py model: no Adler fit ({error}); the search steps out from "
+              f"{points[0] / 1e9:g} and {points[-1] / 1e9:g} GHz", file=sys.stderr)
+        guesses = (points[0], points[-1])
+
+    # confirmed edges
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        low, high = pool.map(edge, (-1, 1), guesses, (points[0], points[-1]))
     report({"tr_low_ghz": low / 1e9, "tr_high_ghz": high / 1e9,
-            "tr_range_ghz": (high - low) / 1e9, "adler_centre_ghz": fit.centre / 1e9,
-            "adler_half_ghz": fit.half_width / 1e9, "edge_runs": len(runs)})
+            "tr_range_ghz": (high - low) / 1e9, **figures, "edge_runs": len(runs)})
 
 
 RAMP      = 10e-6       # s, VIN from 0 to its corner value
