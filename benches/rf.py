@@ -359,15 +359,21 @@ def report_locked(bench, figures, prefix=""):
 def freerun_bench(corner):
     """Free-running start-up of every band code from a 1 mV kick, input undriven.
 
-    Each code is a deck of its own, so that a lost operating point at -40 C
-    can be retried, and the figures come from post.py as for a plain deck.
+    Each code is a deck of its own, run side by side, so that a lost
+    operating point at -40 C can be retried, and the figures come from
+    post.py as for a plain deck.
     """
     from post import freerun
 
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
-    for code in range(4):
+
+    def one(code):
         simulate(f"freerun_c{code}", deck(f"freerun code {code}", code, 0.0, 0.0, 0.0, FREERUN_STOP),
                  FREERUN_STOP)
+
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        list(pool.map(one, range(4)))
+    for code in range(4):
         (folder / f"freerun{code}.raw").unlink(missing_ok=True)
         (folder / f"freerun{code}.raw").symlink_to(folder / f"freerun_c{code}" / "run.raw")
     freerun(folder)
@@ -380,17 +386,18 @@ def function_bench(corner):
 
 
 def lock_bench(corner):
-    """0 dBm at 76.0, 77.1 and 78.0 GHz with the table code.
+    """0 dBm at 76.0, 77.1 and 78.0 GHz with the table code, run side by side.
 
     The worst purity and lowest power are printed only when all three
     points lock, so their rows fail when any point does not.
     """
     code = band_code(corner)
-    points = {}
-    for f_out in (76.0e9, 77.1e9, 78.0e9):
-        name = f"lock_{f_out / 1e9:.1f}"
-        points[f_out] = driven(name, code, f_out / 3, 0.0)
-        report_locked("lock", points[f_out], prefix=f"f{f_out / 1e8:.0f}_")
+    frequencies = (76.0e9, 77.1e9, 78.0e9)
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        points = dict(zip(frequencies, pool.map(
+            lambda f_out: driven(f"lock_{f_out / 1e9:.1f}", code, f_out / 3, 0.0), frequencies)))
+    for f_out, point in points.items():
+        report_locked("lock", point, prefix=f"f{f_out / 1e8:.0f}_")
     every = all_locked(p["locked"] for p in points.values())
     figures = {"locked": every}
     if every:

@@ -28,24 +28,31 @@ than at slow_hot for one bias current.
 =======================================
 
 The table below gives the free-running frequency and the differential tank
-amplitude of each code. It comes from the freerun bench (whole macro,
-schematic transistors, input undriven, a 1 mV kick), run one corner at a
-time with ``signoff sim``.
+amplitude of each code. It comes from the freerun bench (whole macro with
+the extracted core, 56 pH tank lines, input undriven, a 1 mV kick), run one
+corner at a time with ``signoff sim``.
 
 ==========  ===================  ===================  ===================  ===================
 Code        tt                   slow_hot             slow_cold            fast_cold
 ==========  ===================  ===================  ===================  ===================
-0           79.49 GHz, 0.70 V    74.72 GHz, 0.59 V    78.21 GHz, 0.46 V    83.80 GHz, 0.75 V
-1           77.42 GHz, 0.64 V    72.87 GHz, 0.52 V    75.82 GHz, 0.39 V    81.72 GHz, 0.67 V
-2           75.20 GHz, 0.58 V    71.00 GHz, 0.45 V    73.53 GHz, 0.34 V    79.41 GHz, 0.60 V
-3           73.44 GHz, 0.53 V    69.59 GHz, 0.35 V    71.84 GHz, 0.28 V    77.55 GHz, 0.55 V
-Start-up    0.37 ns              1.65 ns              1.01 ns              0.24 ns
+0           79.02 GHz, 0.68 V    74.33 GHz, 0.56 V    77.59 GHz, 0.44 V    83.10 GHz, 0.73 V
+1           77.10 GHz, 0.62 V    72.67 GHz, 0.50 V    75.50 GHz, 0.38 V    81.20 GHz, 0.65 V
+2           75.19 GHz, 0.56 V    71.08 GHz, 0.43 V    73.57 GHz, 0.33 V    79.21 GHz, 0.58 V
+3           73.61 GHz, 0.51 V    69.81 GHz, 0.34 V    72.06 GHz, 0.28 V    77.57 GHz, 0.53 V
+Start-up    0.35 ns              1.34 ns              0.85 ns              0.23 ns
 ==========  ===================  ===================  ===================  ===================
 
-Code 0 spans 11.5% from slow_hot to fast_cold. The bank spans 7.9% at tt,
-6.9% at slow_hot, 8.1% at slow_cold and 7.5% at fast_cold, in steps of
-1.8 to 2.4 GHz. The band therefore needs about 3.5% of lock range beyond the
-bank at the two outer corners.
+Code 0 spans 11.8% from slow_hot to fast_cold. The bank spans 6.8% at tt,
+6.1% at slow_hot, 7.1% at slow_cold and 6.7% at fast_cold, in steps of
+1.3 to 2.1 GHz. Code 3 at fast_cold still sits 4.4% above code 0 at
+slow_hot, so the lock ranges at those two corners must reach across the
+band from opposite sides.
+
+The drawn core adds about 5.8% of tank capacitance against the schematic's
+estimated wire loads, most of it the 10.6 fF of the base bus at BP and BN
+(``doc/layout.rst``), so the tank lines are 56 pH where the schematic with
+estimated loads used 60 pH. The same bench on the schematic with 60 pH
+lines gave 79.49, 77.42, 75.20 and 73.44 GHz at tt.
 
 3. Injection
 ============

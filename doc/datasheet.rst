@@ -18,6 +18,13 @@ input and drives 100 ohm differential through a cascode buffer. The
 topology follows Section V-A of "W-Band Silicon-Based Frequency Synthesizers
 Using Injection-Locked and Harmonic Triplers" (Wang, Chen and Heydari).
 
+The pair runs from its own 14 mA tail source, with its collectors fed from
+VCORE through choke lines and coupled to the oscillator's emitters through
+0.3 pF, so its DC current does not change with input power and does not
+flow through Q1 and Q2. The oscillator's tail current follows absolute
+temperature, from about 8.7 mA at -40 C to 13.7 mA at 125 C, which keeps
+its swing, and with it the lock range, nearly the same at every corner.
+
 The core runs from a local 1.5 V rail (VCORE), made by an on-macro
 regulator from the 3.0 to 3.6 V input, because the npn13G2 collector-emitter
 rating is 1.6 V. A 2-bit bank of cap_cmim units switched across the tank
@@ -163,8 +170,8 @@ diffusion capacitance.
 5. Changes from the reference design
 ====================================
 
-The reference design runs from 2.5 V in a 0.18 um SiGe process. The table
-below lists what changed here and why.
+The reference design runs from 2.5 V in a 0.18 um SiGe process and is
+centred at 96 GHz. The table below lists what changed here and why.
 
 .. list-table::
    :header-rows: 1
@@ -173,50 +180,61 @@ below lists what changed here and why.
    * - Change
      - Reason
    * - Local 1.5 V rail from an on-macro regulator
-     - The npn13G2 model rating vce_max is 1.6 V. The stack is built down
-       from VCORE: the Colpitts bases sit at 0.90 VCORE (1.35 V), their
-       emitters near 0.45 V, and the pair's collectors on those emitters.
-   * - Pair bias near 0.89 V from an Nx=1 replica at the pair's current
-       density, not 0.82 V
-     - In SG13G2 the pair's class-C and class-A third-harmonic terms cancel
-       near 0.70 V at 0 dBm. At 0.89 V the pair gives 2.2 mA of third
-       harmonic a side at 0 dBm and about half that at -6 dBm
-       (``doc/failures/pair-bias-null.rst``).
+     - The npn13G2 model rating vce_max is 1.6 V. The Colpitts bases sit at
+       0.90 VCORE (1.35 V) and their emitters near 0.45 V.
+   * - Pair AC-coupled into the emitters, on its own tail source
+     - Stacked on the emitters as in the reference, the pair kept under
+       0.2 V collector-emitter at its trough, its drive-dependent current
+       moved the locked centre through Q1, and the regulator took 280 ns to
+       recover from its step when the input arrived
+       (``doc/design_review.rst``, R5 and R6).
+   * - Colpitts tail following absolute temperature
+     - The loop gain, and with it the swing, is two to three times larger
+       at fast_cold than at slow_hot for one current, and the lock range
+       falls as the swing rises
+       (``doc/failures/osc-amplitude-lock-range.rst``).
    * - Tank centre tap fed through 300 ohm with no capacitor
      - Damps the common-mode tank, which otherwise won over the
        differential mode (``doc/failures/osc-common-mode.rst``).
-   * - 2.4 kohm across the tank
-     - Lowers the loaded Q to widen the lock range.
    * - 2-bit switched capacitor bank, not in the reference
-     - Re-centres the free-running frequency over process and temperature;
-       the reference design used no varactors.
+     - SG13G2's higher fmax leaves room for switch loss. The bank re-centres
+       the free-running frequency over process and temperature, where the
+       reference design used no varactors.
    * - Ground-shielded lines as lumped models outside the drawn core
-     - Q of 15 for tank, collector and load lines and 12 for degeneration
-       lines at 77 GHz, with 0.28 fF/pH of shunt capacitance.
+     - Q of 15 for tank, collector, choke and load lines and 12 for
+       degeneration lines at 77 GHz, with 0.28 fF/pH of shunt capacitance.
    * - Buffer emitter network resonant at 26 GHz
      - Places a notch at the input frequency, which the pair's fundamental
        current reaches through Q1 as a common-base stage.
    * - Cascode buffer from 1.5 V
      - The cascode devices are Nx=8 so that their lower base-emitter
        voltage leaves the common-emitter stage 0.3 V at its trough.
+   * - Centred at 77 GHz
+     - The automotive radar band, against 96 GHz for imaging in the
+       reference.
 
 6. Behaviour at turn-on
 =======================
 
-When the input arrives, the driven pair draws about 3 mA more from VCORE
-than the idle core. The regulator's loop crosses over near 2 MHz, so VCORE
-falls by about 85 mV over 14 ns and recovers over some 50 ns (neighbour
-bench runs, typical, schematic). The locked phase follows VCORE during the
-recovery. The benches therefore judge lock from 12 to 16 ns after the input
-arrives.
+The pair draws the same DC current with and without the input, so VCORE
+moves by less than 5 mV when the input arrives, and the locked phase
+settles within about 1 ns of the input. The benches judge lock over 4 ns
+from 5 ns after the input arrives, and every driven run prints how far VCORE
+moves in that window (``vcore_move_mv``). When VIN ramps from 0 in 10 us,
+VCORE settles within 2% of its final value as VIN passes 3.0 V
+(ldo_startup).
 
 7. Verification
 ===============
 
 Every row of the specification has a bench in ``signoff/ilft.toml``, and
-``signoff run`` judges all of them at the four corners. The measurement code
-under ``measure/`` has its own tests (``make test``). One circuit fault is
-planted (``tests/faults/osc_starved.patch``, the tail resistor drawn ten times
-too long); it stops code 3 from starting at tt. The model, the drawn core and
-their faults are not built yet, and the macro contains no logic, so it has no
-logic fault. ``signoff/pending`` lists every open item with its figure.
+``signoff run`` judges all of them at the four corners, with the drawn core's
+extracted netlist in place of its schematic. ``signoff/ilft_core.toml``
+judges the drawn core alone: DRC, LVS, capacitance extraction and start-up
+of every band code. The measurement code under ``measure/`` has its own tests
+(``make test``). Two faults are planted: ``tests/faults/osc_starved.patch``
+(the PTAT copy MPO drawn with 3 units for 32) must stop the oscillator at
+every corner, and ``tests/faults/bank_gate_crossed.patch`` (the bit 1 gate
+line drawn over bit 0's) must fail LVS. The macro contains no logic, so it
+has no logic fault. ``signoff/pending`` lists every open item with its
+figure.
