@@ -16,7 +16,9 @@ circuit existed. The review of the first cut on transistors added R5 to R7,
 which changed the core's topology (AC-coupled injection and a temperature
 following Colpitts tail). The changed plan was then reviewed once more by a
 reviewer who read only the specification and the changed plan and worked
-its cases by hand, which gave C1 to C4. No limit of the specification was
+its cases by hand, which gave C1 to C4. The block benches run once at the
+crossed corners (fast HBTs hot at 3.0 V, slow against fast passives and the
+reverse, sf and fs MOS) gave X1 and X2. No limit of the specification was
 eased.
 
 The table below gives each failing case, its severity, the fix taken and the
@@ -112,10 +114,13 @@ test or run that covers it.
      - The locking, purity, drive and weak-input rows could pass on the
        schematic while the drawn core has more tank capacitance.
      - fails Locking on silicon
-     - Not built yet: the core is not drawn. Those rows hold their
-       ``/schematic`` items in ``signoff/pending`` until the extracted core
-       replaces the schematic core in ilft, the band search included.
-     - ``signoff/pending``.
+     - The core is drawn (``layout/ilft_core.tcl``), and ``signoff/ilft.toml``
+       lists it with its layout and no estimated wire loads, so every RF
+       bench of ilft, the band search included, simulates the extracted
+       core. The tank lines were re-centred from 60 to 56 pH for the drawn
+       base bus.
+     - ``signoff run signoff/ilft_core.toml`` (DRC, LVS, extraction,
+       core_startup); the cells.spice of every ilft run.
    * - R2
      - Injection, current and lock-width budgets contradict each other.
      - fails weak_lock
@@ -202,3 +207,20 @@ test or run that covers it.
      - None within 1.5 V. Their collector-emitter voltages are among the
        stress figures of every RF bench.
      - ``vce_peak_v`` probes of Q9A, Q9B, Q10A and Q10B.
+   * - X1
+     - Crossed corner slow_fastpassive (ss HBTs and MOS, wcs passives,
+       3.0 V, 125 C): the pair injects 2.31 mA at 0 dBm and 0.66 mA at
+       -6 dBm, as little as at slow_hot.
+     - weak lock unproven there
+     - Not changed. Every code starts within 0.55 ns there. The weak input
+       row already fails at slow_hot for the same cause (C1), and lock was
+       not simulated at the crossing.
+     - ``make crossed`` (``doc/records/crossed.txt``); weak row at slow_hot.
+   * - X2
+     - Crossed corner fast_hot_low (ff, 3.0 V, 125 C): the tank swings 0.84
+       to 0.98 V, the largest of any corner, where the lock range narrows
+       (R7).
+     - lock range unproven there
+     - Not changed. Collector-emitter voltages stay at 1.446 V and every
+       code starts. Lock was not simulated at the crossing.
+     - ``make crossed`` (``doc/records/crossed.txt``).
