@@ -42,11 +42,11 @@ C {devices/lab_pin.sym} 500 280 0 1 {name=l14 lab=VCH}
 T {matches R0P} 520 240 0 0 0.2 0.2 {}
 
 T {bit 1} 800 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1P model=cap_cmim w=4.05e-6 l=4.05e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1P model=cap_cmim w=4.33e-6 l=4.33e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l15 lab=BP}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l16 lab=S1P}
-T {25 fF: twice the step of bit 0} 820 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=C1N model=cap_cmim w=4.05e-6 l=4.05e-6 m=1 spiceprefix=X}
+T {29 fF: lowers code 3 into the band at fast_cold} 820 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=C1N model=cap_cmim w=4.33e-6 l=4.33e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l17 lab=BN}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l18 lab=S1N}
 T {matches C1P} 1120 -10 0 0 0.2 0.2 {}
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 950 120 0 1 {name=l19 lab=S1P}
 C {devices/lab_pin.sym} 910 150 0 0 {name=l20 lab=G1}
 C {devices/lab_pin.sym} 950 180 0 1 {name=l21 lab=S1N}
 C {devices/lab_pin.sym} 950 150 0 1 {name=l22 lab=VSS}
-T {twice M0, same branch Q} 970 140 0 0 0.2 0.2 {}
+T {twice M0, branch Q near bit 0} 970 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 750 250 0 0 {name=R1G w=0.5e-6 l=4.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 750 220 0 1 {name=l23 lab=BAND1}
 C {devices/lab_pin.sym} 750 280 0 1 {name=l24 lab=G1}
