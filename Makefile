@@ -44,8 +44,13 @@ build/lvs/%.spice: xschem/%.sch
 	    -o $(abspath $(@D)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
+# the kit PyCell's npn13G2 of every Nx, which the core reads
+build/layout/npn13G2.gds: layout/npn_cells.py
+	@mkdir -p $(@D)
+	$(PYTHON) layout/npn_cells.py $@
+
 # Magic exits 0 after a Tcl error, so the log is searched for one.
-build/layout/ilft_core.gds: layout/ilft_core.tcl layout/extblock.py
+build/layout/ilft_core.gds: layout/ilft_core.tcl layout/extblock.py build/layout/npn13G2.gds
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1

@@ -105,9 +105,9 @@ def thermal_nodes(flat):
     """Self-heating nodes of every npn13G2, to start at ambient."""
     if not flat:
         return [f"{device}.t" for device in THERMAL]
-    # The extracted core keeps the name of a device drawn in one piece and
-    # numbers the emitters of the tail devices, so its own npn13G2 lines are
-    # read from the netlist.
+    # The extracted core keeps the name of a device alone on its nets and
+    # numbers the split tail devices, which share theirs, so its own npn13G2
+    # lines are read from the netlist.
     text = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text(errors="replace")
     body = text[text.lower().index(".subckt ilft_core"):]
     body = body[:body.lower().index(".ends")]

@@ -11,8 +11,8 @@ Drawn core ilft_core
 
 The harmonic pair, the oscillator, the switched bank and the output buffer
 are drawn as one cell, ``ilft_core``, by the Magic script
-``layout/ilft_core.tcl`` (``make layout``). The cell is 132.84 by
-176.95 um. Its two halves are mirror images about the vertical axis at
+``layout/ilft_core.tcl`` (``make layout``). The cell is 118.68 by
+156.95 um. Its two halves are mirror images about the vertical axis at
 x = 0, with the P devices at negative x and the N devices at positive x.
 Devices that have no partner (RT, RB, the bank switches, the VCH divider
 and the decoupling caps) sit on the axis, or in mirrored places two by
@@ -45,20 +45,20 @@ following table.
 ==========  ===================  ============================================
 Row         y (um)               Contents
 ==========  ===================  ============================================
-Top         63.8                 RB on the axis, the bias and tap pins
-Osc tail    44.5, 54.5           Q10A and Q10B, rows of five and two cells
-Cascode     24.5, 34.5           Q7 and Q8, two rows of four, C5 and C6
-                                 outside, C7 on the axis
-Buffer      14.5                 Q5 and Q6, R3 and R4 below them, C1 to C4
-                                 outside
+Top         43.8                 RB on the axis, the bias and tap pins
+Osc tail    34.5                 Q10A and Q10B
+Cascode     24.5                 Q7 and Q8, C5 and C6 outside, C7 on the
+                                 axis
+Buffer      14.5                 Q5 and Q6, R3 and R4 below them beside R1
+                                 and R2, C1 to C4 outside
 Osc         0                    Q1 and Q2, RT between the base buses, C8
                                  on the axis
 Pair        -10.5                Q3 and Q4 with R3 and R4 in the free column,
                                  C2P and C2N outside, the bank switches and
                                  caps on the axis
-Pair tail   -20.5, -30.5         Q9A and Q9B, rows of five and two cells,
-                                 CCP, CCN and the CT halves outside, the feed
-                                 resistors R0P to R1N on the axis
+Pair tail   -30.5                Q9A and Q9B, CCP, CCN and the CT halves
+                                 outside, the feed resistors R0P to R1N on
+                                 the axis
 Input       -43.7                the input caps C3 and C4
 Row B       -52.5 to -79.7       the VB_PAIR cap C5 on the axis, each bit's
                                  R0S, C0G and R0G beside it
@@ -68,10 +68,16 @@ Row C       -82.7 to -101.9      the VCH divider RD1 and RD2 and its cap CD
 The base bus of each oscillator half (BP, BN) leaves the row's outer end
 on Metal4 at y = -3.95 and runs to the side edge over no cap plate,
 because the plates of C2P and C2N start 1.3 um below the line's centre,
-with CCP, CCN and the CT halves under them. The emitters of Q3 and Q4 (TAIL) are joined across the axis on
-TopMetal2 at the collector bus of the lower Q9 row (y = -26.2), below the
-bank switches and caps. VB_OSC runs from RB down Metal4 in the pair's free
-column to the base feeds R3 and R4.
+with CCP, CCN and the CT halves under them. The emitters of Q3 and Q4
+(TAIL) are joined across the axis on TopMetal2 at the collector bus of the
+Q9 row (y = -26.2), below the bank switches and caps, which is why that
+row stands 20 um below the pair. VB_OSC runs from RB down Metal4 in the
+pair's free column to the base feeds R3 and R4.
+
+The buffer's emitter resistors R3 and R4 are 21.5 um wide, wider than Q5
+and Q6, and stand 1.7 um outside the bias resistors R1 and R2. Their outer
+ends, 36.47 um from the axis, set the column of the outer caps 3 um
+further out.
 
 A substrate ring of pSD contacts under Metal1 and Metal2, 2 um wide, runs
 round the cell and carries VSS. The emitters of the tail sources, a Metal5
@@ -85,9 +91,15 @@ Each model is drawn as given in the following table.
 ==============  ==============================================================
 Model           Drawing
 ==============  ==============================================================
-npn13G2         The kit's cell from ``sg13g2_pr.gds``, read after
-                ``gds readonly true``, one cell for each emitter. Cells in a
-                row are 5.8 um apart and share their substrate rings.
+npn13G2         The kit's KLayout PyCell (``npn13G2_code.py``) of the
+                schematic's Nx, one cell for each device, written by
+                ``layout/npn_cells.py`` for every Nx from 1 to 10 into
+                ``build/layout/npn13G2.gds`` and read after
+                ``gds readonly true``. The first emitter of every device
+                stands 17 um from the axis and the emitters are 1.85 um
+                apart. At each emitter a Metal1 strap joins the base and
+                collector bars to the row's buses, and a Via2 the emitter
+                bus to Metal3.
 cap_cmim        Magic's generator. The top plate is TopMetal1 and the bottom
                 plate Metal5.
 rppd            Magic's generator with ``bar 0``, in straight segments joined
@@ -145,16 +157,16 @@ EP, EN             TopMetal1   side edges, y = -9.85
 CP, CN             Metal5      side edges, y = 4.3
 PCP, PCN           TopMetal1   side edges, y = -24.55
 BEP, BEN           TopMetal1   side edges, y = 19.31
-OUTP, OUTN         Metal5      side edges, y = 30.6
-BLP, BLN           TopMetal1   side edges, y = 33.8
-INP, INN           TopMetal1   bottom edge, x = -25.7 and 25.7
+OUTP, OUTN         Metal5      side edges, y = 27.41
+BLP, BLN           TopMetal1   side edges, y = 30.61
+INP, INN           TopMetal1   bottom edge, x = -22.41 and 22.41
 BAND0, BAND1       Metal3      bottom edge, x = -36.06 and 36.06
 VCORE              Metal3      bottom edge, x = -27.79
 VB_PAIR            Metal4      bottom edge, x = -13.4
 BT                 Metal3      top edge, x = 0
 ET                 Metal3      top edge, x = 3
 VB_TAIL            Metal3      top edge, x = -6.5
-VB_OSC             Metal4      top edge, x = -40.2
+VB_OSC             Metal4      top edge, x = -28.39
 VB_BUF             Metal4      top edge, x = -3
 VB_CAS             TopMetal1   top edge, x = 0
 VSS                Metal2      substrate ring
@@ -172,8 +184,8 @@ ilft_bias, and kicked at each band code as the freerun bench is. The fault
 ``bank_gate_crossed`` draws the bit 1 gate line on the wrong side of the
 axis, and LVS must fail.
 
-The results of ``signoff run signoff/ilft_core.toml`` are given in the
-following table.
+The results of ``signoff run signoff/ilft_core.toml`` (SIGNOFF PASS, on
+the extracted layout) are given in the following table.
 
 ==========================================  ==============================
 Check or figure                             Result
@@ -181,56 +193,64 @@ Check or figure                             Result
 DRC, KLayout deck                           0 errors
 LVS                                         match
 Fault bank_gate_crossed                     caught by LVS
-Area (ilft_core.area_um2)                   23,506 um2
-Wiring capacitance (ilft_core.wiring_fF)    608 fF
-Start-up, worst code, tt                    0.39 ns
-Start-up, worst code, slow_hot              1.44 ns
-Start-up, worst code, slow_cold             0.96 ns
-Start-up, worst code, fast_cold             0.26 ns
+Area (ilft_core.area_um2)                   18,627 um2
+Wiring capacitance (ilft_core.wiring_fF)    500 fF
+npn13g2 in the extracted core               12, one for each schematic
+                                            device
+Start-up, worst code, tt                    0.34 ns
+Start-up, worst code, slow_hot              1.31 ns
+Start-up, worst code, slow_cold             0.83 ns
+Start-up, worst code, fast_cold             0.22 ns
 ==========================================  ==============================
 
-The free-running tank of the drawn core is given in the following table,
-with the same bench run on the schematic (``--schematic``), whose leaves
-carry no wire loads. The span is the fall from code 0 to code 3 as a
-fraction of code 0.
+The free-running tank of the drawn core in that run is given in the
+following table, with the same bench run on the schematic
+(``signoff sim signoff/ilft_core.toml core_freerun --corner tt
+--schematic``), whose leaves carry no wire loads. The span is the fall
+from code 0 to code 3 as a fraction of code 0.
 
 ======  ==================  ==================  ==================
 Code    Drawn, tt           Schematic, tt       Drawn, fast_cold
 ======  ==================  ==================  ==================
-0       76.37 GHz, 0.71 V   83.52 GHz, 0.73 V   80.27 GHz, 0.74 V
-1       74.55 GHz, 0.64 V   80.78 GHz, 0.66 V   78.43 GHz, 0.66 V
-2       72.72 GHz, 0.58 V   78.17 GHz, 0.59 V   76.55 GHz, 0.60 V
-3       71.22 GHz, 0.53 V   76.02 GHz, 0.54 V   74.99 GHz, 0.54 V
-Span    6.7%                9.0%                6.6%
+0       79.77 GHz, 0.70 V   86.49 GHz, 0.71 V   83.98 GHz, 0.75 V
+1       77.82 GHz, 0.63 V   83.60 GHz, 0.64 V   82.06 GHz, 0.67 V
+2       75.86 GHz, 0.57 V   80.86 GHz, 0.57 V   80.01 GHz, 0.60 V
+3       74.24 GHz, 0.52 V   78.61 GHz, 0.52 V   78.31 GHz, 0.55 V
+Span    6.9%                9.1%                6.8%
 ======  ==================  ==================  ==================
+
+One code of core_freerun at tt (4.55 ns) takes 175 s on one ngspice
+thread with the extracted core, against 54 s with the schematic. The
+resistor bodies, which Magic extracts as floating nets, and the switch
+fingers account for most of the difference, as given in
+``doc/failures/layout-single-emitter-cells.rst``.
 
 3.1 Wiring loads
 ----------------
 
-The extracted wiring capacitance of the tank, emitter and bank nodes is
-given in the following table. The N nodes carry the same loads within
-0.25 fF.
+The extracted wiring capacitance of the tank, emitter and bank nodes in
+the same run is given in the following table. The N nodes carry the same
+loads within 0.25 fF.
 
 =================  ===========  ==========  ==================================
 Node               Total (fF)   VSS (fF)    Largest other loads (fF)
 =================  ===========  ==========  ==================================
-BP                 10.6         7.3         EP 1.4, S1P 0.6, PCP 0.5, S0P 0.3
-EP                 17.6         12.4        PCP 2.2, BP 1.4, CP 1.0
+BP                 9.2          6.2         EP 1.3, S1P 0.6, PCP 0.4, S0P 0.3
+EP                 15.5         10.6        PCP 2.1, BP 1.3, CP 1.0
 S1P                5.7          2.2         S1N 1.2, G1 1.1, BP 0.6, S0P 0.4
 S0P                3.7          1.5         S0N 0.6, G0 0.6, S1P 0.4, BP 0.3
 =================  ===========  ==========  ==================================
 
-The drawn wiring still pulls code 0 down by 7.1 GHz and code 3 by 4.8 GHz
-at tt, so that only code 0 reaches 76 GHz there, and the bank spans 6.7%
-in place of 9.0%. Most of the loss is the fixed load on BP and BN. A run
-with the BP and BN wiring taken out of the extracted netlist gave 81.4 and
-75.2 GHz for codes 0 and 3, so those 10.6 fF alone cost 5 GHz and 0.8
-points of span. Most of it belongs to the base bus and its stubs along the
-five Q1 cells and the 24 um Metal4 line past the outer caps to the edge,
-which only a narrower or rearranged floorplan would shorten. The wiring of
-the switched nodes now costs 0.8 GHz at code 0 (1.9 GHz in the first
-drawing). The tank and the bank must still be re-centred on the extracted
-core.
+The drawn wiring still pulls code 0 down by 6.7 GHz and code 3 by 4.4 GHz
+at tt, and the bank spans 6.9% in place of 9.1%. Most of the loss is the
+fixed load on BP and BN. On the drawing with single-emitter cells, a run
+with the BP and BN wiring taken out of the extracted netlist showed that
+their 10.6 fF cost about 5 GHz. Most of that load belonged to the base bus
+along five Q1 cells and the Metal4 line past the outer caps to the edge.
+The multi-emitter Q1 shortens the base bus by 10.3 um, to 14.9 um, while
+the Metal4 line grows by 3.2 um, to 27.5 um, because the buffer's emitter
+resistors hold the outer caps further out. The tank and the bank must
+still be re-centred on the extracted core.
 
 3.2 Changes from the first drawing
 ----------------------------------
@@ -251,7 +271,14 @@ TAIL joined below the bank in place of      BP to TAIL 0.47 to 0.07 fF, S1P
 over it                                     to TAIL 0.27 to 0.04 fF
 C2P, CCP and CT moved about 4 um down,      BP to VSS 8.3 to 7.3 fF, EP 17.0
 clear of the BP line                        to 17.6 fF (a longer riser to C2P)
+Each npn13G2 one PyCell of its Nx in        BP 10.6 to 9.2 fF, EP 17.6 to
+place of a row of Nx=1 kit cells, the core  15.5 fF, all wiring 608 to
+14 um narrower and 20 um lower              500 fF
 ==========================================  ==================================
+
+With the same core_freerun deck at tt, code 0 of the drawing with
+single-emitter cells ran at 79.01 GHz and that of the multi-emitter
+drawing at 79.77 GHz.
 
 The PCP and PCN links to the top plates of CCP and CCN run at the upper
 edge of the plates, clear of the TAIL risers to the CT halves.

@@ -4,7 +4,7 @@
 
 # ---------------------------------------------------------------- sizes
 
-# npn13G2: emitters, each a kit cell of Nx=1. cmim: side. rppd: w, l and
+# npn13G2: emitters (Nx). cmim: side. rppd: w, l and
 # straight segments in series. nmos: w, l and fingers (ng). um. A cap or
 # npn13G2 listed once stands for its mirrored partner too.
 set sizes {
@@ -48,10 +48,9 @@ set sizes {
     pair/C5   cmim  26    -      -
 }
 
-set pitch   5.8       ;# kit npn13G2 cells share their substrate rings
-set xq      17.0      ;# centre of the innermost npn13G2 column
-set cascode 4         ;# Q7 (Q8) cells in one row
-set tails   5         ;# Q9 and Q10 cells in one row
+set pitch   1.85      ;# between the emitters of an npn13G2
+set reach   3.35      ;# npn13G2 edge beyond its outer emitter
+set xq      17.0      ;# innermost npn13G2 emitter
 set margin  2.5       ;# between device groups
 
 # ---------------------------------------------------------------- set-up
@@ -59,12 +58,11 @@ set margin  2.5       ;# between device groups
 drc off
 locking disable
 gds readonly true
-gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+gds read build/layout/npn13G2.gds
 
 foreach {name model a b n} $sizes {
     set size($name) [list $model $a $b $n]
 }
-set size(npn) {npn - - -}
 
 proc a {name} {lindex $::size($name) 1}
 proc b {name} {lindex $::size($name) 2}
@@ -158,10 +156,11 @@ proc pin {layer x y name {image ""}} {
 # ---------------------------------------------------------------- devices
 
 # Each size is generated once, in a scratch cell, and placed by its centre.
+# An npn13G2 is the kit PyCell's cell of its Nx, from layout/npn_cells.py.
 proc generate {name} {
     lassign $::size($name) model a b n
     if {$model eq "npn"} {
-        return npn13G2
+        return npn13G2_$a
     }
     if {[info exists ::made($::size($name))]} {
         return $::made($::size($name))
@@ -252,34 +251,26 @@ proc place {names x y {orient 0}} {
     }
 }
 
-# A row of npn13G2 cells outward from the inner column: Metal1 base bus
-# below, collector bus above, Metal3 emitter bus through the middle. The
-# buses of every row span the widest row.
-proc npn_row {count y} {
+# outermost emitter of an npn13G2
+proc last {name} {expr {$::xq + ([a $name] - 1) * $::pitch}}
+
+# An npn13G2 outward from the inner column: Metal1 base bus below,
+# collector bus above, Metal3 emitter bus through the middle, and at every
+# emitter a strap to each bar and a Via2 onto the emitter. The Metal1 buses
+# of every row span the widest device.
+proc npn_row {name y} {
     set y_base [expr {$y + $::base}]
     set y_coll [expr {$y + $::coll}]
-    for {set k 0} {$k < $count} {incr k} {
+    place $name [expr {-($::xq + [last $name]) / 2.0}] $y
+    for {set k 0} {$k < [a $name]} {incr k} {
         set x [expr {-($::xq + $k * $::pitch)}]
-        place npn $x $y
         vwire metal1 1.0 $x $y_base [expr {$y - 1.1}]
         vwire metal1 1.0 $x [expr {$y + 1.1}] $y_coll
         via 2 3 $x $y 1.0 1.0
     }
     hwire metal1 0.7 -$::inner -$::outer $y_base
     hwire metal1 0.7 -$::inner -$::outer $y_coll
-    hwire metal3 1.0 [expr {-$::xq + 0.5}] [expr {-$::last - 0.5}] $y
-}
-
-# count cells in rows of per, 10 um apart from y up (step 1) or down (-1);
-# returns the row heights
-proc npn_block {count per y step} {
-    set rows {}
-    for {set left $count} {$left > 0} {incr left -$per} {
-        npn_row [expr {min($left, $per)}] $y
-        lappend rows $y
-        set y [expr {$y + 10.0 * $step}]
-    }
-    return $rows
+    hwire metal3 1.0 [expr {-$::xq + 0.5}] [expr {-[last $name] - 0.5}] $y
 }
 
 # a cap drawn as two equal halves in parallel, beside each other in y
@@ -304,12 +295,15 @@ proc series {name x y} {
 
 # ---------------------------------------------------------------- floorplan
 
-# columns (P half); the pair's row keeps a free column for its base feeds
-set row     [expr {max([a osc/Q1], [a pair/Q3] + 1, [a buf/Q5], $cascode, $tails)}]
-set last    [expr {$xq + ($row - 1) * $pitch}]
-set inner   [expr {$xq - 0.975}]               ;# bus ends at the cells' strips
-set outer   [expr {$last + 0.975}]
-set xo      [expr {$last + 3.35}]              ;# outer edge of the npn rows
+# columns (P half); the buffer's emitter resistor R3, wider than Q5,
+# stands beside its bias resistor R1 and may reach past the npn13G2 rows
+set x_last  [expr {max([last osc/Q1], [last osc/Q10A], [last buf/Q5], [last buf/Q7], \
+                       [last pair/Q3], [last pair/Q9A])}]
+set x_r1    [expr {-($xq - 4.7)}]
+set x_re    [expr {$x_r1 - [rwide buf/R1] - 1.7 - [rwide buf/R3]}]
+set inner   [expr {$xq - 0.975}]               ;# bus ends at the bars
+set outer   [expr {$x_last + 0.975}]
+set xo      [expr {max($x_last + $reach, [rwide buf/R3] - $x_re)}]
 set xs      [expr {-($xo + 1.0)}]              ;# stacks beside the rows
 set xe      [expr {-($outer + 0.5)}]           ;# joins at the outer bus ends
 set xj      [expr {-($xq - 3.6)}]              ;# joins at the inner bus ends
@@ -334,14 +328,11 @@ set y_pair  -10.5
 set y_osc    0.0
 set y_buf   14.5
 set y_cas   24.5
-set rows_cas  [expr {([a buf/Q7] + $cascode - 1) / $cascode}]
-set rows_tail [expr {([a osc/Q10A] + $tails - 1) / $tails}]
-set rows_pair [expr {([a pair/Q9A] + $tails - 1) / $tails}]
-set y_cas2  [expr {$y_cas + 10.0 * ($rows_cas - 1)}]
-set y_et    [expr {$y_cas2 + 10.0}]
-set y_et2   [expr {$y_et + 10.0 * ($rows_tail - 1)}]
-set y_q9    [expr {$y_pair - 10.0}]
-set y_q92   [expr {$y_q9 - 10.0 * ($rows_pair - 1)}]
+set y_et    34.5
+
+# The pair's tail sources stand two rows down, so that TAIL crosses the
+# axis on their collector bus below the bank switches and caps.
+set y_q9    [expr {$y_pair - 20.0}]
 
 # Outer caps beside the oscillator and the pair, from the top down. C2P
 # sits below the BP line to the edge, so that BP runs over no plate.
@@ -356,7 +347,7 @@ set y_bp    [expr {$y_osc + $base}]
 set y_bit1  [expr {$y_bp - [a osc/RT] / 2.0 - 0.74 - 1.5 - max([mtall bank/M1], [plate bank/C1P])}]
 set y_bit0  [expr {$y_bit1 - max([mtall bank/M1], [plate bank/C1P]) - 1.5 - max([mtall bank/M0], [plate bank/C0P])}]
 set y_feed  [expr {$y_bit0 - [mtall bank/M0] - 1.0 - max([rhalf bank/R0P], [rhalf bank/R1P])}]
-set y_c3    [expr {$y_q92 + $base - 0.35 - $margin - [plate pair/C3]}]
+set y_c3    [expr {$y_q9 + $base - 0.35 - $margin - [plate pair/C3]}]
 set y_rowb  [expr {min($y_feed - max([rhalf bank/R0P], [rhalf bank/R1P]), \
                        $y_c3 - [plate pair/C3], $y_ct - [plate pair/CT/2]) - $margin}]
 set y_rail  [expr {$y_rowb + 1.25}]
@@ -367,14 +358,14 @@ set y_rd    [expr {$y_rowc - max([rhalf bank/RD1], [rhalf bank/RD2])}]
 set bottom  [expr {-$y_rowc + 2 * max([plate bank/CD], [rhalf bank/RD1], [rhalf bank/RD2]) + $margin + 2.0}]
 
 # base feed of the tank above the oscillator tail
-set y_rb    [expr {$y_et2 + $coll + 0.35 + $margin + [rhalf osc/RB]}]
+set y_rb    [expr {$y_et + $coll + 0.35 + $margin + [rhalf osc/RB]}]
 set top     [expr {$y_rb + [rhalf osc/RB] + $margin + 2.0}]
 
 proc outer_x {name} {expr {$::xcap - [plate $name]}}
 
 # ---------------------------------------------------------------- oscillator
 
-npn_row [a osc/Q1] $y_osc
+npn_row osc/Q1 $y_osc
 
 # tank resistor RT across the base buses (BP, BN), which leave on Metal4
 place osc/RT 0 $y_bp 90
@@ -395,7 +386,7 @@ pin metal5 [expr {-$edge + 1}] $y_cp CP CN
 
 # emitters (EP, EN) onto the degeneration cap top, and on Metal5 to the
 # bottom of the pair's coupling cap
-hwire metal3 1.0 [expr {-$last - 0.5}] $xs $y_osc
+hwire metal3 1.0 [expr {-[last osc/Q1] - 0.5}] $xs $y_osc
 vwire metal3 1.0 $xs $y_osc $y_c2p
 via 3 6 $xs $y_c2p
 set x_c2 [outer_x osc/C2P]
@@ -408,21 +399,15 @@ via 1 5 -$ring [expr {$y_c2p - 2.3}] 1.0 0.8
 vwire metal5 1.0 $xs $y_c2p $y_ccp
 hwire metal5 1.0 $xs $xcap $y_ccp
 
-# tail sources Q10A and Q10B above the cascodes: collectors (ET) joined at
-# the inner ends and across the axis, bases (VB_TAIL) at the outer ends
-# and across, emitters to the ring
-set tail_rows [npn_block [a osc/Q10A] $tails $y_et 1]
-foreach y $tail_rows {
-    hwire metal1 0.7 -$inner [expr {$xj - 0.25}] [expr {$y + $coll}]
-    via 1 2 $xj [expr {$y + $coll}] 0.5 0.5
-    hwire metal1 0.7 -$outer [expr {$xe - 0.25}] [expr {$y + $base}]
-    via 1 2 $xe [expr {$y + $base}] 0.5 0.5
-    hwire metal3 1.0 [expr {-$last - 0.5}] -$ring $y
-    via 1 3 -$ring $y
-}
-vwire metal2 0.5 $xj [expr {$y_et + $coll}] [expr {$y_et2 + $coll}]
-hwire metal2 0.5 $xj 0 [expr {$y_et2 + $coll}]
-vwire metal2 0.5 $xe [expr {$y_et + $base}] [expr {$y_et2 + $base}]
+# tail sources Q10A and Q10B above the cascodes: collectors (ET) and bases
+# (VB_TAIL) joined at the inner ends and across the axis, emitters to the
+# ring
+npn_row osc/Q10A $y_et
+hwire metal1 0.7 -$inner [expr {$xj - 0.25}] [expr {$y_et + $coll}]
+via 1 2 $xj [expr {$y_et + $coll}] 0.5 0.5
+hwire metal2 0.5 $xj 0 [expr {$y_et + $coll}]
+hwire metal3 1.0 [expr {-[last osc/Q10A] - 0.5}] -$ring $y_et
+via 1 3 -$ring $y_et
 hwire metal1 0.7 -$inner [expr {$xj + 0.85}] [expr {$y_et + $base}]
 via 1 2 [expr {$xj + 0.6}] [expr {$y_et + $base}] 0.5 0.5
 hwire metal2 0.5 [expr {$xj + 0.6}] 0 [expr {$y_et + $base}]
@@ -430,7 +415,7 @@ hwire metal2 0.5 [expr {$xj + 0.6}] 0 [expr {$y_et + $base}]
 # RB (VB_OSC to BT) on the axis at the top; VB_OSC runs down Metal4 to the
 # pair's base feeds
 place osc/RB 0 $y_rb
-set x_vbo [expr {-($xq + [a pair/Q3] * $pitch)}]
+set x_vbo [expr {-([last pair/Q3] + $reach + 1.5 + [rwide pair/R3])}]
 set y_vbo [expr {$y_rb - [rpad osc/RB]}]
 hwire metal2 0.4 $x_vbo 0 $y_vbo
 via 2 4 $x_vbo $y_vbo 0.5 0.4
@@ -440,7 +425,7 @@ single {
     paint_box via2 -0.5 [expr {$yy - 0.2}] 0.5 [expr {$yy + 0.2}]
     paint_box metal3 -0.5 $yy 0.5 $top
     pin metal3 0 [expr {$top - 1}] BT
-    set yy [expr {$y_et2 + $coll}]
+    set yy [expr {$y_et + $coll}]
     paint_box via2 2.8 [expr {$yy - 0.2}] 3.2 [expr {$yy + 0.2}]
     paint_box metal3 2.8 $yy 3.2 $top
     pin metal3 3.0 [expr {$top - 1}] ET
@@ -582,20 +567,19 @@ single {
 
 # ---------------------------------------------------------------- buffer
 
-npn_row [a buf/Q5] $y_buf
-npn_block [a buf/Q7] $cascode $y_cas 1
+npn_row buf/Q5 $y_buf
+npn_row buf/Q7 $y_cas
 
 # Q5 collectors to the cascode emitters (MIDP, MIDN)
 set y_mid [expr {$y_buf + $coll}]
-for {set k 0} {$k < min([a buf/Q5], $cascode, [a buf/Q7])} {incr k} {
+for {set k 0} {$k < min([a buf/Q5], [a buf/Q7])} {incr k} {
     set x [expr {-($xq + $k * $pitch)}]
     via 1 3 $x $y_mid
-    vwire metal3 1.0 $x $y_mid $y_cas2
+    vwire metal3 1.0 $x $y_mid $y_cas
 }
 
 # emitter resistor R3 (R4) under the row, BEP (BEN) up Metal4 to its cap
 set y_re [expr {$y_cp + 0.35 + 1.0 + [rhalf buf/R3]}]
-set x_re [expr {-($xq + ([a buf/Q5] - 1) / 2.0 * $pitch)}]
 set rail [expr {[a buf/R3] / 2.0 - 0.07}]
 place buf/R3 $x_re $y_re
 set y_emit [expr {$y_re + [rpad buf/R3]}]
@@ -625,7 +609,6 @@ hwire metal1 0.7 -$outer $xs $y_base
 via 1 6 $xs $y_base
 hwire metal6 1.64 $xs $x_c1 $y_base
 vwire metal6 1.64 $x_c1 [expr {$y_base + 0.82}] $y_cp
-set x_r1 [expr {-($xq - 4.7)}]
 set y_r1 [expr {$y_base - [rpad buf/R1]}]
 place buf/R1 $x_r1 $y_r1
 via 1 2 [expr {-$inner - 0.3}] $y_base 0.5 0.5
@@ -643,12 +626,9 @@ single {
     pin metal4 -3.0 [expr {$top - 1}] VB_BUF
 }
 
-# VB_CAS: cascode bases joined at the inner ends, onto its cap C7 and up
-for {set y $y_cas} {$y <= $y_cas2} {set y [expr {$y + 10.0}]} {
-    hwire metal1 0.7 -$inner [expr {$xj - 0.25}] [expr {$y + $base}]
-    via 1 2 $xj [expr {$y + $base}] 0.5 0.5
-}
-vwire metal2 0.5 $xj [expr {$y_cas + $base}] [expr {$y_cas2 + $base}]
+# VB_CAS: cascode bases from the inner end onto its cap C7 and up
+hwire metal1 0.7 -$inner [expr {$xj - 0.25}] [expr {$y_cas + $base}]
+via 1 2 $xj [expr {$y_cas + $base}] 0.5 0.5
 set y_c7 [expr {$y_vbb + 2.3 + [plate buf/C7]}]
 place buf/C7 0 $y_c7
 via 2 6 $xj $y_c7
@@ -658,13 +638,12 @@ single {
     pin metal6 0 [expr {$top - 1}] VB_CAS
 }
 
-# LP (LN): cascode collectors onto the output cap top; OUTP (OUTN) below
-for {set y $y_cas} {$y <= $y_cas2} {set y [expr {$y + 10.0}]} {
-    hwire metal1 0.7 -$outer $xs [expr {$y + $coll}]
-    via 1 6 $xs [expr {$y + $coll}]
-}
-vwire metal6 1.64 $xs [expr {$y_cas + $coll}] [expr {$y_cas2 + $coll}]
-set y_c5 [expr {($y_cas + $y_cas2) / 2.0 + $coll}]
+# LP (LN): cascode collectors onto the output cap top, which stands clear
+# of C3 (C4) so that OUTP (OUTN) can leave below it
+hwire metal1 0.7 -$outer $xs [expr {$y_cas + $coll}]
+via 1 6 $xs [expr {$y_cas + $coll}]
+set y_c5 [expr {max($y_cas + $coll, $y_bep + [plate buf/C3] + $margin + [plate buf/C5])}]
+vwire metal6 1.64 $xs [expr {$y_cas + $coll}] [expr {$y_c5 + 0.82}]
 set x [outer_x buf/C5]
 place buf/C5 $x $y_c5
 hwire metal6 1.64 $xs $x $y_c5
@@ -682,7 +661,7 @@ single {
 
 # ---------------------------------------------------------------- pair
 
-npn_row [a pair/Q3] $y_pair
+npn_row pair/Q3 $y_pair
 
 # collectors (PCP, PCN) down Metal4 to the coupling cap top; its bottom is EP
 set y_pcp [expr {$y_pair + $coll}]
@@ -699,45 +678,41 @@ hwire metal6 2.0 $x_ccp -$edge $y_ccp
 pin metal6 [expr {-$edge + 1}] $y_ccp PCP PCN
 
 # emitters (TAIL) down to the collectors of the tail sources Q9A and Q9B
-set q9_rows [npn_block [a pair/Q9A] $tails $y_q9 -1]
-for {set k 0} {$k < min([a pair/Q3], $tails, [a pair/Q9A])} {incr k} {
+npn_row pair/Q9A $y_q9
+for {set k 0} {$k < min([a pair/Q3], [a pair/Q9A])} {incr k} {
     set x [expr {-($xq + $k * $pitch)}]
     via 1 3 $x [expr {$y_q9 + $coll}]
     vwire metal3 1.0 $x [expr {$y_q9 + $coll}] $y_pair
 }
 
-# TAIL joined across the axis on TopMetal2 at the lowest collector bus,
-# below the bank switches and caps
-set y_tail [expr {$y_q92 + $coll}]
-via 1 7 [expr {-$inner + 0.5}] $y_tail 2.0 2.0
-hwire metal7 2.0 [expr {-$inner + 0.5}] 0 $y_tail
+# TAIL joined across the axis on TopMetal2 at the tail collector bus
+set y_tail [expr {$y_q9 + $coll}]
+via 1 7 -$xq $y_tail 2.0 2.0
+hwire metal7 2.0 -$xq 0 $y_tail
 
-# tail source collectors joined at the outer ends and onto the tail cap,
-# drawn as two halves; bases (VB_PAIR) at the inner ends, emitters to the ring
-foreach y $q9_rows {
-    hwire metal1 0.7 -$outer [expr {$xe - 0.25}] [expr {$y + $coll}]
-    via 1 2 $xe [expr {$y + $coll}] 0.5 0.5
-    hwire metal1 0.7 -$inner [expr {$xj - 0.25}] [expr {$y + $base}]
-    via 1 2 $xj [expr {$y + $base}] 0.5 0.5
-    hwire metal3 1.0 [expr {-$last - 0.5}] -$ring $y
-    via 1 3 -$ring $y
-}
-vwire metal2 0.5 $xe [expr {$y_q9 + $coll}] [expr {$y_q92 + $coll}]
-vwire metal2 0.5 $xj [expr {$y_q9 + $base}] [expr {$y_q92 + $base}]
-via 2 6 $xe [expr {$y_q92 + $coll}]
-vwire metal6 1.64 $xe [expr {$y_q92 + $coll + 0.82}] [expr {$y_ct - 0.82}]
+# tail source collectors from the outer end onto the tail cap, drawn as
+# two halves; bases (VB_PAIR) at the inner end, emitters to the ring
+hwire metal1 0.7 -$outer [expr {$xe - 0.25}] $y_tail
+via 1 6 $xe $y_tail
+hwire metal1 0.7 -$inner [expr {$xj - 0.25}] [expr {$y_q9 + $base}]
+hwire metal3 1.0 [expr {-[last pair/Q9A] - 0.5}] -$ring $y_q9
+via 1 3 -$ring $y_q9
+vwire metal6 1.64 $xe [expr {$y_q9 + $coll + 0.82}] [expr {$y_ct - 0.82}]
 set x_ct [outer_x pair/CT/2]
 place pair/CT/2 $x_ct $y_ct
 hwire metal6 1.64 $xe $x_ct $y_ct
 hwire metal5 1.5 [expr {$x_ct - [plate pair/CT/2]}] -$ring $y_ct
 via 1 5 -$ring $y_ct 1.0 0.8
 
-# input caps C3 (C4) from INP (INN) onto the bases
+# Input caps C3 (C4) from INP (INN) onto the bases. Each cap is centred
+# between the VB_PAIR drop and the riser from the tail collectors, clear of
+# its TopMetal1, and its own riser stands outside the TAIL straps.
 set y_b3 [expr {$y_pair + $base}]
-set x_c3 [expr {-($xq + 1.5 * $pitch)}]
+set x_c3 [expr {($xj + $xe) / 2.0}]
+set x_b3 [expr {-([last pair/Q3] + 1.5)}]
 place pair/C3 $x_c3 $y_c3
-vwire metal5 1.0 $x_c3 [expr {$y_c3 + [plate pair/C3]}] $y_b3
-via 1 5 $x_c3 $y_b3
+vwire metal5 1.0 $x_b3 [expr {$y_c3 + [plate pair/C3]}] $y_b3
+via 1 5 $x_b3 $y_b3
 vwire metal6 2.0 $x_c3 $y_c3 -$bottom
 pin metal6 $x_c3 [expr {-$bottom + 1}] INP INN
 
@@ -751,8 +726,8 @@ vwire metal2 0.36 $x_vbo $y_b3 [expr {$y_pair - [rpad pair/R3]}]
 set y_c5p [expr {$y_rowb - [plate pair/C5]}]
 place pair/C5 0 $y_c5p
 vwire metal5 2.0 [expr {-[plate pair/C5] / 2}] $y_rowb $y_rail
-via 2 4 $xj [expr {$y_q92 + $base}] 0.5 0.5
-vwire metal4 0.6 $xj [expr {$y_q92 + $base}] -$bottom
+via 1 4 $xj [expr {$y_q9 + $base}] 0.5 0.5
+vwire metal4 0.6 $xj [expr {$y_q9 + $base}] -$bottom
 set x_vbp [expr {-[plate pair/C5] - 0.9}]
 hwire metal4 0.6 $xj $x_vbp $y_c5p
 via 4 6 $x_vbp $y_c5p
