@@ -40,8 +40,8 @@ xdut    inp inn band0 band1 vb_pair vb_osc vb_tail vb_buf vb_cas
 
 * ---------------------------------------------------------------- lines
 *      a     b      shield  model      inductance  Q
-xlbp   bp    bt     0       ilft_line  l=56p       q=15
-xlbn   bn    bt     0       ilft_line  l=56p       q=15
+xlbp   bp    bt     0       ilft_line  l=57p       q=15
+xlbn   bn    bt     0       ilft_line  l=57p       q=15
 xlep   ep    et     0       ilft_line  l=300p      q=12
 xlen   en    et     0       ilft_line  l=300p      q=12
 xlcp   cp    vcore  0       ilft_line  l=20p       q=15

@@ -15,7 +15,7 @@ set sizes {
     osc/Q10A  npn   7     -      -
     osc/Q10B  npn   7     -      -
     bank/C0P  cmim  2.85  -      -
-    bank/C1P  cmim  4.05  -      -
+    bank/C1P  cmim  4.19  -      -
     bank/M0   nmos  29    0.13   12
     bank/M1   nmos  58    0.13   23
     bank/R0P  rppd  0.5   19     1

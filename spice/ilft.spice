@@ -17,8 +17,8 @@ xcore  INP INN BAND0 BAND1 VB_PAIR VB_OSC VB_TAIL VB_BUF VB_CAS
 
 * ---------------------------------------------------------------- lines
 *      a     b      shield  model      inductance  Q
-xlbp   BP    BT     VSS     ilft_line  l=56p       q=15
-xlbn   BN    BT     VSS     ilft_line  l=56p       q=15
+xlbp   BP    BT     VSS     ilft_line  l=57p       q=15
+xlbn   BN    BT     VSS     ilft_line  l=57p       q=15
 xlep   EP    ET     VSS     ilft_line  l=300p      q=12
 xlen   EN    ET     VSS     ilft_line  l=300p      q=12
 xlcp   CP    VCORE  VSS     ilft_line  l=20p       q=15

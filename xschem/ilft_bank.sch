@@ -42,11 +42,11 @@ C {devices/lab_pin.sym} 500 280 0 1 {name=l14 lab=VCH}
 T {matches R0P} 520 240 0 0 0.2 0.2 {}
 
 T {bit 1} 800 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1P model=cap_cmim w=4.33e-6 l=4.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1P model=cap_cmim w=4.19e-6 l=4.19e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l15 lab=BP}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l16 lab=S1P}
-T {29 fF: lowers code 3 into the band at fast_cold} 820 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=C1N model=cap_cmim w=4.33e-6 l=4.33e-6 m=1 spiceprefix=X}
+T {27 fF: lowers code 3 into the band at fast_cold} 820 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=C1N model=cap_cmim w=4.19e-6 l=4.19e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l17 lab=BN}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l18 lab=S1N}
 T {matches C1P} 1120 -10 0 0 0.2 0.2 {}
