@@ -101,6 +101,9 @@ bands: netlist layout
 	done
 	$(PYTHON) benches/bands_table.py $(addprefix build/bands_,$(addsuffix .log,$(CORNERS))) \
 	    > benches/band_codes.txt
+	@{ printf '%s\n' "# $(RULE)" '# bands.txt   figures of the last band search' "# $(RULE)" \
+	    '# Written by make bands from build/bands_CORNER.log, one line a corner.'; \
+	    grep -h '^bands ' $(addprefix build/bands_,$(addsuffix .log,$(CORNERS))); } > doc/records/bands.txt
 
 halfstep: netlist layout
 	@for corner in $(CORNERS); do \

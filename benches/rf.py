@@ -17,8 +17,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError                                    # noqa: E402
 from measure.adler import adler                                     # noqa: E402
-from measure.phase import (lockin, locked, phase_slices, ripple_phase,  # noqa: E402
-                           settle_time, whole_periods)
+from measure.phase import (MAX_PHASE_PP, lockin, locked, phase_slices,  # noqa: E402
+                           ripple_phase, settle_time, whole_periods)
 from measure.rawfile import read                                    # noqa: E402
 from measure.spectrum import components, dbc, dbm                   # noqa: E402
 from measure.worst import all_locked, lowest_power, withhold, worst_dbc  # noqa: E402
@@ -452,9 +452,19 @@ def neighbour_bench(corner):
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         done = [pool.submit(one, name, sign) for name, sign in (("plus", 1), ("minus", -1))]
         runs, vcore = zip(*(future.result() for future in done))
-    moved = ripple_phase(*runs)
-    report({"phase_pk_deg": moved.phase_pk_deg, "drift_deg": moved.drift_deg,
-            "vcore_ripple_mv": lockin(grid, (vcore[0] - vcore[1]) / 2, RIPPLE_F) * 1e3})
+    # a phase that slips in the window belongs to no lock, so its ripple
+    # figure is held back and the row fails
+    swing = max(float(np.ptp(run.phase_deg)) for run in runs)
+    print(f"locked = {int(swing < MAX_PHASE_PP)}")
+    print(f"phase_pp_deg = {swing:.6g}")
+    figures = {"vcore_ripple_mv": lockin(grid, (vcore[0] - vcore[1]) / 2, RIPPLE_F) * 1e3}
+    if swing < MAX_PHASE_PP:
+        moved = ripple_phase(*runs)
+        figures.update({"phase_pk_deg": moved.phase_pk_deg, "drift_deg": moved.drift_deg})
+    else:
+        print(f"rf.py neighbour: not locked at 77.0 GHz (phase moved {swing:.0f} degrees "
+              f"in the window), so phase_pk_deg and drift_deg left out", file=sys.stderr)
+    report(figures)
 
 
 def bands_bench(corner):
@@ -462,41 +472,57 @@ def bands_bench(corner):
 
     A code is usable where it locks at 76.0 and 78.0 GHz with 0 dBm and
     gives the drive row's -10 dBm at both, because a code that locks only by
-    swamping the oscillator gives too little output. The first usable code
-    that also locks at 75.5 and 78.5 GHz wins, else the lowest usable one.
-    Where none is usable, usable = 0 and the code printed is the fallback.
+    swamping the oscillator gives too little output. The codes are tried in
+    order of their free-running frequency's distance from 77 GHz, and the
+    first usable code that also locks at 75.5 and 78.5 GHz wins, else the
+    first usable one. Where none is usable, usable = 0 and the code printed
+    is the fallback.
     """
-    candidates, scores = [], {}
+    def start(code):
+        name = f"bands_c{code}_free"
+        t, v = simulate(name, deck(name, code, 0.0, 0.0, 0.0, FREERUN_STOP), FREERUN_STOP)
+        tank = difference(v, "xdut.bp", "xdut.bn")
+        return frequency(t, tank), envelope(t, tank, *FREERUN)
+
+    def pair(code, frequencies):
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            return list(pool.map(lambda f_out: driven(f"bands_c{code}_{f_out / 1e9:.1f}", code,
+                                                      f_out / 3, 0.0, free[code][1]),
+                                 frequencies))
+
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        free = dict(zip(range(4), pool.map(start, range(4))))
     for code in range(4):
-        runs = [driven(f"bands_c{code}_{f_out / 1e9:.1f}", code, f_out / 3, 0.0)
-                for f_out in (76.0e9, 78.0e9)]
+        print(f"c{code}_f0_ghz = {free[code][0] / 1e9:.6g}")
+
+    usable, scores = [], {}
+    for code in sorted(range(4), key=lambda code: abs(free[code][0] - 77.0e9)):
+        runs = pair(code, (76.0e9, 78.0e9))
         locked_both = all_locked(run["locked"] for run in runs)
         print(f"c{code}_locked = {locked_both}")
         weakest = lowest_power(run["pout_dbm"] for run in runs)
-        if locked_both:
-            print(f"c{code}_pout_min_dbm = {weakest:.6g}")
-            if weakest >= DRIVE_DBM:
-                candidates.append(code)
         # a run that both locks and drives counts towards the fallback
         scores[code] = (sum(bool(run["locked"]) and run["pout_dbm"] >= DRIVE_DBM
                             for run in runs), weakest)
-    if not candidates:
+        if not locked_both:
+            continue
+        print(f"c{code}_pout_min_dbm = {weakest:.6g}")
+        if weakest < DRIVE_DBM:
+            continue
+        usable.append(code)
+        margin = all_locked(run["locked"] for run in pair(code, (75.5e9, 78.5e9)))
+        print(f"c{code}_margin_locked = {margin}")
+        if margin:
+            break
+
+    if not usable:
         # no code is usable: the benches still run the code that meets most
         # of the two runs (then the higher output), and its rows fail
-        fallback = max(range(4), key=lambda code: scores[code])
         print("usable = 0")
-        print(f"code = {fallback}")
+        print(f"code = {max(scores, key=lambda code: scores[code])}")
         return
     print("usable = 1")
-    chosen = candidates[0]
-    for code in candidates:
-        verdicts = [driven(f"bands_c{code}_{f_out / 1e9:.1f}", code, f_out / 3, 0.0)["locked"]
-                    for f_out in (75.5e9, 78.5e9)]
-        print(f"c{code}_margin_locked = {all_locked(verdicts)}")
-        if all(verdicts):
-            chosen = code
-            break
-    print(f"code = {chosen}")
+    print(f"code = {usable[-1] if margin else usable[0]}")
 
 
 def halfstep_bench(corner):

@@ -33,10 +33,18 @@ on resistance 1.7 times, and the loop gain falls below one at every code.
 Fix
 ---
 
-Not yet fixed. The design now balances the bank (20 and 40 um switches,
-8 and 16 fF units) for start-up of every code at tt against the lock range, and
-the code of each corner is searched with the input applied. Closing the
-corners needs more loop gain at slow_hot without more amplitude at tt (a
-tail current that rises with temperature, or amplitude control), a bank whose
-loss does not grow as fast at 125 C, and more tuning range toward low
-frequency for fast_cold. The rows stay in ``signoff/pending`` until then.
+Three changes were made, each recorded in ``doc/design_review.rst``. The
+pair was AC-coupled into the emitters on its own tail source (R6), so that
+its drive no longer moves the locked centre through Q1. The Colpitts tail
+follows absolute temperature (R7), so that slow_hot starts without more
+swing at fast_cold. The bank's bit 1 was raised to 27 fF to reach the band
+with code 3 at fast_cold. With the drawn core, ``make bands`` now finds a
+code that locks at 75.5, 76.0, 78.0 and 78.5 GHz with 0 dBm at tt (code 1),
+slow_cold (code 0) and fast_cold (code 3), with at least -8.9 dBm out.
+
+slow_hot is still open. Code 0 runs free at 74.04 GHz there, and locks at
+76.0 GHz but not at 78.0 GHz, while codes 1 and 2 lock at both only by
+swamping the oscillator, with -18.4 dBm or less out. Raising slow_hot's
+code 0 by about 2 GHz without lifting code 0 at fast_cold needs a bank
+that moves the tank less at 125 C, or amplitude control. The rows stay in
+``signoff/pending`` with their figures.
