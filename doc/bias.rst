@@ -24,15 +24,22 @@ IBIAS enters the diode MN0, two units of an sg13_hv_nmos cell (w=5 um,
 l=2 um, 5 uA) with a 20 kohm rppd in each source. Every NMOS current of the
 block is a whole number of these units, each with its own source resistor.
 MN1 sinks IB_LDO (four units, 20 uA). MN2 feeds the PMOS diode MP0 with
-20 uA, and the PMOS cell (w=10 um, l=1 um, 10 kohm source resistor, 20 uA)
-sources every current that flows out of VIN. The degeneration drops are 0.1 V
-in the NMOS cells and 0.2 V in the PMOS cells. The PMOS outputs sit at 1.45 V
-or lower and need about 0.5 V, so they keep more than 1 V of margin at VIN
-3.0 V.
+20 uA, and the PMOS cell (w=4 um, l=1 um, 10 kohm source resistor, 20 uA)
+sources every current that flows out of VIN outside the PTAT cell of section
+1.4. The degeneration drops are 0.1 V in the NMOS cells and 0.2 V in the
+PMOS cells. The PMOS outputs sit at 1.45 V or lower and need about 0.5 V, so
+they keep more than 0.8 V of margin at VIN 3.0 V.
 
-Outputs whose drains sit well above their diode run 2 to 3% high from
-channel-length modulation. IB_LDO is 20.5 uA and MP1 delivers 1.023 mA at
+Outputs whose drains sit well above their diode run about 2% high from
+channel-length modulation. IB_LDO is 20.5 uA and MP1 delivers 1.020 mA at
 tt.
+
+The mirror must hold its currents against the 100 MHz ripple of the
+neighbour row. CPG (3.8 pF) from PGATE to VIN keeps the gate line on VIN,
+which the 20 uA diode MP0 cannot do alone at that frequency. The cell is
+4 um wide because the drain junctions to the VIN well and the gate overlap
+of an output inject the ripple as a current into its replica, and a 10 um
+cell left 0.16 mV on VB_PAIR even with CPG in place (see section 1.6).
 
 1.2 Replicas
 ------------
@@ -84,7 +91,7 @@ MP4 (0.16 mA) for up to 55 uA.
 -----------
 
 VB_TAIL drives the Colpitts tail devices Q10A and Q10B (Nx=7 each) from QPT,
-an Nx=1 replica fed by MPO (32 PMOS units from VIN). MPO copies the current
+an Nx=1 replica fed by MPO (32 PMOS devices from VIN). MPO copies the current
 of a delta-Vbe cell, so the Colpitts tail follows absolute temperature and
 the oscillation amplitude stays nearly constant across the corners
 (``failures/osc-amplitude-lock-range.rst``).
@@ -92,13 +99,19 @@ the oscillation amplitude stays nearly constant across the corners
 - QPA (Nx=1) and QPB (Nx=8) share their base node NA. QPA's collector is
   tied to NA through the cascode MCA, and QPB's emitter returns to VSS
   through RPT (rppd 1 x 8 um), so RPT carries VT ln 8 over its resistance.
-- MPA and MPB, two PMOS units, force equal collector currents. MCA and MCB,
+- MPA and MPB, PMOS devices of w=3 um and l=1 um with the 10 kohm source
+  resistor of the cell, force equal collector currents. MPO is 32 of the
+  same devices. MCA and MCB,
   sg13_hv_nmos with their gates on VB_OSC, hold both collectors under
-  1 V, because the PMOS diode sits near VIN - 1.1 V and would otherwise put
+  1 V, because the PMOS diode sits near VIN - 1.9 V and would otherwise put
   more than the 1.6 V rating across QPB.
 - MNS, one NMOS unit from the IBIAS mirror with a 100 kohm source resistor,
   pulls about 1 uA from NB at all times. The cell has a second stable state
   at zero current, and this pull leaves it no way to stay there.
+- CNB (3.8 pF) from NB to VIN holds the gates on VIN at 100 MHz. The devices
+  are 3 um wide to keep the drain capacitance of MPO small, as in the mirror
+  cell. The 1 uA pull of MNS must first discharge CNB, so VB_TAIL settles
+  2 to 3 us after IBIAS arrives (section 4).
 
 The table below gives the cell's current and the Colpitts tail at the
 operating point of the whole macro, code 0, schematic. The resistor corners
@@ -110,7 +123,7 @@ gives 1.7.
 Corner     QPB         QPT         Q10A and Q10B   Q9A and Q9B
 =========  ==========  ==========  ==============  =============
 tt         27.1 uA     0.91 mA     11.9 mA         13.2 mA
-slow_hot   32.4 uA     1.02 mA     13.7 mA         12.8 mA
+slow_hot   32.3 uA     1.02 mA     13.7 mA         12.8 mA
 slow_cold  19.3 uA     0.66 mA     8.7 mA          12.9 mA
 fast_cold  23.3 uA     0.80 mA     10.3 mA         13.2 mA
 =========  ==========  ==========  ==============  =============
@@ -127,6 +140,19 @@ the cascodes MCA and MCB are off, so the delta-Vbe cell carries no current
 and VB_TAIL falls to VSS as well. The highest voltage
 across any device in this state is VIN, from drain to source of MI1 and MI2,
 whose taps fall to VSS.
+
+1.6 Supply rejection
+--------------------
+
+Every PMOS device of the block has its source resistor and its well on VIN,
+so ripple on VIN reaches an output in two ways. The gate line lags VIN where
+its diode is too weak to follow, and the drain capacitance of the output
+(junction to the well and gate overlap) drives the ripple as a current into
+the replica diode behind it. CPG and CNB remove the first, and the narrow
+devices shrink the second. VB_TAIL matters most, because 1 mV on it moves
+the Colpitts tail current by 4%. Section 4 gives the rejection of each
+output at 100 MHz, and ``failures/neighbour-supply-path.rst`` the effect on
+the locked phase.
 
 2. Ports
 ========
@@ -163,12 +189,13 @@ RN0       rppd 0.5 x 38.6 um, m=2                 20 kohm cell resistor, 0.1 V a
 MN1, RN1  cell x4                                 IB_LDO sink, 20 uA
 MN2, RN2  cell x4                                 20 uA into the PMOS diode
 MN3, RN3  cell x1                                 5 uA enable against 0.2 uA of MPU
-MP0       hv pmos 10/1 um                         PMOS diode, 20 uA cell, Vsg 1.1 V (tt)
+MP0       hv pmos 4/1 um                          PMOS diode, 20 uA cell, Vsg 1.3 V (tt)
 RP0       rppd 0.5 x 19.2 um                      10 kohm cell resistor, 0.2 V at 20 uA
 MP1, RP1  PMOS cell x50                           1.0 mA into QP
 MP2, RP2  PMOS cell x15                           0.30 mA into QB
 MP3, RP3  PMOS cell x14                           0.28 mA, covers 150 uA of VB_OSC load
 MP4, RP4  PMOS cell x8                            0.16 mA, covers 55 uA of VB_CAS load
+CPG       cap_cmim 50 x 50 um                     3.8 pF, holds PGATE on VIN at 100 MHz
 QP        npn13G2 Nx=1                            pair replica at 1.0 mA
 CP        cap_cmim 36.5 x 36.5 um                 2 pF decoupling of VB_PAIR
 QB        npn13G2 Nx=1                            buffer replica at 0.30 mA
@@ -178,10 +205,11 @@ QPA       npn13G2 Nx=1                            delta-Vbe cell, unit side
 QPB       npn13G2 Nx=8                            delta-Vbe cell, VT ln 8 across RPT
 RPT       rppd 1 x 8 um                           sets the PTAT current, 27 uA at tt
 MCA, MCB  hv nmos 5/1 um                          cascodes, hold QPA and QPB under 1 V
-MPA, RPA  PMOS cell x1                            forces QPA's current equal to QPB's
-MPB, RPB  PMOS cell x1                            PMOS diode of the cell
+MPA, RPA  hv pmos 3/1 um, rppd 0.5 x 19.2 um      forces QPA's current equal to QPB's
+MPB, RPB  as MPA, RPA                             PMOS diode of the cell, w=3 um for MPO
 MNS, RNS  NMOS cell, rppd 0.5 x 200 um            1 uA start-up pull on NB
-MPO, RPO  PMOS cell x32                           PTAT copy into QPT, 0.91 mA at tt
+MPO, RPO  as MPA, RPA, x32                        PTAT copy into QPT, 0.91 mA at tt
+CNB       cap_cmim 50 x 50 um                     3.8 pF, holds NB on VIN at 100 MHz
 QPT       npn13G2 Nx=1                            Colpitts tail replica
 CTL       cap_cmim 26 x 26 um                     1 pF decoupling of VB_TAIL
 MPU       hv pmos 0.5/20 um                       0.2 uA pull-up, turns MS off without IBIAS
@@ -203,10 +231,10 @@ RL1       rppd 0.5 x 200 um                       103 kohm, holds VB_OSC low wit
 ========  ======================================  ============================================
 
 Every MOS device states its junction areas and perimeters (0.34 um
-diffusions). The PMOS devices of the mirror and MI1, MI2 have their bulk on
-VIN. MR1, MR2, MF1 and MF2 each sit in their own well tied to their source,
-so the replica and the follower see no body effect. The capacitors add up to
-about 9300 um2.
+diffusions). The PMOS devices of the mirror, of the PTAT cell and MI1, MI2
+have their bulk on VIN. MR1, MR2, MF1 and MF2 each sit in their own well tied
+to their source, so the replica and the follower see no body effect. The
+capacitors add up to about 15,000 um2.
 
 4. Performance
 ==============
@@ -221,21 +249,21 @@ the table below (``dc`` deck, operating point).
 ==================================  =======  ========  =========  =========
 Figure                              tt       slow_hot  slow_cold  fast_cold
 ==================================  =======  ========  =========  =========
-VB_OSC (V)                          1.3501   1.3513    1.3508     1.3485
-VB_CAS (V)                          1.4501   1.4505    1.4512     1.4498
+VB_OSC (V)                          1.3498   1.3508    1.3504     1.3482
+VB_CAS (V)                          1.4499   1.4503    1.4510     1.4496
 VB_PAIR (V)                         0.878    0.814     0.942      0.915
-VB_BUF (V)                          1.061    0.974     1.145      1.103
+VB_BUF (V)                          1.060    0.972     1.144      1.102
 IBIAS pin (V)                       0.921    0.929     1.015      0.889
 IB_LDO, pin at VIN - 1 V (uA)       20.5     20.3      20.4       20.7
-QP current (mA)                     1.010    0.971     1.000      1.032
-QB current (mA)                     0.284    0.251     0.282      0.303
-VIN current, IBIAS excluded (mA)    1.843    1.827     1.824      1.865
-VCORE current (uA)                  48       43        44         54
+QP current (mA)                     1.008    0.971     0.998      1.029
+QB current (mA)                     0.283    0.250     0.281      0.302
+VIN current, IBIAS excluded (mA)    2.817    2.977     2.531      2.713
+VCORE current (uA)                  49       44        45         54
 ==================================  =======  ========  =========  =========
 
-The block draws 1.89 mA from VIN and VCORE at tt, of which 1.3 mA is replica
-current, and at most 1.92 mA (fast_cold). The 20 uA of IB_LDO comes from the
-regulator's pin and is not included.
+The block draws 2.87 mA from VIN and VCORE at tt, of which 2.2 mA is replica
+current (QP, QB and QPT), and at most 3.02 mA (slow_hot). The 20 uA of
+IB_LDO comes from the regulator's pin and is not included.
 
 The sensitivity of the outputs is given in the next table (``sens`` deck for
 the DC sweeps and the 100 MHz .ac points, ``zout`` deck for the output
@@ -249,24 +277,28 @@ VB_OSC change, load 0 to 140 uA (mV)        -2.0     -7.1      -1.7       -0.5
 VB_CAS change, load 0 to 60 uA (mV)         -0.7     -2.7      -0.6       -0.2
 VB_OSC over VCORE, 1.45 to 1.55 V (V/V)     0.890    0.888     0.889      0.891
 VB_CAS over VCORE, 1.45 to 1.55 V (V/V)     0.961    0.957     0.962      0.962
-VB_OSC change, VIN 3.0 to 3.6 V (mV)        0.9      1.0       1.0        0.9
-VB_CAS change, VIN 3.0 to 3.6 V (mV)        0.5      0.5       0.5        0.5
+VB_OSC change, VIN 3.0 to 3.6 V (mV)        1.0      1.1       1.1        0.9
+VB_CAS change, VIN 3.0 to 3.6 V (mV)        0.5      0.6       0.6        0.5
 VB_PAIR change, VIN 3.0 to 3.6 V (mV)       0.6      0.7       0.7        0.5
-VB_BUF change, VIN 3.0 to 3.6 V (mV)        3.3      3.3       3.6        3.3
-VCORE to VB_OSC at 100 MHz (dB)             -43.7    -50.7     -44.9      -38.3
-VCORE to VB_CAS at 100 MHz (dB)             -39.0    -46.3     -38.9      -33.9
-VIN to VB_OSC at 100 MHz (dB)               -41.5    -36.0     -41.7      -43.8
-VIN to VB_CAS at 100 MHz (dB)               -42.6    -39.2     -43.8      -44.5
-VIN to VB_PAIR at 100 MHz (dB)              -38.5    -37.3     -37.7      -39.7
-VIN to VB_BUF at 100 MHz (dB)               -26.7    -27.0     -26.3      -26.4
+VB_BUF change, VIN 3.0 to 3.6 V (mV)        3.4      3.5       3.8        3.4
+VB_TAIL change, VIN 3.0 to 3.6 V (mV)       0.2      0.3       0.2        0.1
+VCORE to VB_OSC at 100 MHz (dB)             -43.7    -51.0     -44.8      -38.3
+VCORE to VB_CAS at 100 MHz (dB)             -39.1    -46.6     -38.9      -33.9
+VIN to VB_OSC at 100 MHz (dB)               -54.9    -47.1     -55.4      -57.7
+VIN to VB_CAS at 100 MHz (dB)               -57.1    -51.5     -58.9      -59.1
+VIN to VB_PAIR at 100 MHz (dB)              -51.1    -49.1     -50.6      -52.6
+VIN to VB_BUF at 100 MHz (dB)               -39.1    -38.6     -39.0      -39.2
+VIN to VB_TAIL at 100 MHz (dB)              -59.0    -56.6     -57.5      -60.6
 VB_OSC output impedance at 1 kHz (ohm)      13.8     48.6      11.3       3.6
-VB_OSC output impedance peak (ohm)          166      368       158        115
+VB_OSC output impedance peak (ohm)          167      373       159        115
 VB_CAS output impedance at 1 kHz (ohm)      12.2     44.5      10.6       2.9
-VB_CAS output impedance peak (ohm)          263      477       220        187
+VB_CAS output impedance peak (ohm)          264      481       221        188
 ==========================================  =======  ========  =========  =========
 
 Thus 20 mV of ripple at 100 MHz on VCORE leaves at most 0.25 mV on VB_OSC
-and 0.4 mV on VB_CAS. The output impedance peaks between 25 and 50 MHz, where
+and 0.4 mV on VB_CAS. The same ripple on VIN leaves at most 0.09 mV on
+VB_OSC, 0.05 mV on VB_CAS, 0.07 mV on VB_PAIR, 0.03 mV on VB_TAIL and
+0.24 mV on VB_BUF. The output impedance peaks between 25 and 50 MHz, where
 the loop gain runs out and the 2 pF output capacitor takes over. Its phase
 stays between -89 and +77 degrees from 1 kHz to 10 GHz at every corner
 (``zphase`` deck), so its real part is positive and the follower loops stay
@@ -280,14 +312,16 @@ values over the whole run.
 ==========================================  =======  ========  =========  =========
 Figure                                      tt       slow_hot  slow_cold  fast_cold
 ==========================================  =======  ========  =========  =========
-VB_CAS maximum (V)                          1.4503   1.4531    1.4514     1.4498
-VB_OSC maximum (V)                          1.3508   1.3588    1.3516     1.3485
-VB_CAS minimum after the load step (V)      1.4469   1.4358    1.4487     1.4491
-VB_OSC minimum after the load step (V)      1.3450   1.3271    1.3440     1.3474
+VB_CAS maximum (V)                          1.4501   1.4528    1.4512     1.4497
+VB_OSC maximum (V)                          1.3505   1.3583    1.3513     1.3483
+VB_CAS minimum after the load step (V)      1.4466   1.4354    1.4484     1.4490
+VB_OSC minimum after the load step (V)      1.3446   1.3261    1.3435     1.3471
+VB_TAIL within 1%, after IBIAS (us)         2.0      2.2       2.7        1.8
 ==========================================  =======  ========  =========  =========
 
 The two IBIAS rise times give the same figures within 0.1 mV. VB_CAS stays at
-least 46 mV below VCORE.
+least 47 mV below VCORE. The settling time of VB_TAIL is counted from the
+start of the 10 ns IBIAS step.
 
 With IBIAS at zero, the block and the core stand-ins of section 5 draw the
 currents below (``stand`` deck, 17 us after the supplies have risen).
@@ -318,6 +352,9 @@ fast_cold) from drain to source, and every npn13G2 stays below 0.45 V.
 With IBIAS on, the transistor stand-ins give outputs within 1 mV of the DC
 table at tt. At the other corners they draw less base current than the sinks,
 and VB_OSC is up to 6.7 mV higher (slow_hot).
+
+The ``stand``, ``zphase`` and ``mc`` figures were made before the mirror
+cell was narrowed and CPG and CNB were added, and have not been run again.
 
 A mismatch run at tt (``mc`` deck, MOS and rppd mismatch of the kit, 40 runs,
 seed 11) gives a standard deviation of 2.0 mV on VB_OSC, 1.6 mV on VB_CAS
@@ -365,9 +402,9 @@ the repository.
 The figures are schematic figures without wire loads. The layout is not
 drawn.
 
-MP2 delivers 0.307 mA at tt, 2.3% above the 0.30 mA of the buffer fixture,
-so VB_BUF is 1.061 V against the 1.056 V of the buffer design. The largest
-difference is 9 mV at fast_cold.
+MP2 delivers 0.306 mA at tt, 2% above the 0.30 mA of the buffer fixture,
+so VB_BUF is 1.060 V against the 1.056 V of the buffer design. The largest
+difference is 8 mV at fast_cold.
 
 The references do not wait for VCORE. While IBIAS flows and VCORE is still
 low, for instance while the regulator starts, the core's base-collector

@@ -41,9 +41,11 @@ The dominant pole is at PG, split from the output pole by CC (14.7 pF). The
 output pole is lowest at 1 mA, where the pass device is in weak inversion,
 and sets the unity-gain frequency of 1.3 to 2.5 MHz. RZ (1.5 kohm) puts a
 left-half-plane zero near 7 MHz, which lifts the phase margin at 1 mA and
-holds it above 90 degrees from 10 mA up. CPV (3 pF) from PG to VIN lowers
+holds it near 90 degrees from 10 mA up. CPV (12.3 pF) from PG to VIN lowers
 the share of the gate capacitance that faces VCORE, to which the 100 MHz
-rejection is owed (section 4.3).
+rejection is owed (section 4.3). It also adds to the capacitance at PG and
+lowers the output pole, which costs about 10 degrees of margin at 1 mA
+against the 3 pF of the first design.
 
 1.3 Start-up and loss of bias
 -----------------------------
@@ -91,7 +93,7 @@ M3, M4  hv_pmos 40/2 um, ng=2               mirror load, Vsg 0.82 V (tt)
 MP      hv_pmos 2000/0.45 um, ng=100        60 mA at Vsg 1.67 V (slow_hot), PG 0.9 V above TAIL
 CC      cap_cmim 70 x 70 um, m=2 (14.7 pF)  Miller capacitor, unity gain below the output pole
 RZ      rppd 1 x 5.7 um (1.5 kohm)          zero near 7 MHz for the margin at 1 mA
-CPV     cap_cmim 45 x 45 um (3.0 pF)        gate share toward VIN for the 100 MHz rejection
+CPV     cap_cmim 64 x 64 um, m=2 (12.3 pF)  gate share toward VIN for the 100 MHz rejection
 RT      rppd 1 x 38 um (9.8 kohm)           divider unit, one on top
 RB1-4   rppd 1 x 38 um each                 divider units, four below, 30 uA in all
 RG      rppd 1 x 38 um                      gate resistor, a divider unit for ldo_pm
@@ -139,21 +141,21 @@ with the unity-gain frequency and the gain margin.
 =========  ==========  ======  ======  ======  ======
 Corner     Figure      1 mA    10 mA   30 mA   60 mA
 =========  ==========  ======  ======  ======  ======
-tt         PM (deg)    73.1    93.2    96.7    97.8
-tt         UGF (MHz)   1.79    1.96    1.95    1.94
-tt         GM (dB)     29.2    20.0    17.2    16.1
-slow_hot   PM (deg)    73.1    93.0    96.1    96.9
-slow_hot   UGF (MHz)   1.33    1.45    1.44    1.39
-slow_hot   GM (dB)     31.7    21.8    18.9    18.1
-slow_cold  PM (deg)    76.0    95.8    99.2    100.2
-slow_cold  UGF (MHz)   1.78    1.93    1.93    1.90
-slow_cold  GM (dB)     27.7    18.6    15.6    14.6
-fast_cold  PM (deg)    72.6    92.7    96.3    97.6
-fast_cold  UGF (MHz)   2.27    2.48    2.48    2.47
-fast_cold  GM (dB)     27.6    19.1    16.4    15.2
+tt         PM (deg)    63.5    89.6    94.6    96.2
+tt         UGF (MHz)   1.69    1.96    1.96    1.93
+tt         GM (dB)     27.6    19.2    16.3    15.1
+slow_hot   PM (deg)    63.6    89.4    94.0    95.2
+slow_hot   UGF (MHz)   1.25    1.45    1.43    1.37
+slow_hot   GM (dB)     29.9    20.9    18.1    17.6
+slow_cold  PM (deg)    65.8    92.1    97.1    98.5
+slow_cold  UGF (MHz)   1.69    1.94    1.93    1.89
+slow_cold  GM (dB)     26.4    17.9    15.0    14.0
+fast_cold  PM (deg)    63.1    89.0    94.2    96.1
+fast_cold  UGF (MHz)   2.14    2.48    2.48    2.47
+fast_cold  GM (dB)     26.0    18.2    15.4    14.1
 =========  ==========  ======  ======  ======  ======
 
-The lowest margin is 72.6 degrees (fast_cold, 1 mA), against the 50 degrees
+The lowest margin is 63.1 degrees (fast_cold, 1 mA), against the 50 degrees
 that the specification asks for.
 
 4.3 Supply rejection
@@ -163,19 +165,25 @@ The neighbour row puts 20 mV at 100 MHz on VIN with the macro's 38 mA
 load. The loop has no gain left there, so the pass device conducts gm times
 k from VIN into the decoupling, where k is the share of its gate capacitance
 that faces VCORE.
-CPV and the pass device's own Cgs hold k at 0.15 to 0.21. The table below
+CPV and the pass device's own Cgs hold k at 0.061 to 0.087. The table below
 gives the VCORE ripple from an .ac run of the ldo_pm circuit with the AC
-source on VIN and 38 mA of load. A 300 ns transient with a 20 mV sine on VIN
-gave the same figures (1.39 mV at tt, 2.06 mV at fast_cold).
+source on VIN and 38 mA of load. With the first CPV of 3 pF, k was 0.15 to
+0.21 and the ripple 1.39 mV at tt and 2.06 mV at fast_cold
+(``failures/neighbour-supply-path.rst``).
 
 =========  ================  ==========
 Corner     VCORE ripple      Rejection
 =========  ================  ==========
-tt         1.39 mV peak      23.2 dB
-slow_hot   0.92 mV peak      26.7 dB
-slow_cold  1.19 mV peak      24.5 dB
-fast_cold  2.06 mV peak      19.8 dB
+tt         0.56 mV peak      31.0 dB
+slow_hot   0.39 mV peak      34.3 dB
+slow_cold  0.47 mV peak      32.6 dB
+fast_cold  0.86 mV peak      27.4 dB
 =========  ================  ==========
+
+In the whole macro, where the core draws its own current and carries the
+further decoupling of ``spice/ilft.spice``, the neighbour bench reads
+0.47 mV at tt and 0.32 mV at slow_cold (extracted core with the schematic
+regulator and bias generator).
 
 4.4 Start-up
 ------------
@@ -204,6 +212,12 @@ their arrival. Arrival of IB alone or VREF alone 20 us late gave a peak of
 VIN by more than 55 mV in these runs, so no sg13_hv device sees more than
 VIN.
 
+The table was made with the 3 pF CPV. With 12.3 pF, the whole-macro
+ldo_startup bench at tt (schematic core, bias generator and regulator)
+gives a VCORE peak of 1.525 V with the bias present from the start and
+1.498 V with the bias 20 us late, and VCORE is within 2% as soon as VIN
+crosses 3.0 V.
+
 5. Loop-gain testbench
 ======================
 
@@ -229,6 +243,6 @@ netlist, so it touches only nets.
 =============
 
 Offset from device mismatch and a load-step transient have not been run.
-The start-up figures come from design runs of the regulator alone, and the
-whole-circuit ldo_startup testbench remains to confirm them with the real
-bias generator.
+The start-up figures of section 4.4 come from design runs of the regulator
+alone, and the whole-circuit ldo_startup testbench has confirmed them at tt
+only.

@@ -79,22 +79,24 @@ C {devices/lab_pin.sym} 920 -530 0 1 {name=l25 lab=VIN}
 C {devices/lab_pin.sym} 920 -470 0 1 {name=l26 lab=SP0}
 T {unit 10 kohm, 0.2 V at 20 uA} 980 -550 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -350 0 0 {name=MP0 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -350 0 0 {name=MP0 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 920 -320 0 1 {name=l27 lab=PGATE}
 C {devices/lab_pin.sym} 880 -350 0 0 {name=l28 lab=PGATE}
 C {devices/lab_pin.sym} 920 -380 0 1 {name=l29 lab=SP0}
 C {devices/lab_pin.sym} 920 -350 0 1 {name=l30 lab=VIN}
-T {diode, one 20 uA unit, Vsg 1.1 V (tt)
-outputs need 0.5 V, have 1.5 V at VIN 3.0 V} 980 -400 0 0 0.2 0.2 {}
+T {diode, one 20 uA unit, Vsg 1.3 V (tt)
+w=4 um keeps the drain capacitance that carries
+VIN ripple into the replicas small
+outputs need 0.5 V, have 1.35 V at VIN 3.0 V} 980 -420 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 920 -150 0 0 {name=RP1 w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=50}
 C {devices/lab_pin.sym} 920 -180 0 1 {name=l31 lab=VIN}
 C {devices/lab_pin.sym} 920 -120 0 1 {name=l32 lab=SP1}
 T {fifty units} 980 -200 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MP1 l=1u w=10u ng=1 m=50 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MP1 l=1u w=4u ng=1 m=50 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l33 lab=VB_PAIR}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l34 lab=PGATE}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l35 lab=SP1}
@@ -106,8 +108,8 @@ C {devices/lab_pin.sym} 920 170 0 1 {name=l37 lab=VIN}
 C {devices/lab_pin.sym} 920 230 0 1 {name=l38 lab=SP2}
 T {fifteen units} 980 150 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 350 0 0 {name=MP2 l=1u w=10u ng=1 m=15 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 350 0 0 {name=MP2 l=1u w=4u ng=1 m=15 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 920 380 0 1 {name=l39 lab=VB_BUF}
 C {devices/lab_pin.sym} 880 350 0 0 {name=l40 lab=PGATE}
 C {devices/lab_pin.sym} 920 320 0 1 {name=l41 lab=SP2}
@@ -119,8 +121,8 @@ C {devices/lab_pin.sym} 920 520 0 1 {name=l43 lab=VIN}
 C {devices/lab_pin.sym} 920 580 0 1 {name=l44 lab=SP3}
 T {fourteen units} 980 500 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 700 0 0 {name=MP3 l=1u w=10u ng=1 m=14 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 700 0 0 {name=MP3 l=1u w=4u ng=1 m=14 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 920 730 0 1 {name=l45 lab=VB_OSC}
 C {devices/lab_pin.sym} 880 700 0 0 {name=l46 lab=PGATE}
 C {devices/lab_pin.sym} 920 670 0 1 {name=l47 lab=SP3}
@@ -133,14 +135,20 @@ C {devices/lab_pin.sym} 920 870 0 1 {name=l49 lab=VIN}
 C {devices/lab_pin.sym} 920 930 0 1 {name=l50 lab=SP4}
 T {eight units} 980 850 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1050 0 0 {name=MP4 l=1u w=10u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1050 0 0 {name=MP4 l=1u w=4u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 920 1080 0 1 {name=l51 lab=VB_CAS}
 C {devices/lab_pin.sym} 880 1050 0 0 {name=l52 lab=PGATE}
 C {devices/lab_pin.sym} 920 1020 0 1 {name=l53 lab=SP4}
 C {devices/lab_pin.sym} 920 1050 0 1 {name=l54 lab=VIN}
 T {VB_CAS supply, 0.16 mA, covers 55 uA
 of base current at slow_hot} 980 1000 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 920 1250 0 0 {name=CPG model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1220 0 1 {name=l163 lab=PGATE}
+C {devices/lab_pin.sym} 920 1280 0 1 {name=l164 lab=VIN}
+T {3.8 pF, holds the mirror's Vsg
+against 100 MHz ripple on VIN} 980 1200 0 0 0.2 0.2 {}
 
 T {Replicas} 1600 -600 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 1700 -400 0 0 {name=QP model=npn13G2 spiceprefix=X Nx=1}
@@ -224,8 +232,8 @@ C {devices/lab_pin.sym} 3320 -480 0 1 {name=l87 lab=VIN}
 C {devices/lab_pin.sym} 3320 -420 0 1 {name=l88 lab=SI1}
 T {one unit} 3380 -500 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -300 0 0 {name=MI1 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -300 0 0 {name=MI1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 3320 -270 0 1 {name=l89 lab=TAP_OSC}
 C {devices/lab_pin.sym} 3280 -300 0 0 {name=l90 lab=PGATE}
 C {devices/lab_pin.sym} 3320 -330 0 1 {name=l91 lab=SI1}
@@ -313,8 +321,8 @@ C {devices/lab_pin.sym} 4720 -480 0 1 {name=l125 lab=VIN}
 C {devices/lab_pin.sym} 4720 -420 0 1 {name=l126 lab=SI2}
 T {one unit} 4780 -500 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 4700 -300 0 0 {name=MI2 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4700 -300 0 0 {name=MI2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 4720 -270 0 1 {name=l127 lab=TAP_CAS}
 C {devices/lab_pin.sym} 4680 -300 0 0 {name=l128 lab=PGATE}
 C {devices/lab_pin.sym} 4720 -330 0 1 {name=l129 lab=SI2}
@@ -402,24 +410,26 @@ C {sg13g2_pr/rppd.sym} 6120 -450 0 0 {name=RPA w=0.5e-6 l=19.2e-6 model=rppd bod
 C {devices/lab_pin.sym} 6120 -480 0 1 {name=lRPAa lab=VIN}
 C {devices/lab_pin.sym} 6120 -420 0 1 {name=lRPAb lab=SPA}
 T {one unit} 6180 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6100 -300 0 0 {name=MPA l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6100 -300 0 0 {name=MPA l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {devices/lab_pin.sym} 6120 -270 0 1 {name=lMPAd lab=NA}
 C {devices/lab_pin.sym} 6080 -300 0 0 {name=lMPAg lab=NB}
 C {devices/lab_pin.sym} 6120 -330 0 1 {name=lMPAs lab=SPA}
 C {devices/lab_pin.sym} 6120 -300 0 1 {name=lMPAb lab=VIN}
-T {1:1 with MPB} 6180 -350 0 0 0.2 0.2 {}
+T {1:1 with MPB, w=3 um as MPB} 6180 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 6520 -450 0 0 {name=RPB w=0.5e-6 l=19.2e-6 model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 6520 -480 0 1 {name=lRPBa lab=VIN}
 C {devices/lab_pin.sym} 6520 -420 0 1 {name=lRPBb lab=SPB}
 T {one unit} 6580 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6500 -300 0 0 {name=MPB l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6500 -300 0 0 {name=MPB l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {devices/lab_pin.sym} 6520 -270 0 1 {name=lMPBd lab=NB}
 C {devices/lab_pin.sym} 6480 -300 0 0 {name=lMPBg lab=NB}
 C {devices/lab_pin.sym} 6520 -330 0 1 {name=lMPBs lab=SPB}
 C {devices/lab_pin.sym} 6520 -300 0 1 {name=lMPBb lab=VIN}
-T {diode, 23 uA at tt} 6580 -350 0 0 0.2 0.2 {}
+T {diode, 27 uA at tt
+w=3 um, so that MPO has little drain
+capacitance for the same copy ratio} 6580 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6100 -100 0 0 {name=MCA l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
 C {devices/lab_pin.sym} 6120 -130 0 1 {name=lMCAd lab=NA}
@@ -465,13 +475,15 @@ C {sg13g2_pr/rppd.sym} 7320 -450 0 0 {name=RPO w=0.5e-6 l=19.2e-6 model=rppd bod
 C {devices/lab_pin.sym} 7320 -480 0 1 {name=lRPOa lab=VIN}
 C {devices/lab_pin.sym} 7320 -420 0 1 {name=lRPOb lab=SPO}
 T {32 units} 7380 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 7300 -300 0 0 {name=MPO l=1u w=10u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7300 -300 0 0 {name=MPO l=1u w=3u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {devices/lab_pin.sym} 7320 -270 0 1 {name=lMPOd lab=VB_TAIL}
 C {devices/lab_pin.sym} 7280 -300 0 0 {name=lMPOg lab=NB}
 C {devices/lab_pin.sym} 7320 -330 0 1 {name=lMPOs lab=SPO}
 C {devices/lab_pin.sym} 7320 -300 0 1 {name=lMPOb lab=VIN}
-T {32 units, 0.75 mA at tt} 7380 -350 0 0 0.2 0.2 {}
+T {32 units, 0.91 mA at tt
+its drain and overlap capacitance carry
+VIN ripple into QPT, hence w=3 um} 7380 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 7300 -50 0 0 {name=QPT model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 7320 -80 0 1 {name=lQPTc lab=VB_TAIL}
 C {devices/lab_pin.sym} 7280 -50 0 0 {name=lQPTb lab=VB_TAIL}
@@ -482,3 +494,8 @@ C {sg13g2_pr/cap_cmim.sym} 7320 150 0 0 {name=CTL model=cap_cmim w=26e-6 l=26e-6
 C {devices/lab_pin.sym} 7320 120 0 1 {name=lCTLa lab=VB_TAIL}
 C {devices/lab_pin.sym} 7320 180 0 1 {name=lCTLb lab=VSS}
 T {1 pF} 7380 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6920 300 0 0 {name=CNB model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 6920 270 0 1 {name=lCNBa lab=NB}
+C {devices/lab_pin.sym} 6920 330 0 1 {name=lCNBb lab=VIN}
+T {3.8 pF, holds the Vsg of MPO
+against 100 MHz ripple on VIN} 6980 250 0 0 0.2 0.2 {}

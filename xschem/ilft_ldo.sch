@@ -119,12 +119,12 @@ C {devices/lab_pin.sym} 2720 -900 0 1 {name=l50 lab=VIN}
 T {pass device, 60 mA at Vsg 1.67 V (slow_hot)
 PG stays 0.9 V above the tail
 its Cgs to VIN carries the 100 MHz ripple} 2780 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2720 -500 0 0 {name=CPV model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2720 -500 0 0 {name=CPV model=cap_cmim w=64u l=64u m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -530 0 1 {name=l51 lab=VIN}
 C {devices/lab_pin.sym} 2720 -470 0 1 {name=l52 lab=PG}
-T {3 pF from PG to VIN, lowers the
-gate share facing VCORE, halves
-the 100 MHz ripple} 2780 -540 0 0 0.2 0.2 {}
+T {12.3 pF from PG to VIN, lowers the
+gate share facing VCORE to 0.07
+for the 100 MHz ripple} 2780 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2720 -100 0 0 {name=CC model=cap_cmim w=70u l=70u m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -130 0 1 {name=l53 lab=PG}
 C {devices/lab_pin.sym} 2720 -70 0 1 {name=l54 lab=PGZ}
