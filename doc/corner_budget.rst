@@ -28,31 +28,54 @@ than at slow_hot for one bias current.
 =======================================
 
 The table below gives the free-running frequency and the differential tank
-amplitude of each code. It comes from the freerun bench (whole macro with
-the extracted core, 56 pH tank lines, input undriven, a 1 mV kick), run one
-corner at a time with ``signoff sim``.
+amplitude of each code. It comes from the freerun bench of the sign-off run
+(whole macro with the extracted core, 57 pH tank lines, input undriven, a
+1 mV kick).
 
-==========  ===================  ===================  ===================  ===================
-Code        tt                   slow_hot             slow_cold            fast_cold
-==========  ===================  ===================  ===================  ===================
-0           79.02 GHz, 0.68 V    74.33 GHz, 0.56 V    77.59 GHz, 0.44 V    83.10 GHz, 0.73 V
-1           77.10 GHz, 0.62 V    72.67 GHz, 0.50 V    75.50 GHz, 0.38 V    81.20 GHz, 0.65 V
-2           75.19 GHz, 0.56 V    71.08 GHz, 0.43 V    73.57 GHz, 0.33 V    79.21 GHz, 0.58 V
-3           73.61 GHz, 0.51 V    69.81 GHz, 0.34 V    72.06 GHz, 0.28 V    77.57 GHz, 0.53 V
-Start-up    0.35 ns              1.34 ns              0.85 ns              0.23 ns
-==========  ===================  ===================  ===================  ===================
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
 
-Code 0 spans 11.8% from slow_hot to fast_cold. The bank spans 6.8% at tt,
-6.1% at slow_hot, 7.1% at slow_cold and 6.7% at fast_cold, in steps of
-1.3 to 2.1 GHz. Code 3 at fast_cold still sits 4.4% above code 0 at
-slow_hot, so the lock ranges at those two corners must reach across the
-band from opposite sides.
+   * - Code
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - 0
+     - {{freerun.f0_c0_ghz@tt}} GHz, {{freerun.amp_c0_v@tt}} V
+     - {{freerun.f0_c0_ghz@slow_hot}} GHz, {{freerun.amp_c0_v@slow_hot}} V
+     - {{freerun.f0_c0_ghz@slow_cold}} GHz, {{freerun.amp_c0_v@slow_cold}} V
+     - {{freerun.f0_c0_ghz@fast_cold}} GHz, {{freerun.amp_c0_v@fast_cold}} V
+   * - 1
+     - {{freerun.f0_c1_ghz@tt}} GHz, {{freerun.amp_c1_v@tt}} V
+     - {{freerun.f0_c1_ghz@slow_hot}} GHz, {{freerun.amp_c1_v@slow_hot}} V
+     - {{freerun.f0_c1_ghz@slow_cold}} GHz, {{freerun.amp_c1_v@slow_cold}} V
+     - {{freerun.f0_c1_ghz@fast_cold}} GHz, {{freerun.amp_c1_v@fast_cold}} V
+   * - 2
+     - {{freerun.f0_c2_ghz@tt}} GHz, {{freerun.amp_c2_v@tt}} V
+     - {{freerun.f0_c2_ghz@slow_hot}} GHz, {{freerun.amp_c2_v@slow_hot}} V
+     - {{freerun.f0_c2_ghz@slow_cold}} GHz, {{freerun.amp_c2_v@slow_cold}} V
+     - {{freerun.f0_c2_ghz@fast_cold}} GHz, {{freerun.amp_c2_v@fast_cold}} V
+   * - 3
+     - {{freerun.f0_c3_ghz@tt}} GHz, {{freerun.amp_c3_v@tt}} V
+     - {{freerun.f0_c3_ghz@slow_hot}} GHz, {{freerun.amp_c3_v@slow_hot}} V
+     - {{freerun.f0_c3_ghz@slow_cold}} GHz, {{freerun.amp_c3_v@slow_cold}} V
+     - {{freerun.f0_c3_ghz@fast_cold}} GHz, {{freerun.amp_c3_v@fast_cold}} V
+   * - Start-up
+     - {{freerun.startup_ns@tt}} ns
+     - {{freerun.startup_ns@slow_hot}} ns
+     - {{freerun.startup_ns@slow_cold}} ns
+     - {{freerun.startup_ns@fast_cold}} ns
 
-The drawn core adds about 5.8% of tank capacitance against the schematic's
-estimated wire loads, most of it the 10.6 fF of the base bus at BP and BN
-(``doc/layout.rst``), so the tank lines are 56 pH where the schematic with
-estimated loads used 60 pH. The same bench on the schematic with 60 pH
-lines gave 79.49, 77.42, 75.20 and 73.44 GHz at tt.
+Code 0 spans 11.8% from slow_hot to fast_cold, and the bank spans about
+7.5% at every corner, in steps of 1.2 to 2.4 GHz. Code 3 at fast_cold
+still sits 3.9% above code 0 at slow_hot, so the lock ranges at those two
+corners must reach across the band from opposite sides.
+
+The drawn core with one multi-emitter cell a device carries less tank
+capacitance than the schematic's estimated wire loads, so the tank lines
+are 57 pH. Bit 1 of the bank is 27 fF, which brings code 3 at fast_cold to
+76.9 GHz.
 
 3. Injection
 ============
@@ -79,4 +102,24 @@ runs, which were not kept.
 4. Result
 =========
 
-RESULT_PLACEHOLDER
+The band search (``make bands``, record in ``doc/records/bands.txt``) tries
+the codes in order of their free-running frequency's distance from 77 GHz,
+with 0 dBm applied. The table below gives the code chosen at each corner,
+the lowest output at 76.0 and 78.0 GHz, and whether the code also holds
+75.5 and 78.5 GHz.
+
+==========  ======  ==================  ===================  ========================================
+Corner      Code    Lowest output       75.5 and 78.5 GHz    Note
+==========  ======  ==================  ===================  ========================================
+tt          1       -6.29 dBm           locked
+slow_hot    0       none                not run              locks at 76.0 GHz, not at 78.0 GHz
+slow_cold   0       -8.89 dBm           locked
+fast_cold   3       -7.77 dBm           locked
+==========  ======  ==================  ===================  ========================================
+
+Three corners are covered with 0.5 GHz of margin at each band edge, so the
+lock range at 0 dBm is at least 3 GHz wide there. At slow_hot the highest
+code runs free at 74.04 GHz, 3 GHz below the band's centre, and codes 1 to
+3 lock at 76.0 and 78.0 GHz only by swamping the oscillator, with -18.4 to
+-21.2 dBm out. That corner needs about 2 GHz more at code 0 without moving
+fast_cold, and stays open (``signoff/pending``).

@@ -55,117 +55,147 @@ OUTP, OUTN    output     76 to 78 GHz into 100 ohm differential, DC-blocked
 3. Characteristics
 ==================
 
-The characteristics below come from ``signoff run signoff/ilft.toml`` on
-the schematic, with estimated wire loads and lumped lines, and with the band
-code of ``benches/band_codes.txt``. No layout is drawn yet, so no figure comes
-from an extracted layout. Each figure names its bench. Typical is tt (3.3 V,
-27 C); slow_cold is ss with wcs passives and HBTs at 3.0 V and -40 C.
+The characteristics below come from the sign-off run (``signoff run
+signoff/ilft.toml``), in which the core is its extracted layout and the bias
+generator and regulator are their schematics, with lumped lines and the band
+code of ``benches/band_codes.txt``. Each figure names its bench. Typical is
+tt (3.3 V, 27 C). slow_hot is ss with wcs passives and HBTs at 3.0 V and
+125 C, slow_cold the same at -40 C, and fast_cold ff with bcs passives and
+HBTs at 3.6 V and -40 C.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 18 18 24
+   :widths: 32 14 14 14 14 20
 
    * - Parameter
      - tt
+     - slow_hot
      - slow_cold
+     - fast_cold
      - Limit (bench)
    * - Locked at 76.0, 77.1 and 78.0 GHz, 0 dBm
-     - yes
-     - yes
+     - yes (code 1)
+     - no, code 0 misses 78.0 GHz
+     - yes (code 0)
+     - yes (code 3)
      - locked (lock)
    * - Output power, lowest of the three
-     - -5.45 dBm
-     - -9.09 dBm
+     - {{lock.pout_min_dbm@tt:.2f}} dBm
+     - not measured
+     - {{lock.pout_min_dbm@slow_cold:.2f}} dBm
+     - {{lock.pout_min_dbm@fast_cold:.2f}} dBm
      - at least -10 dBm (lock)
    * - 25.7 GHz component, worst of the three
-     - -52.7 dBc
-     - -50.0 dBc
+     - {{lock.fund_dbc@tt:.1f}} dBc
+     - not measured
+     - {{lock.fund_dbc@slow_cold:.1f}} dBc
+     - {{lock.fund_dbc@fast_cold:.1f}} dBc
      - at most -20 dBc (lock)
    * - 51.4 GHz component, worst of the three
-     - -106.0 dBc
-     - -112.7 dBc
+     - {{lock.h2_dbc@tt:.1f}} dBc
+     - not measured
+     - {{lock.h2_dbc@slow_cold:.1f}} dBc
+     - {{lock.h2_dbc@fast_cold:.1f}} dBc
      - at most -20 dBc (lock)
-   * - 51.4 GHz component at 77.1 GHz, 8 mismatch samples
-     - -48.9 dBc
-     - not run
-     - at most -20 dBc (function)
    * - Locked with -6 dBm at 77.0 GHz, output
-     - -5.40 dBm
-     - -7.46 dBm
+     - {{weak.pout_dbm@tt:.2f}} dBm
+     - not locked
+     - {{weak.pout_dbm@slow_cold:.2f}} dBm
+     - {{weak.pout_dbm@fast_cold:.2f}} dBm
      - at least -13 dBm (weak)
    * - Output phase for 20 mV at 100 MHz on VIN
-     - 0.82 degree
-     - 0.76 degree
+     - {{neighbour.phase_pk_deg@tt:.2f}} degree
+     - not locked
+     - {{neighbour.phase_pk_deg@slow_cold:.2f}} degree
+     - {{neighbour.phase_pk_deg@fast_cold:.2f}} degree
      - at most 1 degree (neighbour)
    * - Total power from VIN, locked at 77.1 GHz
-     - 92.5 mW
-     - 76.2 mW
+     - {{lock.power_mw@tt:.1f}} mW
+     - {{lock.power_mw@slow_hot:.1f}} mW
+     - {{lock.power_mw@slow_cold:.1f}} mW
+     - {{lock.power_mw@fast_cold:.1f}} mW
      - at most 170 mW at tt (lock)
    * - Highest npn13G2 collector-emitter voltage, locked
-     - 1.45 V
-     - 1.35 V
+     - {{lock.vce_peak_v@tt:.3f}} V
+     - {{lock.vce_peak_v@slow_hot:.3f}} V
+     - {{lock.vce_peak_v@slow_cold:.3f}} V
+     - {{lock.vce_peak_v@fast_cold:.3f}} V
      - at most 1.6 V (lock)
    * - Highest sg13_lv terminal voltage, locked
-     - 1.13 V
-     - 0.25 V
+     - {{lock.lv_vmax_v@tt:.3f}} V
+     - {{lock.lv_vmax_v@slow_hot:.3f}} V
+     - {{lock.lv_vmax_v@slow_cold:.3f}} V
+     - {{lock.lv_vmax_v@fast_cold:.3f}} V
      - at most 1.2 V (lock)
    * - Start-up to 0.2 V peak, worst code
-     - 0.49 ns
-     - code 3 never
+     - {{freerun.startup_ns@tt:.2f}} ns
+     - {{freerun.startup_ns@slow_hot:.2f}} ns
+     - {{freerun.startup_ns@slow_cold:.2f}} ns
+     - {{freerun.startup_ns@fast_cold:.2f}} ns
      - at most 3 ns (freerun)
-   * - Lock range, 0 dBm
-     - 74.80 to 78.27 GHz
-     - not run
-     - at least 5 GHz, stretch (model)
+   * - Time from the input to a phase settled within 10 degrees, 77.1 GHz
+     - {{function.lock_time_ns@tt:.2f}} ns
+     - not locked
+     - {{function.lock_time_ns@slow_cold:.2f}} ns
+     - {{function.lock_time_ns@fast_cold:.2f}} ns
+     - none (function)
 
-The regulator's phase margin is at least 72.6 degrees at every corner and
-load from 1 to 60 mA (ldo_pm). During the VIN ramp VCORE peaks at 1.526 V
-at tt and is within 2% of its final value before VIN reaches 3.0 V
-(ldo_startup). The phase noise added above 20log10(3) at 1 MHz offset is
-estimated at 4e-6 dB from .noise of the pair and buffer (pn), against an input
-of -103 dBc/Hz, the 32 GHz core PLL of the reference design's Section VI.
+At tt the 8 mismatch samples of the function bench lock at 77.1 GHz, but
+for sample 7, whose operating point ngspice does not find, and their
+51.4 GHz component is at most MISMATCH_H2 dBc. The lock range at 0 dBm at tt is
+LOCK_RANGE (model bench). The regulator's phase margin is at least
+LDO_PM degrees at every corner and load from 1 to 60 mA (ldo_pm). During
+the VIN ramp VCORE is within 2% of its final value before VIN reaches
+3.0 V (ldo_startup). The phase noise added above 20log10(3) at 1 MHz
+offset is estimated at PN_DB dB from .noise of the pair and buffer (pn),
+against an input of -103 dBc/Hz, the 32 GHz core PLL of the reference
+design's Section VI.
 
-At slow_hot the oscillator does not start at any code, and at fast_cold code
-3 still locks at 76.0 GHz but not at 78.0 GHz. Those corners are open
-(``signoff/pending``).
+At slow_hot no band code is usable. Code 0 runs free at 74.04 GHz there,
+locks at 76.0 GHz but not at 78.0 GHz with 0 dBm, and does not lock at
+77.0 GHz with -6 dBm. That corner is open (``signoff/pending``).
 
 4. Band code
 ============
 
-The code of each corner is found with 0 dBm applied, by trying every code at
-76.0 and 78.0 GHz (``make bands``), and is committed in
-``benches/band_codes.txt``. The table below gives the result of the last
-search with the free-running frequency and tank amplitude of each code
-(freerun bench, input undriven).
+The code of each corner is found with 0 dBm applied (``make bands``), by
+trying the codes in order of their free-running frequency's distance from
+77 GHz at 76.0 and 78.0 GHz, and is committed in ``benches/band_codes.txt``.
+The table below gives the free-running frequency of each code from the last
+search (extracted core, input undriven), with the code chosen.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 16 21 21 21 21
 
    * - Code
      - tt
+     - slow_hot
      - slow_cold
      - fast_cold
    * - 0
-     - 78.88 GHz, 0.42 V
-     - 77.43 GHz, 0.34 V (chosen)
-     - 83.32 GHz, 0.59 V
+     - 78.72 GHz
+     - 74.04 GHz (fallback)
+     - 77.27 GHz (chosen)
+     - 82.78 GHz
    * - 1
-     - 77.05 GHz, 0.38 V (chosen)
-     - 75.69 GHz, 0.28 V
-     - 81.63 GHz, 0.54 V
+     - 76.81 GHz (chosen)
+     - 72.39 GHz
+     - 75.19 GHz
+     - 80.92 GHz
    * - 2
-     - 75.25 GHz, 0.34 V
-     - 73.96 GHz, 0.22 V
-     - 79.85 GHz, 0.49 V
+     - 74.52 GHz
+     - 70.52 GHz
+     - 72.92 GHz
+     - 78.54 GHz
    * - 3
-     - 73.78 GHz, 0.31 V
-     - no start, 0.11 V
-     - 78.31 GHz, 0.45 V
+     - 72.99 GHz
+     - 69.30 GHz
+     - 71.48 GHz
+     - 76.94 GHz (chosen)
 
-BAND1 carries the high bit. The locked centre sits about 0.5 GHz below the
-undriven frequency at tt, because the pair's driven current adds to Q1's
-diffusion capacitance.
+BAND1 carries the high bit. Each chosen code also locks at 75.5 and
+78.5 GHz with 0 dBm (``doc/records/bands.txt``).
 
 5. Changes from the reference design
 ====================================
@@ -217,8 +247,10 @@ centred at 96 GHz. The table below lists what changed here and why.
 =======================
 
 The pair draws the same DC current with and without the input, so VCORE
-moves by less than 5 mV when the input arrives, and the locked phase
-settles within about 1 ns of the input. The benches judge lock over 4 ns
+moves by less than 5 mV when the input arrives. The output phase settles
+within 10 degrees of its final value LOCK_TIME ns after the input arrives at
+tt (function bench, 77.1 GHz, 0 dBm), and within at most LOCK_TIME_MAX ns at
+every corner where the code locks. The benches judge lock over 4 ns
 from 5 ns after the input arrives, and every driven run prints how far VCORE
 moves in that window (``vcore_move_mv``). When VIN ramps from 0 in 10 us,
 VCORE settles within 2% of its final value as VIN passes 3.0 V

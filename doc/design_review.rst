@@ -117,7 +117,7 @@ test or run that covers it.
      - The core is drawn (``layout/ilft_core.tcl``), and ``signoff/ilft.toml``
        lists it with its layout and no estimated wire loads, so every RF
        bench of ilft, the band search included, simulates the extracted
-       core. The tank lines were re-centred from 60 to 56 pH for the drawn
+       core. The tank lines were re-centred from 60 to 57 pH for the drawn
        base bus.
      - ``signoff run signoff/ilft_core.toml`` (DRC, LVS, extraction,
        core_startup); the cells.spice of every ilft run.
