@@ -42,33 +42,33 @@ amplitude of each code. It comes from the freerun bench of the sign-off run
      - slow_cold
      - fast_cold
    * - 0
-     - {{freerun.f0_c0_ghz@tt}} GHz, {{freerun.amp_c0_v@tt}} V
-     - {{freerun.f0_c0_ghz@slow_hot}} GHz, {{freerun.amp_c0_v@slow_hot}} V
-     - {{freerun.f0_c0_ghz@slow_cold}} GHz, {{freerun.amp_c0_v@slow_cold}} V
-     - {{freerun.f0_c0_ghz@fast_cold}} GHz, {{freerun.amp_c0_v@fast_cold}} V
+     - 78.73 GHz, 0.71 V
+     - 74.05 GHz, 0.58 V
+     - 77.27 GHz, 0.45 V
+     - 82.79 GHz, 0.76 V
    * - 1
-     - {{freerun.f0_c1_ghz@tt}} GHz, {{freerun.amp_c1_v@tt}} V
-     - {{freerun.f0_c1_ghz@slow_hot}} GHz, {{freerun.amp_c1_v@slow_hot}} V
-     - {{freerun.f0_c1_ghz@slow_cold}} GHz, {{freerun.amp_c1_v@slow_cold}} V
-     - {{freerun.f0_c1_ghz@fast_cold}} GHz, {{freerun.amp_c1_v@fast_cold}} V
+     - 76.81 GHz, 0.64 V
+     - 72.40 GHz, 0.51 V
+     - 75.19 GHz, 0.39 V
+     - 80.93 GHz, 0.67 V
    * - 2
-     - {{freerun.f0_c2_ghz@tt}} GHz, {{freerun.amp_c2_v@tt}} V
-     - {{freerun.f0_c2_ghz@slow_hot}} GHz, {{freerun.amp_c2_v@slow_hot}} V
-     - {{freerun.f0_c2_ghz@slow_cold}} GHz, {{freerun.amp_c2_v@slow_cold}} V
-     - {{freerun.f0_c2_ghz@fast_cold}} GHz, {{freerun.amp_c2_v@fast_cold}} V
+     - 74.52 GHz, 0.56 V
+     - 70.52 GHz, 0.42 V
+     - 72.92 GHz, 0.32 V
+     - 78.55 GHz, 0.59 V
    * - 3
-     - {{freerun.f0_c3_ghz@tt}} GHz, {{freerun.amp_c3_v@tt}} V
-     - {{freerun.f0_c3_ghz@slow_hot}} GHz, {{freerun.amp_c3_v@slow_hot}} V
-     - {{freerun.f0_c3_ghz@slow_cold}} GHz, {{freerun.amp_c3_v@slow_cold}} V
-     - {{freerun.f0_c3_ghz@fast_cold}} GHz, {{freerun.amp_c3_v@fast_cold}} V
+     - 72.99 GHz, 0.51 V
+     - 69.30 GHz, 0.32 V
+     - 71.48 GHz, 0.26 V
+     - 76.94 GHz, 0.53 V
    * - Start-up
-     - {{freerun.startup_ns@tt}} ns
-     - {{freerun.startup_ns@slow_hot}} ns
-     - {{freerun.startup_ns@slow_cold}} ns
-     - {{freerun.startup_ns@fast_cold}} ns
+     - 0.39 ns
+     - 1.87 ns
+     - 1.11 ns
+     - 0.25 ns
 
-Code 0 spans 11.8% from slow_hot to fast_cold, and the bank spans about
-7.5% at every corner, in steps of 1.2 to 2.4 GHz. Code 3 at fast_cold
+Code 0 spans 11.8% from slow_hot to fast_cold, and the bank spans 6.4%
+(slow_hot) to 7.5% (slow_cold), in steps of 1.2 to 2.4 GHz. Code 3 at fast_cold
 still sits 3.9% above code 0 at slow_hot, so the lock ranges at those two
 corners must reach across the band from opposite sides.
 

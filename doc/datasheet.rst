@@ -75,85 +75,86 @@ HBTs at 3.6 V and -40 C.
      - Limit (bench)
    * - Locked at 76.0, 77.1 and 78.0 GHz, 0 dBm
      - yes (code 1)
-     - no, code 0 misses 78.0 GHz
+     - no, code 0 misses 77.1 and 78.0 GHz
      - yes (code 0)
      - yes (code 3)
      - locked (lock)
    * - Output power, lowest of the three
-     - {{lock.pout_min_dbm@tt:.2f}} dBm
+     - -6.28 dBm
      - not measured
-     - {{lock.pout_min_dbm@slow_cold:.2f}} dBm
-     - {{lock.pout_min_dbm@fast_cold:.2f}} dBm
+     - -8.90 dBm
+     - -7.76 dBm
      - at least -10 dBm (lock)
    * - 25.7 GHz component, worst of the three
-     - {{lock.fund_dbc@tt:.1f}} dBc
+     - -52.5 dBc
      - not measured
-     - {{lock.fund_dbc@slow_cold:.1f}} dBc
-     - {{lock.fund_dbc@fast_cold:.1f}} dBc
+     - -47.1 dBc
+     - -48.2 dBc
      - at most -20 dBc (lock)
    * - 51.4 GHz component, worst of the three
-     - {{lock.h2_dbc@tt:.1f}} dBc
+     - -71.4 dBc
      - not measured
-     - {{lock.h2_dbc@slow_cold:.1f}} dBc
-     - {{lock.h2_dbc@fast_cold:.1f}} dBc
+     - -77.8 dBc
+     - -70.6 dBc
      - at most -20 dBc (lock)
    * - Locked with -6 dBm at 77.0 GHz, output
-     - {{weak.pout_dbm@tt:.2f}} dBm
+     - -5.83 dBm
      - not locked
-     - {{weak.pout_dbm@slow_cold:.2f}} dBm
-     - {{weak.pout_dbm@fast_cold:.2f}} dBm
+     - -9.65 dBm
+     - -7.49 dBm
      - at least -13 dBm (weak)
    * - Output phase for 20 mV at 100 MHz on VIN
-     - {{neighbour.phase_pk_deg@tt:.2f}} degree
+     - 0.29 degree
      - not locked
-     - {{neighbour.phase_pk_deg@slow_cold:.2f}} degree
-     - {{neighbour.phase_pk_deg@fast_cold:.2f}} degree
+     - 0.11 degree
+     - 0.35 degree
      - at most 1 degree (neighbour)
    * - Total power from VIN, locked at 77.1 GHz
-     - {{lock.power_mw@tt:.1f}} mW
-     - {{lock.power_mw@slow_hot:.1f}} mW
-     - {{lock.power_mw@slow_cold:.1f}} mW
-     - {{lock.power_mw@fast_cold:.1f}} mW
+     - 133.1 mW
+     - 116.9 mW
+     - 110.3 mW
+     - 145.9 mW
      - at most 170 mW at tt (lock)
    * - Highest npn13G2 collector-emitter voltage, locked
-     - {{lock.vce_peak_v@tt:.3f}} V
-     - {{lock.vce_peak_v@slow_hot:.3f}} V
-     - {{lock.vce_peak_v@slow_cold:.3f}} V
-     - {{lock.vce_peak_v@fast_cold:.3f}} V
+     - 1.477 V
+     - 1.461 V
+     - 1.516 V
+     - 1.577 V
      - at most 1.6 V (lock)
    * - Highest sg13_lv terminal voltage, locked
-     - {{lock.lv_vmax_v@tt:.3f}} V
-     - {{lock.lv_vmax_v@slow_hot:.3f}} V
-     - {{lock.lv_vmax_v@slow_cold:.3f}} V
-     - {{lock.lv_vmax_v@fast_cold:.3f}} V
+     - 1.168 V
+     - 0.249 V
+     - 0.238 V
+     - 1.170 V
      - at most 1.2 V (lock)
    * - Start-up to 0.2 V peak, worst code
-     - {{freerun.startup_ns@tt:.2f}} ns
-     - {{freerun.startup_ns@slow_hot:.2f}} ns
-     - {{freerun.startup_ns@slow_cold:.2f}} ns
-     - {{freerun.startup_ns@fast_cold:.2f}} ns
+     - 0.39 ns
+     - 1.87 ns
+     - 1.11 ns
+     - 0.25 ns
      - at most 3 ns (freerun)
    * - Time from the input to a phase settled within 10 degrees, 77.1 GHz
-     - {{function.lock_time_ns@tt:.2f}} ns
+     - 0.54 ns
      - not locked
-     - {{function.lock_time_ns@slow_cold:.2f}} ns
-     - {{function.lock_time_ns@fast_cold:.2f}} ns
+     - 0.16 ns
+     - 0.66 ns
      - none (function)
 
-At tt the 8 mismatch samples of the function bench lock at 77.1 GHz, but
-for sample 7, whose operating point ngspice does not find, and their
-51.4 GHz component is at most MISMATCH_H2 dBc. The lock range at 0 dBm at tt is
-LOCK_RANGE (model bench). The regulator's phase margin is at least
-LDO_PM degrees at every corner and load from 1 to 60 mA (ldo_pm). During
+Of the 8 mismatch samples of the function bench at tt, 7 lock at
+77.1 GHz with the 51.4 GHz component at most -54.4 dBc, and sample 4 does
+not lock (its phase moved 2146 degrees in the window). The lock range at
+0 dBm is at least 3 GHz (75.5 to 78.5 GHz) with the chosen code at tt,
+slow_cold and fast_cold (``make bands``). The regulator's phase margin is at least
+63.1 degrees at every corner and load from 1 to 60 mA (ldo_pm). During
 the VIN ramp VCORE is within 2% of its final value before VIN reaches
 3.0 V (ldo_startup). The phase noise added above 20log10(3) at 1 MHz
-offset is estimated at PN_DB dB from .noise of the pair and buffer (pn),
+offset is estimated at 8e-6 dB or less from .noise of the pair and buffer (pn),
 against an input of -103 dBc/Hz, the 32 GHz core PLL of the reference
 design's Section VI.
 
 At slow_hot no band code is usable. Code 0 runs free at 74.04 GHz there,
-locks at 76.0 GHz but not at 78.0 GHz with 0 dBm, and does not lock at
-77.0 GHz with -6 dBm. That corner is open (``signoff/pending``).
+locks at 76.0 GHz but not at 77.1 or 78.0 GHz with 0 dBm, and does not
+lock at 77.0 GHz with -6 dBm. That corner is open (``signoff/pending``).
 
 4. Band code
 ============
