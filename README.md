@@ -49,13 +49,13 @@ The table below gives every row of the specification at every corner (extracted 
 | ldo_startup: VCORE within 2% after VIN passes 3.0 V | ≤ 50 us | 0.00 us | 0.04 us | 0.00 us | 0.00 us | ldo_startup |
 | model_agreement | ≤ 0.3 GHz | model not built | (tt only) | (tt only) | (tt only) | model |
 | phase_noise (stretch): added at 1 MHz, an estimate from .noise | ≤ 1 dB | 4.3e-6 dB | 8.0e-6 dB | 6.7e-6 dB | 5.0e-6 dB | pn |
-| lock_range (stretch): 0 dBm | ≥ 5 GHz | not quoted (run not finished) | (tt only) | (tt only) | (tt only) | model |
+| lock_range (stretch): 0 dBm | ≥ 5 GHz | 3.4 to 4.3 GHz (75.45 to between 78.91 and 79.71 GHz; run not finished) | (tt only) | (tt only) | (tt only) | model |
 
 No schematic figure is given beside the extracted ones. The core's schematic, netlisted as LVS compares it, carries no wire loads, so its tank runs about 7 GHz higher than the drawn one (83.6 GHz at code 1, tt, freerun with `--schematic`) and no band code applies to it.
 
 ### Lock range and band codes
 
-The lock edges at 0 dBm are the model bench's, at tt (stretch row lock_range). In the clean-clone run recorded here the model bench had not finished its edge search when the record was taken, so no edge of this design is quoted. The band search bounds the range from below: at tt, slow_cold and fast_cold the chosen code locks at 75.5, 76.0, 78.0 and 78.5 GHz, so the lock range at 0 dBm is at least 3 GHz there. At slow_hot, the worst corner, code 0 locks at 76.0 GHz but not at 77.1 GHz.
+The lock edges at 0 dBm are the model bench's, at tt (stretch row lock_range). In the clean-clone run recorded here, the bench's runs locked from 75.5 to 78.91 GHz and did not lock at 75.4 or 79.71 GHz, so the lower edge lies near 75.45 GHz and the range is 3.4 to 4.3 GHz wide. Those verdicts were read from the runs' raw files with `measure.phase.locked`, because the bench was still bisecting its upper edge when the record was taken. The band search bounds the range at the other corners: at slow_cold and fast_cold the chosen code locks at 75.5, 76.0, 78.0 and 78.5 GHz, so the range is at least 3 GHz there. At slow_hot, the worst corner, code 0 locks at 76.0 GHz but not at 77.1 GHz.
 
 The band code of each corner is found with 0 dBm applied (`make bands`, record in `doc/records/bands.txt`). The table below gives each code's free-running frequency from that search and the code chosen.
 
