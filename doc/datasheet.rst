@@ -143,10 +143,8 @@ HBTs at 3.6 V and -40 C.
 Of the 8 mismatch samples of the function bench at tt, 7 lock at
 77.1 GHz with the 51.4 GHz component at most -54.4 dBc, and sample 4 does
 not lock (its phase moved 2146 degrees in the window). At tt the lock range at
-0 dBm runs from about 75.45 GHz to between 78.91 and 79.71 GHz (model
-bench runs of the sign-off, whose upper edge was still being bisected),
-and at slow_cold and fast_cold it is at least 3 GHz (75.5 to 78.5 GHz,
-``make bands``). The regulator's phase margin is at least
+0 dBm runs from 75.45 to 79.16 GHz (model bench), and at slow_cold and
+fast_cold it is at least 3 GHz (75.5 to 78.5 GHz, ``make bands``). The regulator's phase margin is at least
 63.1 degrees at every corner and load from 1 to 60 mA (ldo_pm). During
 the VIN ramp VCORE is within 2% of its final value before VIN reaches
 3.0 V (ldo_startup). The phase noise added above 20log10(3) at 1 MHz

@@ -49,13 +49,13 @@ The table below gives every row of the specification at every corner (extracted 
 | ldo_startup: VCORE within 2% after VIN passes 3.0 V | ≤ 50 us | 0.00 us | 0.04 us | 0.00 us | 0.00 us | ldo_startup |
 | model_agreement | ≤ 0.3 GHz | model not built | (tt only) | (tt only) | (tt only) | model |
 | phase_noise (stretch): added at 1 MHz, an estimate from .noise | ≤ 1 dB | 4.3e-6 dB | 8.0e-6 dB | 6.7e-6 dB | 5.0e-6 dB | pn |
-| lock_range (stretch): 0 dBm | ≥ 5 GHz | 3.4 to 4.3 GHz (75.45 to between 78.91 and 79.71 GHz; run not finished) | (tt only) | (tt only) | (tt only) | model |
+| lock_range (stretch): 0 dBm | ≥ 5 GHz | 3.71 GHz (75.45 to 79.16 GHz) | (tt only) | (tt only) | (tt only) | model |
 
 No schematic figure is given beside the extracted ones. The core's schematic, netlisted as LVS compares it, carries no wire loads, so its tank runs about 7 GHz higher than the drawn one (83.6 GHz at code 1, tt, freerun with `--schematic`) and no band code applies to it.
 
 ### Lock range and band codes
 
-The lock edges at 0 dBm are the model bench's, at tt (stretch row lock_range). In the clean-clone run recorded here, the bench's runs locked from 75.5 to 78.91 GHz and did not lock at 75.4 or 79.71 GHz, so the lower edge lies near 75.45 GHz and the range is 3.4 to 4.3 GHz wide. Those verdicts were read from the runs' raw files with `measure.phase.locked`, because the bench was still bisecting its upper edge when the record was taken. The band search bounds the range at the other corners: at slow_cold and fast_cold the chosen code locks at 75.5, 76.0, 78.0 and 78.5 GHz, so the range is at least 3 GHz there. At slow_hot, the worst corner, code 0 locks at 76.0 GHz but not at 77.1 GHz.
+The model bench gives the lock edges at 0 dBm at tt (stretch row lock_range): 75.45 and 79.16 GHz in the clean-clone run, a range of 3.71 GHz against the stretch row's 5 GHz, found to 0.1 GHz in 16 runs. Adler's fit to the locked phases put the centre at 77.12 GHz with a half-width of 1.14 GHz, narrower than the runs found. The band search bounds the range at the other corners: at slow_cold and fast_cold the chosen code locks at 75.5, 76.0, 78.0 and 78.5 GHz, so the range is at least 3 GHz there. At slow_hot, the worst corner, code 0 locks at 76.0 GHz but not at 77.1 GHz.
 
 The band code of each corner is found with 0 dBm applied (`make bands`, record in `doc/records/bands.txt`). The table below gives each code's free-running frequency from that search and the code chosen.
 
@@ -76,7 +76,7 @@ The drawn core is 118.68 by 156.95 um (18,627 um2) with 499.7 fF of extracted wi
 
 The whole CI does not fit its 30-minute aim on 8 cores. Every RF bench of the macro simulates the extracted core, whose transients run about three times slower than the schematic's, because Magic gives every bank switch finger and every rppd segment's body as devices and nets of their own (`doc/failures/layout-single-emitter-cells.rst`, `doc/failures/bank-switch-fingers.rst`).
 
-In the clean-clone run of `.ci/run` recorded here (8 cores, an empty HOME), `signoff/ilft_core.toml` stopped core_freerun at the 30-minute time-out at every corner while the macro's benches shared the cores. That bench now allows 60 minutes, and `signoff run signoff/ilft_core.toml` alone then ended SIGNOFF PASS in about 23 minutes, while the macro's run went on beside it. In the macro's run, the model bench was still searching its lock edges 65 minutes after the start, so no whole-run time is given. The table below gives each bench's time up to that point, as the wall time of its ngspice runs summed, with every core busy (about three runs to a core), so the CPU time is about a third of it.
+In the clean-clone run of `.ci/run` recorded here (8 cores, an empty HOME), `signoff/ilft_core.toml` stopped core_freerun at the 30-minute time-out at every corner while the macro's benches shared the cores. That bench now allows 60 minutes, and `signoff run signoff/ilft_core.toml` alone then ended SIGNOFF PASS in about 23 minutes, while the macro's run went on beside it. In the macro's run, the model bench ended its 16 edge runs 91 minutes after the start, and the planted fault ran after it. The table below gives each bench's time up to the model bench's end, as the wall time of its ngspice runs summed, with every core busy (about three runs to a core), so the CPU time is about a third of it.
 
 | Bench | Runs | Summed run time |
 |---|---|---|
@@ -87,7 +87,7 @@ In the clean-clone run of `.ci/run` recorded here (8 cores, an empty HOME), `sig
 | function | 12 (every corner, 8 mismatch samples at tt) | 95 min |
 | ldo_startup | 16 (two bias orders, coarse and fine passes, every corner) | 87 min |
 | weak | 4 | 65 min |
-| model | 5 and more, at tt, the two edges side by side | still running |
+| model | 16 at tt, the two edges side by side | 42 min from its start to its end |
 | pn, ldo_pm | 20 | 2 min |
 
 ## Use
