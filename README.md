@@ -76,7 +76,7 @@ The drawn core is 118.68 by 156.95 um (18,627 um2) with 499.7 fF of extracted wi
 
 The whole CI does not fit its 30-minute aim on 8 cores. Every RF bench of the macro simulates the extracted core, whose transients run about three times slower than the schematic's, because Magic gives every bank switch finger and every rppd segment's body as devices and nets of their own (`doc/failures/layout-single-emitter-cells.rst`, `doc/failures/bank-switch-fingers.rst`).
 
-In the clean-clone run of `.ci/run` recorded here (8 cores, an empty HOME), `signoff/ilft_core.toml` stopped core_freerun at the 30-minute time-out at every corner while the macro's benches shared the cores. That bench now allows 60 minutes, and `signoff run signoff/ilft_core.toml` alone then ended SIGNOFF PASS in about 23 minutes, while the macro's run went on beside it. In the macro's run, the model bench ended its 16 edge runs 91 minutes after the start, and the planted fault ran after it. The table below gives each bench's time up to the model bench's end, as the wall time of its ngspice runs summed, with every core busy (about three runs to a core), so the CPU time is about a third of it.
+In the clean-clone run of `.ci/run` recorded here (8 cores, an empty HOME), `signoff/ilft_core.toml` stopped core_freerun at the 30-minute time-out at every corner while the macro's benches shared the cores. That bench now allows 60 minutes, and `signoff run signoff/ilft_core.toml` alone then ended SIGNOFF PASS in about 23 minutes, while the macro's run went on beside it. In the macro's run, which ended SIGNOFF OPEN with exactly the rows of `signoff/pending` open and the planted fault osc_starved caught, the model bench ended its 16 edge runs 91 minutes after the start. The whole `.ci/run` took 94 minutes and 473 CPU-minutes. The table below gives each bench's time up to the model bench's end, as the wall time of its ngspice runs summed, with every core busy (about three runs to a core), so the CPU time is about a third of it.
 
 | Bench | Runs | Summed run time |
 |---|---|---|
