@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError                                    # noqa: E402
 from measure.adler import adler                                     # noqa: E402
-from measure.phase import (MAX_PHASE_PP, lockin, locked, phase_slices,  # noqa: E402
+from measure.phase import (held, lockin, locked, phase_slices,  # noqa: E402
                            ripple_phase, settle_time, whole_periods)
 from measure.rawfile import read                                    # noqa: E402
 from measure.spectrum import components, dbc, dbm                   # noqa: E402
@@ -356,6 +356,11 @@ def report_locked(bench, figures, prefix=""):
 # benches
 # ---------------------------------------------------------------------------
 
+def free_run(name, code):
+    """One code's start-up from a 1 mV kick, input undriven; t and vectors."""
+    return simulate(name, deck(name, code, 0.0, 0.0, 0.0, FREERUN_STOP), FREERUN_STOP)
+
+
 def freerun_bench(corner):
     """Free-running start-up of every band code from a 1 mV kick, input undriven.
 
@@ -368,8 +373,7 @@ def freerun_bench(corner):
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
 
     def one(code):
-        simulate(f"freerun_c{code}", deck(f"freerun code {code}", code, 0.0, 0.0, 0.0, FREERUN_STOP),
-                 FREERUN_STOP)
+        free_run(f"freerun_c{code}", code)
 
     with concurrent.futures.ThreadPoolExecutor(4) as pool:
         list(pool.map(one, range(4)))
@@ -454,11 +458,11 @@ def neighbour_bench(corner):
         runs, vcore = zip(*(future.result() for future in done))
     # a phase that slips in the window belongs to no lock, so its ripple
     # figure is held back and the row fails
-    swing = max(float(np.ptp(run.phase_deg)) for run in runs)
-    print(f"locked = {int(swing < MAX_PHASE_PP)}")
+    steady, swing = all(held(run)[0] for run in runs), max(held(run)[1] for run in runs)
+    print(f"locked = {int(steady)}")
     print(f"phase_pp_deg = {swing:.6g}")
     figures = {"vcore_ripple_mv": lockin(grid, (vcore[0] - vcore[1]) / 2, RIPPLE_F) * 1e3}
-    if swing < MAX_PHASE_PP:
+    if steady:
         moved = ripple_phase(*runs)
         figures.update({"phase_pk_deg": moved.phase_pk_deg, "drift_deg": moved.drift_deg})
     else:
@@ -479,8 +483,7 @@ def bands_bench(corner):
     is the fallback.
     """
     def start(code):
-        name = f"bands_c{code}_free"
-        t, v = simulate(name, deck(name, code, 0.0, 0.0, 0.0, FREERUN_STOP), FREERUN_STOP)
+        t, v = free_run(f"bands_c{code}_free", code)
         tank = difference(v, "xdut.bp", "xdut.bn")
         return frequency(t, tank), envelope(t, tank, *FREERUN)
 
@@ -495,7 +498,7 @@ def bands_bench(corner):
     for code in range(4):
         print(f"c{code}_f0_ghz = {free[code][0] / 1e9:.6g}")
 
-    usable, scores = [], {}
+    usable, scores, chosen = [], {}, None
     for code in sorted(range(4), key=lambda code: abs(free[code][0] - 77.0e9)):
         runs = pair(code, (76.0e9, 78.0e9))
         locked_both = all_locked(run["locked"] for run in runs)
@@ -513,6 +516,7 @@ def bands_bench(corner):
         margin = all_locked(run["locked"] for run in pair(code, (75.5e9, 78.5e9)))
         print(f"c{code}_margin_locked = {margin}")
         if margin:
+            chosen = code
             break
 
     if not usable:
@@ -522,7 +526,7 @@ def bands_bench(corner):
         print(f"code = {max(scores, key=lambda code: scores[code])}")
         return
     print("usable = 1")
-    print(f"code = {usable[-1] if margin else usable[0]}")
+    print(f"code = {usable[0] if chosen is None else chosen}")
 
 
 def halfstep_bench(corner):

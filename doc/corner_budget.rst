@@ -80,8 +80,10 @@ are 57 pH. Bit 1 of the bank is 27 fF, which brings code 3 at fast_cold to
 3. Injection
 ============
 
-The pair bench gives the third-harmonic current that each side of the pair
-injects into an oscillator emitter held at 0.45 V, with the tail bias from a
+The pair bench (``signoff sim signoff/ilft.toml pair``, one corner a run,
+the pair's schematic with its estimated wire loads, before the bias
+mirrors were narrowed) gives the third-harmonic current that each side of
+the pair injects into an oscillator emitter held at 0.45 V, with the tail bias from a
 replica at 1 mA as in the bias generator. The pair's DC current stays at
 6.2 to 6.6 mA a side at every drive, because the pair runs from a tail
 source.

@@ -59,6 +59,12 @@ def phase_slices(t, out, inp, f_in, t_start, n_slices):
 # lock decision
 # ---------------------------------------------------------------------------
 
+def held(slices):
+    """Whether the phase of the slices stays within MAX_PHASE_PP, and its swing (deg)."""
+    phase_pp = float(np.ptp(slices.phase_deg))
+    return phase_pp < MAX_PHASE_PP, phase_pp
+
+
 def locked(t, out, inp, f_in, t_start, freerun_amp, window=WINDOW, t_input=0.0):
     """Lock decision over window from t_start, with the figures behind it.
 
@@ -72,8 +78,8 @@ def locked(t, out, inp, f_in, t_start, freerun_amp, window=WINDOW, t_input=0.0):
         raise MeasureError(f"lock window starts {(t_start - t_input) * 1e9:.3g} ns "
                            f"after the input, at least {SETTLE * 1e9:g} ns needed")
     slices = phase_slices(t, out, inp, f_in, t_start, whole_periods(window, f_in))
-    phase_pp = float(np.ptp(slices.phase_deg))
-    verdict = freerun_amp >= MIN_FREERUN and phase_pp < MAX_PHASE_PP
+    steady, phase_pp = held(slices)
+    verdict = freerun_amp >= MIN_FREERUN and steady
     mean = np.degrees(np.angle(np.exp(1j * np.radians(slices.phase_deg)).mean()))
     return Lock(bool(verdict), phase_pp, float(slices.amplitude.mean()), float(mean))
 

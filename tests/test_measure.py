@@ -16,7 +16,7 @@ import numpy as np
 from measure import (MeasureError, StartupFailed, adler, all_locked,
                      components, dbc, dbm, locked, lowest_power, phase_slices, read,
                      resample, ripple_phase, settle_time, startup, withhold, worst_dbc)
-from measure.phase import Slices, whole_periods
+from measure.phase import Slices, held, whole_periods
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -235,6 +235,13 @@ class SpectrumTest(unittest.TestCase):
 # ---------------------------------------------------------------------------
 
 class PhaseTest(unittest.TestCase):
+
+    def test_held_phase_against_a_slip(self):
+        centre = np.arange(6) * 1e-10
+        steady = Slices(centre, np.array([10.0, 12.0, 9.0, 14.0, 11.0, 10.0]), np.ones(6))
+        slipping = Slices(centre, np.array([10.0, 80.0, 150.0, 220.0, 290.0, 360.0]), np.ones(6))
+        self.assertEqual(held(steady), (True, 5.0))
+        self.assertEqual(held(slipping), (False, 350.0))
 
     @classmethod
     def setUpClass(cls):
