@@ -1,11 +1,12 @@
-* ilft_core free-running start-up at every band code
+* ilft_core free-running start-up at one band code
 * ---------------------------------------------------------------------------
-* core_freerun.sp   drawn core start-up at every band code
+* core_freerun.sp   drawn core start-up at one band code
 * ---------------------------------------------------------------------------
 
 .include $ROOT/spice/ilft_lines.spice
 .include $ROOT/build/xschem/ilft_bias.spice
 
+* band code, set for each run by rf.py core_freerun
 .param band1=0 band0=0
 
 * VCORE models the regulator output: 1.5 V behind 0.1 ohm, with the
@@ -67,33 +68,7 @@ set num_threads=1
 option method=trap
 option reltol=1e-4 itl1=500 rshunt=1e10
 option klu
-
-* code 0
-alterparam band1=0
-alterparam band0=0
-reset
 tran 0.2p 4.55n 0 0.2p
-write core_freerun0.raw v(bp) v(bn)
-
-* code 1
-alterparam band1=0
-alterparam band0=1
-reset
-tran 0.2p 4.55n 0 0.2p
-write core_freerun1.raw v(bp) v(bn)
-
-* code 2
-alterparam band1=1
-alterparam band0=0
-reset
-tran 0.2p 4.55n 0 0.2p
-write core_freerun2.raw v(bp) v(bn)
-
-* code 3
-alterparam band1=1
-alterparam band0=1
-reset
-tran 0.2p 4.55n 0 0.2p
-write core_freerun3.raw v(bp) v(bn)
+write run.raw v(bp) v(bn)
 .endc
 .end

@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import collections
 import concurrent.futures
 import os
 import pathlib
@@ -247,8 +248,13 @@ def simulate(name, text, t_stop):
         (folder / "run.sp").write_text(text)
         raw.unlink(missing_ok=True)
         with open(folder / "run.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            # the run's own CPU time, for the run-time table
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = exit_code = os.waitstatus_to_exitcode(status)
+        with open(folder / "cpu_s", "a") as cpu:
+            cpu.write(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
         lost = "initial timepoint" in (folder / "run.log").read_text(errors="replace")
         if attempt == "klu" and lost and "\noption klu\n" in text:
             print(f"rf.py {name}: operating point lost under KLU, run again without it",
@@ -256,8 +262,8 @@ def simulate(name, text, t_stop):
             text = text.replace("\noption klu\n", "\n")
             continue
         break
-    if done.returncode != 0 or not raw.exists():
-        raise BenchError(f"ngspice failed in {folder} (exit {done.returncode})")
+    if exit_code != 0 or not raw.exists():
+        raise BenchError(f"ngspice failed in {folder} (exit {exit_code})")
     t, vectors = read(raw)
     if t[-1] < t_stop:
         raise BenchError(f"transient in {folder} stopped at {t[-1]:.4g} s, before {t_stop:.4g} s")
@@ -300,9 +306,10 @@ def stress(t, vectors, start=0.0):
 def driven(name, code, f_in, pin_dbm, freerun=None, settle=False):
     """One run: free-running before the input, then locked; its figures.
 
-    Given the free-running amplitude of the code from an earlier run, the
-    run starts the input at once and is 3.3 ns shorter. With settle, a
-    locked run also gives the time from the input to a settled phase.
+    Given the free-running amplitude of the code from another run (a value
+    or a future), the run starts the input at once and is 3.3 ns shorter.
+    With settle, a locked run also gives the time from the input to a
+    settled phase.
     """
     t_input = T_INPUT if freerun is None else 0.2e-9
     t_lock = t_input + (T_LOCK - T_INPUT)
@@ -311,6 +318,10 @@ def driven(name, code, f_in, pin_dbm, freerun=None, settle=False):
                                kick=freerun is None), t_stop)
     if freerun is None:
         freerun = envelope(t, difference(v, "xdut.bp", "xdut.bn"), *FREERUN)
+    else:
+        if isinstance(freerun, concurrent.futures.Future):
+            freerun = freerun.result()
+        freerun = getattr(freerun, "amplitude_v", freerun)
     out = difference(v, "outp", "outn")
     src = difference(v, "srcp", "srcn")
     verdict = locked(t, out, src, f_in, t_lock, freerun, t_stop - t_lock, t_input)
@@ -361,6 +372,16 @@ def free_run(name, code):
     return simulate(name, deck(name, code, 0.0, 0.0, 0.0, FREERUN_STOP), FREERUN_STOP)
 
 
+FreeRun = collections.namedtuple("FreeRun", "amplitude_v vce_peak_v lv_vmax_v")
+
+
+def free_amplitude(name, code):
+    """Free-running tank amplitude of one code (V peak) and its device stress."""
+    t, v = simulate(name, deck(name, code, 0.0, 0.0, 0.0, FREERUN[1]), FREERUN[1])
+    vce, lv, _, _ = stress(t, v)
+    return FreeRun(envelope(t, difference(v, "xdut.bp", "xdut.bn"), *FREERUN), vce, lv)
+
+
 def freerun_bench(corner):
     """Free-running start-up of every band code from a 1 mV kick, input undriven.
 
@@ -383,6 +404,31 @@ def freerun_bench(corner):
     freerun(folder)
 
 
+def core_freerun_bench(corner):
+    """Start-up of the drawn core alone at every code, one run of the deck each, side by side."""
+    from post import core_freerun
+
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    title, body = (ROOT / "benches" / "core_freerun.sp").read_text().split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT))
+    if ".param band1=0 band0=0\n" not in body:
+        raise BenchError("core_freerun.sp has no line .param band1=0 band0=0")
+
+    def one(code):
+        text = "\n".join([title, f".include {environment('SIGNOFF_HEADER')}",
+                          f".include {environment('SIGNOFF_NETLIST')}",
+                          body.replace(".param band1=0 band0=0",
+                                       f".param band1={code >> 1 & 1} band0={code & 1}")])
+        simulate(f"core_freerun_c{code}", text, FREERUN_STOP)
+
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        list(pool.map(one, range(4)))
+    for code in range(4):
+        (folder / f"core_freerun{code}.raw").unlink(missing_ok=True)
+        (folder / f"core_freerun{code}.raw").symlink_to(folder / f"core_freerun_c{code}" / "run.raw")
+    core_freerun(folder)
+
+
 def function_bench(corner):
     """Locked at 77.1 GHz with 0 dBm, whole macro from VIN."""
     figures = driven("function", band_code(corner), 77.1e9 / 3, 0.0, settle=True)
@@ -392,14 +438,18 @@ def function_bench(corner):
 def lock_bench(corner):
     """0 dBm at 76.0, 77.1 and 78.0 GHz with the table code, run side by side.
 
-    The worst purity and lowest power are printed only when all three
-    points lock, so their rows fail when any point does not.
+    The three driven runs start with the input, and one undriven run beside
+    them gives the free-running amplitude and stress. The worst purity and
+    lowest power are printed only when all three points lock, so their rows
+    fail when any point does not.
     """
     code = band_code(corner)
     frequencies = (76.0e9, 77.1e9, 78.0e9)
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        freerun = pool.submit(free_amplitude, "lock_free", code)
         points = dict(zip(frequencies, pool.map(
-            lambda f_out: driven(f"lock_{f_out / 1e9:.1f}", code, f_out / 3, 0.0), frequencies)))
+            lambda f_out: driven(f"lock_{f_out / 1e9:.1f}", code, f_out / 3, 0.0, freerun),
+            frequencies)))
     for f_out, point in points.items():
         report_locked("lock", point, prefix=f"f{f_out / 1e8:.0f}_")
     every = all_locked(p["locked"] for p in points.values())
@@ -416,8 +466,10 @@ def lock_bench(corner):
               f"pout_min_dbm left out", file=sys.stderr)
     figures.update({
         "power_mw":     points[77.1e9]["power_mw"],
-        "vce_peak_v":   max(p["vce_peak_v"] for p in points.values()),
-        "lv_vmax_v":    max(p["lv_vmax_v"] for p in points.values()),
+        "vce_peak_v":   max([p["vce_peak_v"] for p in points.values()]
+                            + [freerun.result().vce_peak_v]),
+        "lv_vmax_v":    max([p["lv_vmax_v"] for p in points.values()]
+                            + [freerun.result().lv_vmax_v]),
         "q1_vbc_fwd_v": max(p["q1_vbc_fwd_v"] for p in points.values()),
         "pair_vce_min_v": min(p["pair_vce_min_v"] for p in points.values()),
     })
@@ -553,113 +605,109 @@ def frequency(t, values, span=1e-9):
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
-def strides(first):
-    """Step sizes of an edge search, doubling from first."""
-    step = first
-    while True:
-        yield step
-        step *= 2
+def probes(locked_at, unlocked_at, side, resolution):
+    """Frequencies for the next round of an edge search, at most three.
+
+    Unbracketed, the round steps out 1, 3 and 7 resolutions past the locked
+    run. Bracketed, it splits the bracket evenly into parts of at most the
+    resolution, or into four.
+    """
+    if unlocked_at is None:
+        return [locked_at + side * step * resolution for step in (1, 3, 7)]
+    width = abs(unlocked_at - locked_at)
+    count = min(3, int(np.ceil(width / resolution - 1e-6)) - 1)
+    return [locked_at + side * width * (k + 1) / (count + 1) for k in range(count)]
+
+
+def bracket(runs, known, side):
+    """Last locked run and first unlocked run met walking out from known."""
+    locked_at, unlocked_at = known, None
+    for f_out in sorted((f for f in runs if side * (f - known) > 0), key=lambda f: side * f):
+        if not runs[f_out]["locked"]:
+            unlocked_at = f_out
+            break
+        locked_at = f_out
+    return locked_at, unlocked_at
 
 
 def model_bench(corner):
     """Transistor lock edges with 0 dBm, to 0.1 GHz.
 
     Locked runs at 76.0, 77.1 and 78.0 GHz fit Adler's equation, and each
-    edge it predicts is confirmed by a locked run 0.05 GHz inside it and an
-    unlocked run 0.05 GHz outside. Where a confirmation fails, the search
-    steps on past the failed run, then bisects, until a locked and an
-    unlocked run lie at most 0.1 GHz apart. An edge is printed as the middle
+    edge it predicts is tried with a run 0.05 GHz inside it and runs 0.05
+    and 0.35 GHz outside, because the core's edges lie outside the fitted
+    ones at tt. Rounds of up to three runs an edge then step out or split the
+    bracket until the last locked and first unlocked run, walking out from
+    the centre, lie at most 0.1 GHz apart. An edge is printed as the middle
     of that pair. Where the locked phases do not fit Adler's equation, the
-    search steps out from the outer locked runs instead. The two edges are
-    searched side by side, one ngspice run each at a time.
+    rounds start from the outer locked runs. Every round runs side by side,
+    and all runs share the free-running amplitude of one undriven run.
     """
     code = band_code(corner)
     centre, outer, span = 77.1e9, (76.0e9, 78.0e9), 6.0e9
     resolution, margin = 0.1e9, 0.05e9
+    runs, rounds = {}, []
 
-    # runs on a 1 MHz grid, each made once
-    runs = {}
+    def grid(f_out):
+        return round(f_out / 10e6) * 10e6
 
-    def run(f_out, freerun=None):
-        f_out = round(f_out / 1e6) * 1e6
-        if f_out not in runs:
-            runs[f_out] = driven(f"edge_{f_out / 1e9:.3f}", code, f_out / 3, 0.0, freerun)
-        return runs[f_out]
+    def round_of(frequencies, pool, freerun):
+        wanted = sorted({grid(f) for f in frequencies} - set(runs))
+        for f_out in wanted:
+            if abs(f_out - centre) > span:
+                raise BenchError(f"edge search reached {f_out / 1e9:.3f} GHz; widen the search")
+        results = pool.map(lambda f_out: driven(f"edge_{f_out / 1e9:.3f}", code, f_out / 3,
+                                                0.0, freerun), wanted)
+        runs.update(zip(wanted, results))
+        rounds.append(len(wanted))
 
-    def outer_point(f_out):
+    with concurrent.futures.ThreadPoolExecutor(6) as pool:
+        freerun = pool.submit(free_amplitude, "edge_free", code)
+        round_of((centre,) + outer, pool, freerun)
+        if not runs[centre]["locked"]:
+            raise BenchError(f"not locked at {centre / 1e9:g} GHz with code {code}")
         # an outer point that misses is moved halfway to the centre once
-        for candidate in (f_out, (f_out + centre) / 2):
-            if run(candidate, freerun)["locked"]:
-                return round(candidate / 1e6) * 1e6
-        raise BenchError(f"not locked at {f_out / 1e9:g} GHz nor halfway to "
-                         f"{centre / 1e9:g} GHz, too few points for Adler's equation")
+        missed = [f for f in outer if not runs[f]["locked"]]
+        round_of([(f + centre) / 2 for f in missed], pool, freerun)
+        points = sorted(f for f in runs if runs[f]["locked"])
+        if len(points) < 3:
+            raise BenchError("too few locked points for Adler's equation")
 
-    def edge(side, guess, known):
-        locked_at, unlocked_at = known, None
-        inside = round((guess - side * margin) / 10e6) * 10e6
-        if side * (inside - known) > 0 and abs(inside - centre) <= span:
-            if run(inside, freerun)["locked"]:
-                locked_at = inside
-            else:
-                unlocked_at = inside
+        figures = {}
+        try:
+            fit = adler(points, [runs[f]["phase_deg"] for f in points],
+                        [runs[f]["locked"] for f in points])
+            figures = {"adler_centre_ghz": fit.centre / 1e9,
+                       "adler_half_ghz": fit.half_width / 1e9}
+            first = [(fit.low + margin, -1), (fit.low - margin, -1), (fit.low - 7 * margin, -1),
+                     (fit.high - margin, 1), (fit.high + margin, 1), (fit.high + 7 * margin, 1)]
+            round_of([f for f, side in first if side * (f - (points[0] if side < 0 else
+                                                             points[-1])) > 0], pool, freerun)
+        except MeasureError as error:
+            print(f"rf.py model: no Adler fit ({error}); the search steps out from "
+                  f"{points[0] / 1e9:g} and {points[-1] / 1e9:g} GHz", file=sys.stderr)
 
-        # The first step of 0.1 GHz completes the pair when the fit misses by
-        # a little, and steps that double from there keep a large miss to a
-        # few runs before the bisection.
-        steps = strides(resolution)
-        while unlocked_at is None:
-            probe = locked_at + side * next(steps)
-            if abs(probe - centre) > span:
-                raise BenchError(f"still locked at {locked_at / 1e9:.3f} GHz; widen the search")
-            if run(probe, freerun)["locked"]:
-                locked_at = probe
-            else:
-                unlocked_at = probe
-        while locked_at == known:
-            probe = unlocked_at - side * next(steps)
-            if side * (probe - known) <= 0:
+        # rounds until both edges are bracketed to the resolution
+        while True:
+            edges = {side: bracket(runs, centre, side) for side in (-1, 1)}
+            wanted = [f for side, (locked_at, unlocked_at) in edges.items()
+                      if unlocked_at is None or abs(unlocked_at - locked_at) > resolution + 1e3
+                      for f in probes(locked_at, unlocked_at, side, resolution)]
+            if not wanted:
                 break
-            if run(probe, freerun)["locked"]:
-                locked_at = probe
-            else:
-                unlocked_at = probe
+            round_of(wanted, pool, freerun)
 
-        while abs(unlocked_at - locked_at) > resolution + 1e3:
-            middle = (locked_at + unlocked_at) / 2
-            if run(middle, freerun)["locked"]:
-                locked_at = middle
-            else:
-                unlocked_at = middle
-        return (locked_at + unlocked_at) / 2
-
-    # Adler fit
-    first = run(centre)
-    if not first["locked"]:
-        raise BenchError(f"not locked at {centre / 1e9:g} GHz with code {code}")
-    freerun = first["freerun_v"]
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        points = sorted([centre] + list(pool.map(outer_point, outer)))
-    figures = {}
-    try:
-        fit = adler(points, [runs[f]["phase_deg"] for f in points],
-                    [runs[f]["locked"] for f in points])
-        guesses = (fit.low, fit.high)
-        figures = {"adler_centre_ghz": fit.centre / 1e9, "adler_half_ghz": fit.half_width / 1e9}
-    except MeasureError as error:
-        print(f"rf.py model: no Adler fit ({error}); the search steps out from "
-              f"{points[0] / 1e9:g} and {points[-1] / 1e9:g} GHz", file=sys.stderr)
-        guesses = (points[0], points[-1])
-
-    # confirmed edges
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        low, high = pool.map(edge, (-1, 1), guesses, (points[0], points[-1]))
+    low, high = (sum(edges[side]) / 2 for side in (-1, 1))
     report({"tr_low_ghz": low / 1e9, "tr_high_ghz": high / 1e9,
-            "tr_range_ghz": (high - low) / 1e9, **figures, "edge_runs": len(runs)})
+            "tr_range_ghz": (high - low) / 1e9, **figures, "edge_runs": len(runs),
+            "edge_rounds": sum(1 for count in rounds if count)})
 
 
 RAMP      = 10e-6       # s, VIN from 0 to its corner value
 T_LATE    = 30e-6       # s, IBIAS and VREF switched on in the late case
 COARSE    = 10e-9       # s, largest step of the ramp pass
+LEAD      = 4e-9        # s, fine pass from its kick to the VCORE maximum
+FINE      = 9e-9        # s, length of the fine pass
 SETTLE    = 0.02        # share of the final VCORE
 
 
@@ -684,31 +732,32 @@ def shifted(points, t_shift):
 
 
 def rf_pass(name, code, vdd, vref, late, t, vectors):
-    """Fine pass kicked 5 ns before the VCORE maximum and stopped 10 ns after it."""
-    t_kick = t[np.argmax(vectors["v(xdut.vcore)"])] - 5e-9
+    """Fine pass kicked LEAD before the VCORE maximum, FINE long."""
+    t_kick = t[np.argmax(vectors["v(xdut.vcore)"])] - LEAD
     on = [(0, 0), (T_LATE, 0), (T_LATE + 1e-6, 1)] if late else [(0, 1), (1, 1)]
     ic = [f".ic {node}={float(np.interp(t_kick, t, values)):.6g}"
           for node, values in vectors.items() if node.startswith("v(") and "#" not in node]
     return simulate(name, deck(
-        name, code, 0.0, 0.0, 0.0, 15e-9,
+        name, code, 0.0, 0.0, 0.0, FINE,
         supply=shifted([(0, 0), (RAMP, vdd), (1, vdd)], t_kick),
         reference=shifted([(time, level * vref) for time, level in on], t_kick),
         bias=shifted([(time, level * 10e-6) for time, level in on], t_kick),
-        extra=ic, klu=False), 15e-9), t_kick
+        extra=ic, klu=False), FINE), t_kick
 
 
 def ldo_startup_bench(corner):
     """VIN ramped from 0 in 10 us, bias and reference with it or 20 us late.
 
     Code 0 has the least tank capacitance and the largest swing, so it
-    stresses the devices most and needs no entry in the code table.
+    stresses the devices most and needs no entry in the code table. The two
+    cases run side by side.
     """
     code = 0
     vdd = float(environment("SIGNOFF_VDD"))
     vref = float(environment("SIGNOFF_VREF"))
-    figures = {}
-    vce, lv = [], []
-    for case, late in (("together", False), ("late", True)):
+
+    def one(case, late):
+        figures = {}
         t, vectors = ramp_pass(f"ramp_{case}", code, vdd, vref, late)
         vcore = vectors["v(xdut.vcore)"]
         figures[f"{case}_vcore_peak_v"] = float(vcore.max())
@@ -718,22 +767,25 @@ def ldo_startup_bench(corner):
             outside = np.flatnonzero(np.abs(vcore - final) > SETTLE * final)
             last = t[outside[-1] + 1] if outside.size and outside[-1] + 1 < len(t) else t[0]
             figures["settle_us"] = max(0.0, last - t_cross) * 1e6
-        device_vce, device_lv, _, _ = stress(t, vectors)
-        vce.append(device_vce)
-        lv.append(device_lv)
+        ramp_vce, ramp_lv, _, _ = stress(t, vectors)
         (t_rf, rf_vectors), t_kick = rf_pass(f"rf_{case}", code, vdd, vref, late, t, vectors)
         figures[f"{case}_kick_us"] = t_kick * 1e6
         figures[f"{case}_tank_v"] = envelope(t_rf, difference(rf_vectors, "xdut.bp", "xdut.bn"),
-                                             5e-9, 15e-9)
-        device_vce, device_lv, _, _ = stress(t_rf, rf_vectors)
-        vce.append(device_vce)
-        lv.append(device_lv)
-    figures["vce_peak_v"] = max(vce)
-    figures["lv_vmax_v"] = max(lv)
+                                             LEAD, FINE)
+        rf_vce, rf_lv, _, _ = stress(t_rf, rf_vectors)
+        return figures, max(ramp_vce, rf_vce), max(ramp_lv, rf_lv)
+
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        cases = list(pool.map(one, ("together", "late"), (False, True)))
+    figures = {}
+    for part, _, _ in cases:
+        figures.update(part)
+    figures["vce_peak_v"] = max(vce for _, vce, _ in cases)
+    figures["lv_vmax_v"] = max(lv for _, _, lv in cases)
     report(figures)
 
 
-BENCHES = {"freerun": freerun_bench, "function": function_bench, "lock": lock_bench, "weak": weak_bench,
+BENCHES = {"freerun": freerun_bench, "core_freerun": core_freerun_bench, "function": function_bench, "lock": lock_bench, "weak": weak_bench,
            "neighbour": neighbour_bench, "ldo_startup": ldo_startup_bench,
            "bands": bands_bench, "halfstep": halfstep_bench, "model": model_bench}
 

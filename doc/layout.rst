@@ -177,10 +177,11 @@ VSS                Metal2      substrate ring
 
 ``signoff/ilft_core.toml`` judges the cell: the kit's KLayout DRC deck,
 LVS by Magic and Netgen against the schematic, capacitance extraction and
-the row core_startup. Its bench, ``benches/core_freerun.sp``, runs the
+the row core_startup. Its deck, ``benches/core_freerun.sp``, runs the
 extracted core with the lumped lines of ``spice/ilft.spice``, fed from
 1.5 V through 0.1 ohm and the regulator's 390 pF, biased by the schematic
-ilft_bias, and kicked at each band code as the freerun bench is. The fault
+ilft_bias, and kicked as the freerun bench is. ``rf.py core_freerun`` runs
+it once for each band code, side by side. The fault
 ``bank_gate_crossed`` draws the bit 1 gate line on the wrong side of the
 axis, and LVS must fail.
 
@@ -197,33 +198,37 @@ Area (ilft_core.area_um2)                   18,627 um2
 Wiring capacitance (ilft_core.wiring_fF)    500 fF
 npn13g2 in the extracted core               12, one for each schematic
                                             device
-Start-up, worst code, tt                    0.34 ns
-Start-up, worst code, slow_hot              1.31 ns
-Start-up, worst code, slow_cold             0.83 ns
-Start-up, worst code, fast_cold             0.22 ns
+Start-up, worst code, tt                    0.39 ns
+Start-up, worst code, slow_hot              1.87 ns
+Start-up, worst code, slow_cold             1.11 ns
+Start-up, worst code, fast_cold             0.25 ns
 ==========================================  ==============================
 
-The free-running tank of the drawn core in that run is given in the
-following table, with the same bench run on the schematic
-(``signoff sim signoff/ilft_core.toml core_freerun --corner tt
---schematic``), whose leaves carry no wire loads. The span is the fall
-from code 0 to code 3 as a fraction of code 0.
+The free-running tank of the drawn core is given in the following table,
+from ``signoff sim signoff/ilft_core.toml core_freerun`` at tt and
+fast_cold on the extracted core, and at tt with ``--schematic``, whose
+leaves carry no wire loads. The span is the fall from code 0 to code 3 as a
+fraction of code 0.
 
 ======  ==================  ==================  ==================
 Code    Drawn, tt           Schematic, tt       Drawn, fast_cold
 ======  ==================  ==================  ==================
-0       79.77 GHz, 0.70 V   86.49 GHz, 0.71 V   83.98 GHz, 0.75 V
-1       77.82 GHz, 0.63 V   83.60 GHz, 0.64 V   82.06 GHz, 0.67 V
-2       75.86 GHz, 0.57 V   80.86 GHz, 0.57 V   80.01 GHz, 0.60 V
-3       74.24 GHz, 0.52 V   78.61 GHz, 0.52 V   78.31 GHz, 0.55 V
-Span    6.9%                9.1%                6.8%
+0       78.72 GHz, 0.71 V   85.34 GHz, 0.71 V   82.79 GHz, 0.76 V
+1       76.81 GHz, 0.64 V   82.52 GHz, 0.64 V   80.92 GHz, 0.67 V
+2       74.52 GHz, 0.56 V   79.33 GHz, 0.56 V   78.55 GHz, 0.59 V
+3       72.99 GHz, 0.51 V   77.20 GHz, 0.51 V   76.94 GHz, 0.53 V
+Span    7.3%                9.5%                7.1%
 ======  ==================  ==================  ==================
 
-One code of core_freerun at tt (4.55 ns) takes 175 s on one ngspice
-thread with the extracted core, against 54 s with the schematic. The
-resistor bodies, which Magic extracts as floating nets, and the switch
-fingers account for most of the difference, as given in
-``doc/failures/layout-single-emitter-cells.rst``.
+In those runs, which shared the 8 cores with others, the four codes at tt
+took 6.8 CPU-minutes on the extracted core and 3.6 on the schematic. A
+1 ns stretch of the macro's freerun bench at tt, run alone under ngspice's
+rusage, took 22.2 s with the extracted core and 13.9 s with the schematic,
+nearly all of it in device evaluation, at the same number of time points.
+Fifty bank switch fingers added to the extracted run cost 4.8 s, and fifty
+rppd segments nothing measurable, so the 33 fingers that Magic gives beyond
+the schematic's two switches, with the extra wiring nodes, make the
+difference.
 
 3.1 Wiring loads
 ----------------

@@ -20,6 +20,7 @@ from measure.phase import Slices, held, whole_periods
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import cpu_table  # noqa: E402
 import rf  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 DECKS = ("measure_tone", "measure_tone_ascii", "measure_startup")
@@ -640,10 +641,13 @@ class BenchTest(unittest.TestCase):
 
     # a found edge is the middle of a locked and an unlocked run at most 0.1 GHz apart
     EDGE = 0.05 + 1e-9
+    FREE_VCE = 1.2
 
     def bench(self, function, driven):
         stdout, stderr = io.StringIO(), io.StringIO()
         with mock.patch.object(rf, "driven", driven), \
+                mock.patch.object(rf, "free_amplitude",
+                                  lambda name, code: rf.FreeRun(0.38, self.FREE_VCE, 1.0)), \
                 mock.patch.object(rf, "band_code", lambda corner: 1), \
                 contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
             function("tt")
@@ -681,6 +685,11 @@ class BenchTest(unittest.TestCase):
                 self.assertEqual(figures["pout_min_dbm"], -7.0)
                 self.assertEqual(figures["vce_peak_v"], 1.5)
 
+    def test_lock_free_run_stress(self):
+        with mock.patch.object(self, "FREE_VCE", 1.55):
+            figures, _ = self.bench(rf.lock_bench, lambda *args, **kwargs: stand_in(77.1e9))
+        self.assertEqual(figures["vce_peak_v"], 1.55)
+
     def test_lock_one_unlocked(self):
         for missed in (76.0e9, 78.0e9):
             with self.subTest(missed=missed):
@@ -705,10 +714,11 @@ class BenchTest(unittest.TestCase):
         self.assertAlmostEqual(figures["adler_half_ghz"], 1.73, delta=0.001)
         self.assertAlmostEqual(figures["tr_low_ghz"], 74.82, delta=self.EDGE)
         self.assertAlmostEqual(figures["tr_high_ghz"], 78.28, delta=self.EDGE)
-        self.assertEqual(figures["edge_runs"], 7)
+        self.assertEqual(figures["edge_runs"], 9)
+        self.assertEqual(figures["edge_rounds"], 2)
 
     def test_model_edges_off_fit(self):
-        for bend, runs in ((10.0, 11), (-10.0, 14), (-25.0, 19)):
+        for bend, runs, rounds in ((10.0, 17, 4), (-10.0, 15, 4), (-25.0, 22, 5)):
             with self.subTest(bend=bend):
                 core = AdlerCore(76.55e9, 1.73e9, bend)
                 figures, _ = self.bench(rf.model_bench, core)
@@ -716,11 +726,30 @@ class BenchTest(unittest.TestCase):
                 self.assertAlmostEqual(figures["tr_low_ghz"], 74.82, delta=self.EDGE)
                 self.assertAlmostEqual(figures["tr_high_ghz"], 78.28, delta=self.EDGE)
                 self.assertLessEqual(figures["edge_runs"], runs)
+                self.assertLessEqual(figures["edge_rounds"], rounds)
                 self.assertEqual(figures["edge_runs"], len(set(core.runs)))
 
-    def test_strides(self):
-        steps = rf.strides(0.1)
-        self.assertEqual([next(steps) for _ in range(5)], [0.1, 0.2, 0.4, 0.8, 1.6])
+    def test_probes(self):
+        cases = [
+            ("unbracketed low", (76.0e9, None, -1), [75.9e9, 75.7e9, 75.3e9]),
+            ("unbracketed high", (78.0e9, None, 1), [78.1e9, 78.3e9, 78.7e9]),
+            ("wide", (78.0e9, 78.8e9, 1), [78.2e9, 78.4e9, 78.6e9]),
+            ("two parts", (76.0e9, 75.8e9, -1), [75.9e9]),
+            ("three parts", (78.0e9, 78.3e9, 1), [78.1e9, 78.2e9]),
+            ("done", (78.0e9, 78.1e9, 1), []),
+        ]
+        for name, (locked_at, unlocked_at, side), expected in cases:
+            with self.subTest(name):
+                np.testing.assert_allclose(rf.probes(locked_at, unlocked_at, side, 0.1e9),
+                                           expected, rtol=0, atol=1e3)
+
+    def test_bracket(self):
+        runs = {f * 1e9: {"locked": locked} for f, locked in
+                ((75.0, 0), (75.5, 1), (75.8, 0), (76.0, 1), (77.1, 1), (78.0, 1), (78.4, 0))}
+        self.assertEqual(rf.bracket(runs, 77.1e9, -1), (76.0e9, 75.8e9))
+        self.assertEqual(rf.bracket(runs, 77.1e9, 1), (78.0e9, 78.4e9))
+        del runs[78.4e9]
+        self.assertEqual(rf.bracket(runs, 77.1e9, 1), (78.0e9, None))
 
     def test_model_never_unlocks(self):
         with self.assertRaisesRegex(rf.BenchError, "widen the search"):
@@ -843,6 +872,39 @@ class CommandLineTest(unittest.TestCase):
                 self.assertNotEqual(code, 0)
                 self.assertEqual(figures, {})
                 self.assertRegex(error, rf"^measure[^\n]*{message}[^\n]*\n$")
+
+
+class CpuTableTest(unittest.TestCase):
+
+    def test_sums(self):
+        with tempfile.TemporaryDirectory() as work:
+            root = Path(work) / "ilft"
+            for part, text in (("spec/lock/tt/lock_76.0", "60.0\n"),
+                               ("spec/lock/tt/lock_free", "30.0\n90.0\n"),
+                               ("faults/osc_starved/spec/freerun/tt/freerun_c0", "6.0\n")):
+                (root / part).mkdir(parents=True)
+                (root / part / "cpu_s").write_text(text)
+            stdout = io.StringIO()
+            with contextlib.redirect_stdout(stdout):
+                self.assertEqual(cpu_table.main([str(root)]), 0)
+        rows = stdout.getvalue().splitlines()
+        self.assertIn("| ilft: lock | 3 | 3.0 min |", rows)
+        self.assertIn("| ilft: freerun (fault run) | 1 | 0.1 min |", rows)
+        self.assertEqual(rows[-1], "| all | 4 | 3.1 min |")
+
+    def test_refusals(self):
+        with tempfile.TemporaryDirectory() as work:
+            with contextlib.redirect_stderr(io.StringIO()):
+                self.assertEqual(cpu_table.main([work]), 1)
+            (Path(work) / "run").mkdir()
+            (Path(work) / "run" / "cpu_s").write_text("1.0\n")
+            with self.assertRaisesRegex(ValueError, "no spec folder"):
+                cpu_table.main([work])
+            (Path(work) / "run" / "cpu_s").unlink()
+            (Path(work) / "spec" / "lock").mkdir(parents=True)
+            (Path(work) / "spec" / "lock" / "cpu_s").write_text("1.0 s\n")
+            with self.assertRaisesRegex(ValueError, "could not convert"):
+                cpu_table.main([work])
 
 
 if __name__ == "__main__":

@@ -25,7 +25,13 @@ shared each core and the deck ran past the sign-off's default 30 minutes.
 Fix
 ---
 
-The bench allows 60 minutes (``minutes = 60`` in ``signoff/ilft_core.toml``).
-``signoff run signoff/ilft_core.toml`` then ended SIGNOFF PASS in 23 minutes
-while the macro's run went on beside it. The deck itself is unchanged, so
-the run time of the whole CI is still over its 30-minute aim.
+The bench first got 60 minutes (``minutes = 60`` in
+``signoff/ilft_core.toml``), and ``signoff run signoff/ilft_core.toml`` then
+ended SIGNOFF PASS in 23 minutes while the macro's run went on beside it.
+
+The deck now holds one code, and ``rf.py core_freerun`` runs it once for
+each code, side by side, as the freerun bench of the macro does. With
+``signoff sim signoff/ilft_core.toml core_freerun --corner tt`` the corner
+took 1 minute 55 seconds (6.8 CPU-minutes) while four other runs shared the
+8 cores, with the same figures as the serial deck (start-up 0.388 ns, code 1
+at 76.81 GHz). The 60-minute allowance stays as a guard for a loaded machine.

@@ -54,10 +54,13 @@ each schematic device, is 21% smaller and carries 18% less wiring
 capacitance, and one code runs 11% faster. The sign-off corners still take
 about as long as before (12 minutes at tt, 20 at fast_cold).
 
-Most of the remaining time goes to the body of every rppd segment, which
-Magic extracts as a net of its own, tied to ground through 1e15 ohm and
-coupled to its neighbours by small capacitors, and to the 35 switch
-fingers. Both come from the sign-off's extraction. Leaving the body nets
-out halves the time and moves the tank by 0.04 GHz, so a project
-extraction (``extracted`` in the configuration) or fewer rppd segments
-would be the next step.
+On the drawing that followed (EXTBlock over every rppd, so its body is the
+substrate), the remaining difference was timed again on a 1 ns stretch of
+the macro's freerun bench at tt, under ngspice's rusage. The extracted core
+took 22.2 s against 13.9 s for the schematic, at the same 5,025 time points
+and about 3.3 Newton iterations a point, and most of the time went to
+device evaluation. Fifty bank switch fingers added to the extracted netlist
+cost 4.8 s, fifty rppd segments nothing measurable, and leaving out every
+wiring capacitor of the core changed the time by less than the run-to-run
+spread on the loaded machine (about 10%). The switch fingers, which the
+sign-off's extraction gives one device each, are the cost that remains.
