@@ -160,7 +160,7 @@ mismatch: netlist layout
 # block benches at the crossed corners of benches/crossed/crossed.toml
 CROSSED := fast_hot_low slow_fastpassive fast_slowpassive sf_hot fs_cold
 
-crossed: netlist
+crossed: netlist layout
 	@mkdir -p build/crossed && rm -f build/crossed.log
 	@for corner in $(CROSSED); do \
 	    for bench in freerun pair ldo_pm; do \

@@ -18,8 +18,8 @@ following Colpitts tail). The changed plan was then reviewed once more by a
 reviewer who read only the specification and the changed plan and worked
 its cases by hand, which gave C1 to C4. The block benches run once at the
 crossed corners (fast HBTs hot at 3.0 V, slow against fast passives and the
-reverse, sf and fs MOS) gave X1 and X2. No limit of the specification was
-eased.
+reverse, sf and fs MOS) gave X1 and X2, and the mismatch samples of the
+function bench gave M1. No limit of the specification was eased.
 
 The table below gives each failing case, its severity, the fix taken and the
 test or run that covers it.
@@ -212,15 +212,27 @@ test or run that covers it.
        3.0 V, 125 C): the pair injects 2.31 mA at 0 dBm and 0.66 mA at
        -6 dBm, as little as at slow_hot.
      - weak lock unproven there
-     - Not changed. Every code starts within 0.55 ns there. The weak input
+     - Not changed. Every code starts within 0.57 ns there. The weak input
        row already fails at slow_hot for the same cause (C1), and lock was
        not simulated at the crossing.
      - ``make crossed`` (``doc/records/crossed.txt``); weak row at slow_hot.
    * - X2
-     - Crossed corner fast_hot_low (ff, 3.0 V, 125 C): the tank swings 0.84
-       to 0.98 V, the largest of any corner, where the lock range narrows
+     - Crossed corner fast_hot_low (ff, 3.0 V, 125 C): the tank swings 0.82
+       to 1.00 V, the largest of any corner, where the lock range narrows
        (R7).
      - lock range unproven there
      - Not changed. Collector-emitter voltages stay at 1.446 V and every
        code starts. Lock was not simulated at the crossing.
      - ``make crossed`` (``doc/records/crossed.txt``).
+   * - M1
+     - Mismatch at tt: the kit gives every npn13G2 instance a 10% sigma
+       emitter area, and the bias replicas QP and QPT are single Nx=1
+       instances at about 1 mA. Sample 4's VB_TAIL sits 17.6 mV high, its
+       tank swings 0.89 V and it does not lock at 77.1 GHz. Sample 8's
+       VB_PAIR sits 23 mV high and one npn13G2 reaches 1.611 V.
+     - fails purity_mismatch
+     - Not changed. Replicas split into four instances halved the spread
+       of VB_TAIL on the operating point but lost the operating point at
+       slow_cold (``doc/failures/bias-replica-mismatch.rst``).
+     - Function bench, 8 samples at tt in CI; ``make mismatch``
+       (``doc/records/mismatch.txt``) at tt and slow_hot.

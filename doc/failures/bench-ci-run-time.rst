@@ -1,0 +1,53 @@
+.. ---------------------------------------------------------------------------
+.. bench-ci-run-time.rst   whole sign-off over its 30-minute aim
+.. ---------------------------------------------------------------------------
+
+Whole sign-off over its 30-minute aim
+=====================================
+
+Symptom
+-------
+
+The clean-clone run of ``.ci/run`` on 8 cores took 94 minutes and 473
+CPU-minutes, against an aim of 30 minutes, with every core busy for most of
+the run.
+
+Cause
+-----
+
+The run time is set by the nanoseconds of the whole macro that the benches
+simulate, not by the step control. Every RF bench integrates at a fixed
+0.2 ps largest step (``doc/design_review.rst``, case 4), and a 1 ns stretch
+of the freerun bench at tt took 5,025 time points with about 3.3 Newton
+iterations each whether reltol was 1e-4 or 1e-3 (1e-3 saved 10%). Device
+evaluation is about two thirds of the time. The extracted core costs about
+1.6 times the schematic, mostly for the 35 bank switch fingers that the
+sign-off's extraction gives one device each
+(``doc/failures/layout-single-emitter-cells.rst``).
+
+The benches simulated about 1,040 ns of the whole macro at about
+0.45 CPU-minutes a nanosecond on a loaded machine. Three parts of that were
+repeated work: the lock bench ran the free-running part (3.5 ns) once for
+every frequency, the model bench searched its two edges one run at a time
+in 16 runs, and the start-up bench's fine passes ran 15 ns, 10 ns of them
+after the VCORE maximum that they are there to cover.
+
+Fix
+---
+
+- The lock bench runs one undriven run of 3.55 ns beside its three driven
+  runs, which start the input at 0.2 ns and take the free-running amplitude
+  and stress from it. At tt it gave the same figures to within 0.5 dB and
+  5 mV, in 13 CPU-minutes for the corner.
+- The model bench shares one undriven run in the same way and searches both
+  edges in rounds of up to three runs an edge, side by side. At tt the
+  search took 19 runs (edges 75.48 and 79.25 GHz).
+- The start-up bench's fine pass starts 4 ns before the VCORE maximum and
+  runs 9 ns, and its two cases run side by side. At tt every figure matched
+  the 15 ns pass to the printed digits.
+- The core's start-up bench runs its four codes side by side (1 minute
+  55 seconds a corner in place of about 12).
+
+The sign-off still simulates about 860 ns of the whole macro, so the whole
+CI stays over its 30-minute aim. The shares of each bench are given in the
+README's run-time table.
