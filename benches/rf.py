@@ -606,16 +606,16 @@ def frequency(t, values, span=1e-9):
 
 
 def probes(locked_at, unlocked_at, side, resolution):
-    """Frequencies for the next round of an edge search, at most three.
+    """Frequencies for the next round of an edge search, at most four.
 
-    Unbracketed, the round steps out 1, 3 and 7 resolutions past the locked
-    run. Bracketed, it splits the bracket evenly into parts of at most the
-    resolution, or into four.
+    Unbracketed, the round steps out 1, 3, 7 and 15 resolutions past the
+    locked run. Bracketed, it splits the bracket evenly into parts of at
+    most the resolution, or into five.
     """
     if unlocked_at is None:
-        return [locked_at + side * step * resolution for step in (1, 3, 7)]
+        return [locked_at + side * step * resolution for step in (1, 3, 7, 15)]
     width = abs(unlocked_at - locked_at)
-    count = min(3, int(np.ceil(width / resolution - 1e-6)) - 1)
+    count = min(4, int(np.ceil(width / resolution - 1e-6)) - 1)
     return [locked_at + side * width * (k + 1) / (count + 1) for k in range(count)]
 
 
@@ -634,10 +634,10 @@ def model_bench(corner):
     """Transistor lock edges with 0 dBm, to 0.1 GHz.
 
     Locked runs at 76.0, 77.1 and 78.0 GHz fit Adler's equation, and each
-    edge it predicts is tried with a run 0.05 GHz inside it and runs 0.05
-    and 0.35 GHz outside, because the core's edges lie outside the fitted
-    ones at tt. Rounds of up to three runs an edge then step out or split the
-    bracket until the last locked and first unlocked run, walking out from
+    edge it predicts is tried with a run 0.05 GHz inside it and runs 0.05,
+    0.25, 0.55 and 0.95 GHz outside, because the core's edges lie outside
+    the fitted ones at tt. Rounds of up to four runs an edge then step out
+    or split the bracket until the last locked and first unlocked run, walking out from
     the centre, lie at most 0.1 GHz apart. An edge is printed as the middle
     of that pair. Where the locked phases do not fit Adler's equation, the
     rounds start from the outer locked runs. Every round runs side by side,
@@ -661,7 +661,7 @@ def model_bench(corner):
         runs.update(zip(wanted, results))
         rounds.append(len(wanted))
 
-    with concurrent.futures.ThreadPoolExecutor(6) as pool:
+    with concurrent.futures.ThreadPoolExecutor(10) as pool:
         freerun = pool.submit(free_amplitude, "edge_free", code)
         round_of((centre,) + outer, pool, freerun)
         if not runs[centre]["locked"]:
@@ -679,8 +679,9 @@ def model_bench(corner):
                         [runs[f]["locked"] for f in points])
             figures = {"adler_centre_ghz": fit.centre / 1e9,
                        "adler_half_ghz": fit.half_width / 1e9}
-            first = [(fit.low + margin, -1), (fit.low - margin, -1), (fit.low - 7 * margin, -1),
-                     (fit.high - margin, 1), (fit.high + margin, 1), (fit.high + 7 * margin, 1)]
+            first = [(edge + side * step * margin, side)
+                     for edge, side in ((fit.low, -1), (fit.high, 1))
+                     for step in (-1, 1, 5, 11, 19)]
             round_of([f for f, side in first if side * (f - (points[0] if side < 0 else
                                                              points[-1])) > 0], pool, freerun)
         except MeasureError as error:

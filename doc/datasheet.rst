@@ -80,22 +80,22 @@ HBTs at 3.6 V and -40 C.
      - yes (code 3)
      - locked (lock)
    * - Output power, lowest of the three
-     - -6.28 dBm
+     - -6.30 dBm
      - not measured
      - -8.90 dBm
-     - -7.76 dBm
+     - -7.77 dBm
      - at least -10 dBm (lock)
    * - 25.7 GHz component, worst of the three
-     - -52.5 dBc
+     - -52.4 dBc
      - not measured
      - -47.1 dBc
      - -48.2 dBc
      - at most -20 dBc (lock)
    * - 51.4 GHz component, worst of the three
-     - -71.4 dBc
+     - -71.9 dBc
      - not measured
-     - -77.8 dBc
-     - -70.6 dBc
+     - -77.5 dBc
+     - -72.4 dBc
      - at most -20 dBc (lock)
    * - Locked with -6 dBm at 77.0 GHz, output
      - -5.83 dBm
@@ -110,21 +110,21 @@ HBTs at 3.6 V and -40 C.
      - 0.35 degree
      - at most 1 degree (neighbour)
    * - Total power from VIN, locked at 77.1 GHz
-     - 133.1 mW
+     - 133.2 mW
      - 116.9 mW
-     - 110.3 mW
+     - 110.5 mW
      - 145.9 mW
      - at most 170 mW at tt (lock)
-   * - Highest npn13G2 collector-emitter voltage, locked
-     - 1.477 V
-     - 1.461 V
-     - 1.516 V
-     - 1.577 V
+   * - Highest npn13G2 collector-emitter voltage, free-running and locked
+     - 1.476 V
+     - 1.462 V
+     - 1.510 V
+     - 1.552 V
      - at most 1.6 V (lock)
-   * - Highest sg13_lv terminal voltage, locked
+   * - Highest sg13_lv terminal voltage, free-running and locked
      - 1.168 V
-     - 0.249 V
-     - 0.238 V
+     - 0.245 V
+     - 0.217 V
      - 1.170 V
      - at most 1.2 V (lock)
    * - Start-up to 0.2 V peak, worst code
@@ -142,8 +142,13 @@ HBTs at 3.6 V and -40 C.
 
 Of the 8 mismatch samples of the function bench at tt, 7 lock at
 77.1 GHz with the 51.4 GHz component at most -54.4 dBc, and sample 4 does
-not lock (its phase moved 2146 degrees in the window). At tt the lock range at
-0 dBm runs from 75.45 to 79.16 GHz (model bench), and at slow_cold and
+not lock (its phase moved 2146 degrees in the window). Its tail replica
+QPT, a single npn13G2 whose emitter area the kit varies by 10% sigma, puts
+VB_TAIL 17.6 mV high, so the tank swings 0.89 V against 0.64 V
+(``doc/failures/bias-replica-mismatch.rst``). At slow_hot, where the
+nominal run does not lock at 77.1 GHz, one sample of 8 locks
+(``make mismatch``, ``doc/records/mismatch.txt``). At tt the lock range at
+0 dBm runs from 75.48 to 79.25 GHz (model bench), and at slow_cold and
 fast_cold it is at least 3 GHz (75.5 to 78.5 GHz, ``make bands``). The regulator's phase margin is at least
 63.1 degrees at every corner and load from 1 to 60 mA (ldo_pm). During
 the VIN ramp VCORE is within 2% of its final value before VIN reaches

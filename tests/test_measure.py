@@ -714,11 +714,11 @@ class BenchTest(unittest.TestCase):
         self.assertAlmostEqual(figures["adler_half_ghz"], 1.73, delta=0.001)
         self.assertAlmostEqual(figures["tr_low_ghz"], 74.82, delta=self.EDGE)
         self.assertAlmostEqual(figures["tr_high_ghz"], 78.28, delta=self.EDGE)
-        self.assertEqual(figures["edge_runs"], 9)
+        self.assertEqual(figures["edge_runs"], 13)
         self.assertEqual(figures["edge_rounds"], 2)
 
     def test_model_edges_off_fit(self):
-        for bend, runs, rounds in ((10.0, 17, 4), (-10.0, 15, 4), (-25.0, 22, 5)):
+        for bend, runs, rounds in ((10.0, 20, 4), (-10.0, 20, 4), (-25.0, 24, 4)):
             with self.subTest(bend=bend):
                 core = AdlerCore(76.55e9, 1.73e9, bend)
                 figures, _ = self.bench(rf.model_bench, core)
@@ -731,9 +731,10 @@ class BenchTest(unittest.TestCase):
 
     def test_probes(self):
         cases = [
-            ("unbracketed low", (76.0e9, None, -1), [75.9e9, 75.7e9, 75.3e9]),
-            ("unbracketed high", (78.0e9, None, 1), [78.1e9, 78.3e9, 78.7e9]),
-            ("wide", (78.0e9, 78.8e9, 1), [78.2e9, 78.4e9, 78.6e9]),
+            ("unbracketed low", (76.0e9, None, -1), [75.9e9, 75.7e9, 75.3e9, 74.5e9]),
+            ("unbracketed high", (78.0e9, None, 1), [78.1e9, 78.3e9, 78.7e9, 79.5e9]),
+            ("wide", (78.0e9, 79.0e9, 1), [78.2e9, 78.4e9, 78.6e9, 78.8e9]),
+            ("four parts", (78.0e9, 78.4e9, 1), [78.1e9, 78.2e9, 78.3e9]),
             ("two parts", (76.0e9, 75.8e9, -1), [75.9e9]),
             ("three parts", (78.0e9, 78.3e9, 1), [78.1e9, 78.2e9]),
             ("done", (78.0e9, 78.1e9, 1), []),

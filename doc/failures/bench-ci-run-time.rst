@@ -40,14 +40,24 @@ Fix
   and stress from it. At tt it gave the same figures to within 0.5 dB and
   5 mV, in 13 CPU-minutes for the corner.
 - The model bench shares one undriven run in the same way and searches both
-  edges in rounds of up to three runs an edge, side by side. At tt the
-  search took 19 runs (edges 75.48 and 79.25 GHz).
+  edges in rounds of up to four runs an edge, side by side. At tt the
+  search took 18 driven runs (edges 75.48 and 79.25 GHz).
 - The start-up bench's fine pass starts 4 ns before the VCORE maximum and
-  runs 9 ns, and its two cases run side by side. At tt every figure matched
-  the 15 ns pass to the printed digits.
+  runs 9 ns, and its two cases run side by side. At tt its stress and
+  settling figures (1.476 V, 0.281 V, 0 us) equal those of the 15 ns pass
+  to the digits that the README gave.
 - The core's start-up bench runs its four codes side by side (1 minute
   55 seconds a corner in place of about 12).
 
-The sign-off still simulates about 860 ns of the whole macro, so the whole
-CI stays over its 30-minute aim. The shares of each bench are given in the
-README's run-time table.
+The next clean-clone run of ``.ci/run`` took 69 minutes. The command
+benches' ngspice runs took 491 CPU-minutes by their own rusage
+(``benches/cpu_table.py``), because the sign-off runs about eight benches
+at a time, each with its runs side by side, and every run's CPU time grew
+by about a quarter on the crowded cores. The sign-off starts the benches in
+the order of the specification's rows, so the model bench started 48
+minutes in and ran alone for most of its last 10 minutes. Its first round
+after the fit now tries five runs an edge (0.05 GHz inside the fitted edge,
+0.05, 0.25, 0.55 and 0.95 GHz outside). Alone on the machine
+(``signoff sim signoff/ilft.toml model --corner tt``) it then found the
+same edges in three rounds of 18 driven runs, in 10 minutes 19 seconds.
+The whole CI stays over its 30-minute aim.

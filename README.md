@@ -27,18 +27,18 @@ The table below gives every row of the specification at every corner (extracted 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
 | locking: locked at 76.0, 77.1 and 78.0 GHz, 0 dBm | locked | yes, code 1 | no: 77.1 and 78.0 GHz unlocked, code 0 | yes, code 0 | yes, code 3 | lock |
-| purity_fundamental: 25.7 GHz, worst of three | ≤ -20 dBc | -52.5 dBc | not measured (unlocked) | -47.1 dBc | -48.2 dBc | lock |
-| purity_second: 51.4 GHz, worst of three | ≤ -20 dBc | -71.4 dBc | not measured (unlocked) | -77.8 dBc | -70.6 dBc | lock |
-| drive: lowest output of three | ≥ -10 dBm | -6.28 dBm | not measured (unlocked) | -8.90 dBm | -7.76 dBm | lock |
+| purity_fundamental: 25.7 GHz, worst of three | ≤ -20 dBc | -52.4 dBc | not measured (unlocked) | -47.1 dBc | -48.2 dBc | lock |
+| purity_second: 51.4 GHz, worst of three | ≤ -20 dBc | -71.9 dBc | not measured (unlocked) | -77.5 dBc | -72.4 dBc | lock |
+| drive: lowest output of three | ≥ -10 dBm | -6.30 dBm | not measured (unlocked) | -8.90 dBm | -7.77 dBm | lock |
 | weak_lock: locked at 77.0 GHz, -6 dBm | locked | yes | no | yes | yes | weak |
 | weak_drive: output, -6 dBm | ≥ -13 dBm | -5.83 dBm | not measured (unlocked) | -9.65 dBm | -7.49 dBm | weak |
 | neighbour: phase for 20 mV at 100 MHz on VIN | ≤ 1 degree | 0.29 degree | not measured (unlocked) | 0.11 degree | 0.35 degree | neighbour |
 | regulator_pm: phase margin, lowest of 1, 10, 30 and 60 mA | ≥ 50 degree | 63.5 degree | 63.6 degree | 65.8 degree | 63.1 degree | ldo_pm |
-| power: from VIN, locked at 77.1 GHz | ≤ 170 mW at tt | 133.1 mW | (tt only) | (tt only) | (tt only) | lock |
-| vce_peak: npn13G2 collector-emitter, locked | ≤ 1.6 V | 1.477 V | 1.461 V | 1.516 V | 1.577 V | lock |
+| power: from VIN, locked at 77.1 GHz | ≤ 170 mW at tt | 133.2 mW | (tt only) | (tt only) | (tt only) | lock |
+| vce_peak: npn13G2 collector-emitter, free-running and locked | ≤ 1.6 V | 1.476 V | 1.462 V | 1.510 V | 1.552 V | lock |
 | vce_peak_freerun | ≤ 1.6 V | 1.450 V | 1.449 V | 1.450 V | 1.451 V | freerun |
 | vce_peak_startup | ≤ 1.6 V | 1.476 V | 1.482 V | 1.476 V | 1.473 V | ldo_startup |
-| lv_voltage: sg13_lv terminals, locked | ≤ 1.2 V | 1.168 V | 0.249 V | 0.238 V | 1.170 V | lock |
+| lv_voltage: sg13_lv terminals, free-running and locked | ≤ 1.2 V | 1.168 V | 0.245 V | 0.217 V | 1.170 V | lock |
 | lv_voltage_freerun | ≤ 1.2 V | 1.166 V | 1.048 V | 1.047 V | 1.166 V | freerun |
 | lv_voltage_startup | ≤ 1.2 V | 0.281 V | 0.228 V | 0.187 V | 0.293 V | ldo_startup |
 | function, function_tt: locked at 77.1 GHz, 0 dBm | locked | yes | no | yes | yes | function |
@@ -49,13 +49,17 @@ The table below gives every row of the specification at every corner (extracted 
 | ldo_startup: VCORE within 2% after VIN passes 3.0 V | ≤ 50 us | 0.00 us | 0.04 us | 0.00 us | 0.00 us | ldo_startup |
 | model_agreement | ≤ 0.3 GHz | model not built | (tt only) | (tt only) | (tt only) | model |
 | phase_noise (stretch): added at 1 MHz, an estimate from .noise | ≤ 1 dB | 4.3e-6 dB | 8.0e-6 dB | 6.7e-6 dB | 5.0e-6 dB | pn |
-| lock_range (stretch): 0 dBm | ≥ 5 GHz | 3.71 GHz (75.45 to 79.16 GHz) | (tt only) | (tt only) | (tt only) | model |
+| lock_range (stretch): 0 dBm | ≥ 5 GHz | 3.77 GHz (75.48 to 79.25 GHz) | (tt only) | (tt only) | (tt only) | model |
 
 No schematic figure is given beside the extracted ones. The core's schematic, netlisted as LVS compares it, carries no wire loads, so its tank runs about 7 GHz higher than the drawn one (83.6 GHz at code 1, tt, freerun with `--schematic`) and no band code applies to it.
 
+### Mismatch
+
+The function bench runs 8 fixed-seed mismatch samples at tt in CI. Seven lock at 77.1 GHz, with the 51.4 GHz component at most -54.4 dBc. Sample 4 does not lock, because its tail replica QPT, a single npn13G2 whose emitter area the kit varies by 10% sigma, puts VB_TAIL 17.6 mV high and its tank swings 0.89 V against 0.64 V. Sample 8 locks, but draws 156.7 mW and one npn13G2 reaches 1.611 V collector-emitter, which no row reads (`doc/failures/bias-replica-mismatch.rst`). `make mismatch` repeats the 8 samples at tt and runs them at slow_hot, the worst corner for locking, where the nominal run does not lock at 77.1 GHz and one sample of 8 does (`doc/records/mismatch.txt`).
+
 ### Lock range and band codes
 
-The model bench gives the lock edges at 0 dBm at tt (stretch row lock_range): 75.45 and 79.16 GHz in the clean-clone run, a range of 3.71 GHz against the stretch row's 5 GHz, found to 0.1 GHz in 16 runs. Adler's fit to the locked phases put the centre at 77.12 GHz with a half-width of 1.14 GHz, narrower than the runs found. The band search bounds the range at the other corners: at slow_cold and fast_cold the chosen code locks at 75.5, 76.0, 78.0 and 78.5 GHz, so the range is at least 3 GHz there. At slow_hot, the worst corner, code 0 locks at 76.0 GHz but not at 77.1 GHz.
+The model bench gives the lock edges at 0 dBm at tt (stretch row lock_range): 75.48 and 79.25 GHz in the clean-clone run, a range of 3.77 GHz against the stretch row's 5 GHz, found to 0.1 GHz in 18 driven runs. Adler's fit to the locked phases put the centre at 77.12 GHz with a half-width of 1.14 GHz, narrower than the runs found. The edge runs start the input at 0.2 ns with no free-running stretch before it. The earlier form of the bench, whose runs let the oscillator run free for 3.5 ns first, found 75.45 and 79.16 GHz on the same core. The band search bounds the range at the other corners: at slow_cold and fast_cold the chosen code locks at 75.5, 76.0, 78.0 and 78.5 GHz, so the range is at least 3 GHz there. At slow_hot, the worst corner, code 0 locks at 76.0 GHz but not at 77.1 GHz.
 
 The band code of each corner is found with 0 dBm applied (`make bands`, record in `doc/records/bands.txt`). The table below gives each code's free-running frequency from that search and the code chosen.
 
@@ -74,21 +78,22 @@ The drawn core is 118.68 by 156.95 um (18,627 um2) with 499.7 fF of extracted wi
 
 ### Run time
 
-The whole CI does not fit its 30-minute aim on 8 cores. Every RF bench of the macro simulates the extracted core, whose transients run about three times slower than the schematic's, because Magic gives every bank switch finger and every rppd segment's body as devices and nets of their own (`doc/failures/layout-single-emitter-cells.rst`, `doc/failures/bank-switch-fingers.rst`).
+The whole CI does not fit its 30-minute aim on 8 cores. The clean-clone run of `.ci/run` recorded here (8 cores, an empty HOME) took 69 minutes, against 94 minutes before the lock, model, start-up and core benches were shortened (`doc/failures/bench-ci-run-time.rst`). `signoff/ilft_core.toml` ended SIGNOFF PASS after 11 minutes of benches. The macro's benches took 66 minutes and its planted fault 3 more. The sign-off runs about eight benches at a time in the order of the specification's rows, so the model bench started 48 minutes in and ran alone for most of its last 10 minutes.
 
-In the clean-clone run of `.ci/run` recorded here (8 cores, an empty HOME), `signoff/ilft_core.toml` stopped core_freerun at the 30-minute time-out at every corner while the macro's benches shared the cores. That bench now allows 60 minutes, and `signoff run signoff/ilft_core.toml` alone then ended SIGNOFF PASS in about 23 minutes, while the macro's run went on beside it. In the macro's run, which ended SIGNOFF OPEN with exactly the rows of `signoff/pending` open and the planted fault osc_starved caught, the model bench ended its 16 edge runs 91 minutes after the start. The whole `.ci/run` took 94 minutes and 473 CPU-minutes. The table below gives each bench's time up to the model bench's end, as the wall time of its ngspice runs summed, with every core busy (about three runs to a core), so the CPU time is about a third of it.
+Each command bench writes the CPU time of every ngspice run (`cpu_s` in the run's folder), and `benches/cpu_table.py` sums them. The table below is its output for that run. The run counts include the first attempts at -40 C that lost their operating point under KLU (about 7 CPU-seconds each). The sign-off's own deck benches (pn, ldo_pm), DRC, LVS and extraction are not in it. Every core was loaded with two to three runs for most of the run, which lengthens each run's CPU time by about a quarter against an idle machine.
 
-| Bench | Runs | Summed run time |
+| Bench | ngspice runs | CPU time |
 |---|---|---|
-| lock | 12 (three frequencies at every corner, side by side) | 207 min |
-| neighbour | 8 (two runs of 15.6 ns at every corner, side by side) | 150 min |
-| freerun | 16 (four codes at every corner, side by side) | 125 min |
-| core_freerun (ilft_core) | 4 (four codes in one deck a corner) | 109 min, all stopped at the time-out |
-| function | 12 (every corner, 8 mismatch samples at tt) | 95 min |
-| ldo_startup | 16 (two bias orders, coarse and fine passes, every corner) | 87 min |
-| weak | 4 | 65 min |
-| model | 16 at tt, the two edges side by side | 42 min from its start to its end |
-| pn, ldo_pm | 20 | 2 min |
+| function (every corner, 8 mismatch samples at tt) | 14 | 82.4 min |
+| neighbour (two runs of 15.65 ns a corner) | 10 | 80.2 min |
+| model (tt only) | 19 | 77.4 min |
+| lock (one undriven and three driven runs a corner) | 20 | 72.6 min |
+| ldo_startup (coarse ramp and 9 ns fine pass, two bias orders) | 16 | 51.5 min |
+| freerun (four codes a corner) | 21 | 45.8 min |
+| core_freerun (ilft_core, four codes a corner) | 16 | 33.3 min |
+| weak | 5 | 28.0 min |
+| freerun under the planted fault osc_starved | 19 | 20.0 min |
+| all | 140 | 491.1 min |
 
 ## Use
 
