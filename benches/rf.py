@@ -637,9 +637,9 @@ def model_bench(corner):
     edge it predicts is tried with a run 0.05 GHz inside it and runs 0.05,
     0.25, 0.55 and 0.95 GHz outside, because the core's edges lie outside
     the fitted ones at tt. Rounds of up to four runs an edge then step out
-    or split the bracket until the last locked and first unlocked run, walking out from
-    the centre, lie at most 0.1 GHz apart. An edge is printed as the middle
-    of that pair. Where the locked phases do not fit Adler's equation, the
+    or split the bracket until the last locked and first unlocked run,
+    walking out from the centre, lie at most 0.1 GHz apart. An edge is
+    printed as the middle of that pair. Where the locked phases do not fit Adler's equation, the
     rounds start from the outer locked runs. Every round runs side by side,
     and all runs share the free-running amplitude of one undriven run.
     """

@@ -49,15 +49,18 @@ Fix
 - The core's start-up bench runs its four codes side by side (1 minute
   55 seconds a corner in place of about 12).
 
-The next clean-clone run of ``.ci/run`` took 69 minutes. The command
-benches' ngspice runs took 491 CPU-minutes by their own rusage
-(``benches/cpu_table.py``), because the sign-off runs about eight benches
-at a time, each with its runs side by side, and every run's CPU time grew
-by about a quarter on the crowded cores. The sign-off starts the benches in
-the order of the specification's rows, so the model bench started 48
-minutes in and ran alone for most of its last 10 minutes. Its first round
-after the fit now tries five runs an edge (0.05 GHz inside the fitted edge,
-0.05, 0.25, 0.55 and 0.95 GHz outside). Alone on the machine
-(``signoff sim signoff/ilft.toml model --corner tt``) it then found the
-same edges in three rounds of 18 driven runs, in 10 minutes 19 seconds.
-The whole CI stays over its 30-minute aim.
+A clean-clone run of ``.ci/run`` with these changes, and a first model
+round of three runs an edge, took 69 minutes. The command benches' ngspice runs took 491 CPU-minutes by their
+own rusage (``benches/cpu_table.py``), because the sign-off runs about
+eight benches at a time, each with its runs side by side, and every run's
+CPU time grew by about a quarter on the crowded cores. The sign-off starts
+the benches in the order of the specification's rows, so the model bench
+started 48 minutes in and ran alone for most of its last 10 minutes.
+
+The model bench's first round after the fit then grew to five runs an edge
+(0.05 GHz inside the fitted edge, 0.05, 0.25, 0.55 and 0.95 GHz outside).
+Alone on the machine (``signoff sim signoff/ilft.toml model --corner tt``)
+it found the same edges in three rounds of 18 driven runs, in 10 minutes
+19 seconds. The next clean-clone run took 65 minutes and 484 CPU-minutes,
+with every figure of the sign-off equal to the run before. The whole CI
+stays over its 30-minute aim.

@@ -78,22 +78,22 @@ The drawn core is 118.68 by 156.95 um (18,627 um2) with 499.7 fF of extracted wi
 
 ### Run time
 
-The whole CI does not fit its 30-minute aim on 8 cores. The clean-clone run of `.ci/run` recorded here (8 cores, an empty HOME) took 69 minutes, against 94 minutes before the lock, model, start-up and core benches were shortened (`doc/failures/bench-ci-run-time.rst`). `signoff/ilft_core.toml` ended SIGNOFF PASS after 11 minutes of benches. The macro's benches took 66 minutes and its planted fault 3 more. The sign-off runs about eight benches at a time in the order of the specification's rows, so the model bench started 48 minutes in and ran alone for most of its last 10 minutes.
+The whole CI does not fit its 30-minute aim on 8 cores. The clean-clone run of `.ci/run` recorded here (8 cores, an empty HOME) took 65 minutes, against 94 minutes before the lock, model, start-up and core benches were shortened (`doc/failures/bench-ci-run-time.rst`). `signoff/ilft_core.toml` ended SIGNOFF PASS after 10 minutes of benches. The macro's benches took 60 minutes and its planted fault 4 more. The sign-off runs about eight benches at a time in the order of the specification's rows, so the model bench started 43 minutes in, and its three rounds took 17 minutes, the first two beside the last mismatch samples.
 
 Each command bench writes the CPU time of every ngspice run (`cpu_s` in the run's folder), and `benches/cpu_table.py` sums them. The table below is its output for that run. The run counts include the first attempts at -40 C that lost their operating point under KLU (about 7 CPU-seconds each). The sign-off's own deck benches (pn, ldo_pm), DRC, LVS and extraction are not in it. Every core was loaded with two to three runs for most of the run, which lengthens each run's CPU time by about a quarter against an idle machine.
 
 | Bench | ngspice runs | CPU time |
 |---|---|---|
-| function (every corner, 8 mismatch samples at tt) | 14 | 82.4 min |
-| neighbour (two runs of 15.65 ns a corner) | 10 | 80.2 min |
-| model (tt only) | 19 | 77.4 min |
-| lock (one undriven and three driven runs a corner) | 20 | 72.6 min |
-| ldo_startup (coarse ramp and 9 ns fine pass, two bias orders) | 16 | 51.5 min |
-| freerun (four codes a corner) | 21 | 45.8 min |
-| core_freerun (ilft_core, four codes a corner) | 16 | 33.3 min |
-| weak | 5 | 28.0 min |
-| freerun under the planted fault osc_starved | 19 | 20.0 min |
-| all | 140 | 491.1 min |
+| function (every corner, 8 mismatch samples at tt) | 14 | 91.6 min |
+| model (tt only, three rounds) | 19 | 90.2 min |
+| neighbour (two runs of 15.65 ns a corner) | 10 | 68.7 min |
+| lock (one undriven and three driven runs a corner) | 20 | 62.0 min |
+| ldo_startup (coarse ramp and 9 ns fine pass, two bias orders) | 16 | 49.5 min |
+| freerun (four codes a corner) | 21 | 38.0 min |
+| core_freerun (ilft_core, four codes a corner) | 16 | 32.5 min |
+| freerun under the planted fault osc_starved | 19 | 28.3 min |
+| weak | 5 | 22.6 min |
+| all | 140 | 483.5 min |
 
 ## Use
 
