@@ -25,8 +25,9 @@ evaluation is about two thirds of the time. The extracted core costs about
 sign-off's extraction gives one device each
 (``doc/failures/layout-single-emitter-cells.rst``).
 
-The benches simulated about 1,040 ns of the whole macro at about
-0.45 CPU-minutes a nanosecond on a loaded machine. Three parts of that were
+Counted from the benches' timelines, that run simulated about 1,040 ns of
+the whole macro, at about 0.45 CPU-minutes a nanosecond on a loaded machine
+(an estimate from its total). Three parts of that were
 repeated work: the lock bench ran the free-running part (3.5 ns) once for
 every frequency, the model bench searched its two edges one run at a time
 in 16 runs, and the start-up bench's fine passes ran 15 ns, 10 ns of them

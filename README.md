@@ -55,7 +55,7 @@ No schematic figure is given beside the extracted ones. The core's schematic, ne
 
 ### Mismatch
 
-The function bench runs 8 fixed-seed mismatch samples at tt in CI. Seven lock at 77.1 GHz, with the 51.4 GHz component at most -54.4 dBc. Sample 4 does not lock, because its tail replica QPT, a single npn13G2 whose emitter area the kit varies by 10% sigma, puts VB_TAIL 17.6 mV high and its tank swings 0.89 V against 0.64 V. Sample 8 locks, but draws 156.7 mW and one npn13G2 reaches 1.611 V collector-emitter, which no row reads (`doc/failures/bias-replica-mismatch.rst`). `make mismatch` repeats the 8 samples at tt and runs them at slow_hot, the worst corner for locking, where the nominal run does not lock at 77.1 GHz and one sample of 8 does (`doc/records/mismatch.txt`).
+The function bench runs 8 fixed-seed mismatch samples at tt in CI, and `make mismatch` gave the same figures for them on the drawn core. Seven lock at 77.1 GHz, with the 51.4 GHz component at most -54.4 dBc. Sample 4 does not lock, because its tail replica QPT, a single npn13G2 whose emitter area the kit varies by 10% sigma, puts VB_TAIL 17.6 mV high and its tank swings 0.89 V against 0.64 V. Sample 8 locks, but draws 156.7 mW and one npn13G2 reaches 1.611 V collector-emitter, which no row reads (`doc/failures/bias-replica-mismatch.rst`). `make mismatch` repeats the 8 samples at tt and runs them at slow_hot, the worst corner for locking, where the nominal run does not lock at 77.1 GHz and one sample of 8 does (`doc/records/mismatch.txt`).
 
 ### Lock range and band codes
 
