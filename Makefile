@@ -18,7 +18,7 @@ CORE_LVS := $(addprefix build/lvs/,$(addsuffix .spice,$(CORE)))
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout picture tt test check signoff bands halfstep mismatch crossed clean
+.PHONY: all netlist layout picture plots tt test check signoff bands halfstep mismatch crossed records clean
 
 all: netlist
 
@@ -69,8 +69,8 @@ tt: netlist layout
 	signoff sim signoff/ilft.toml function --corner tt --samples 0
 	signoff sim signoff/ilft.toml lock --corner tt
 
-# measurement code
-test:
+# measurement code, the model and the macro symbol, which reads the leaf netlists
+test: netlist
 	$(PYTHON) -m unittest discover -s tests
 
 # the sign-off of every configuration
@@ -171,6 +171,40 @@ crossed: netlist layout
 	        cat build/crossed/$${bench}_$$corner.log | tee -a build/crossed.log; \
 	    done; \
 	done
+
+# Model sweeps too long for CI, each with a transistor point beside it: the
+# model bench at tt, the model's parameters at the worst corner, and the
+# function and neighbour benches at tt, run side by side.
+RECORD_RUNS := model:tt params:$(WORST) function:tt neighbour:tt
+
+records: netlist layout
+	@mkdir -p build/records doc/records && rm -f build/records_*.rc
+	@for run in $(RECORD_RUNS); do \
+	    bench=$${run%%:*}; corner=$${run##*:}; \
+	    samples=$$([ $$bench = function ] && echo "--samples 0"); \
+	    ( signoff sim signoff/ilft.toml $$bench --corner $$corner $$samples \
+	        --out build/signoff/records_$$bench > build/records_$$bench.log 2>&1; \
+	      echo $$? > build/records_$$bench.rc ) & \
+	done; wait
+	@# signoff sim exits 1 for a missed row as well as for a failed run, so
+	@# records.py judges each run by the figures that it needs
+	@for run in $(RECORD_RUNS); do \
+	    bench=$${run%%:*}; cat build/records_$$bench.log; \
+	    echo "records: signoff sim $$bench exited $$(cat build/records_$$bench.rc)"; \
+	done
+	$(PYTHON) benches/records.py sensitivity --run build/signoff/records_model:model:tt \
+	    --run build/signoff/records_params:params:$(WORST) \
+	    --out doc/records/sensitivity.txt --png doc/sensitivity.png
+	$(PYTHON) benches/records.py locktime --run build/signoff/records_model:model:tt \
+	    --run build/signoff/records_function:function:tt \
+	    --out doc/records/locktime.txt --png doc/records/locktime.png
+	$(PYTHON) benches/records.py ripple --run build/signoff/records_model:model:tt \
+	    --run build/signoff/records_neighbour:neighbour:tt \
+	    --out doc/records/ripple.txt --png doc/records/ripple.png
+
+# datasheet plots from the sign-off run's folders
+plots:
+	$(PYTHON) doc/plots.py build/signoff/ilft
 
 clean:
 	rm -rf build

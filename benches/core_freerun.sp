@@ -6,12 +6,13 @@
 .include $ROOT/spice/ilft_lines.spice
 .include $ROOT/build/xschem/ilft_bias.spice
 
-* band code, set for each run by rf.py core_freerun
+* band code and VCORE level, set for each run by rf.py
 .param band1=0 band0=0
+.param vcore_level=1.5
 
 * VCORE models the regulator output: 1.5 V behind 0.1 ohm, with the
 * regulator's 390 pF of cap_cmim and the decoupling at the line returns
-vcore   vcores  0       1.5
+vcore   vcores  0       {vcore_level}
 rcore   vcores  vcore   0.1
 xcl     vcore   0       cap_cmim w=30e-6 l=30e-6 m=288
 xcdec   vcore   0       cap_cmim w=115e-6 l=115e-6 m=1

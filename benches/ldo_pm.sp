@@ -38,6 +38,10 @@ let gain   = db(loop)
 let phase  = cph(loop)*180/pi
 let points = length(gain)
 
+* the loop gain for the datasheet plot
+set wr_singlescale
+wrdata loop_gain.txt gain phase
+
 * first fall through 0 dB
 let ugf    = 0
 let at_ugf = 0

@@ -126,7 +126,7 @@ def pair(folder):
     report(figures)
 
 
-POSTS = {"freerun": freerun, "core_freerun": core_freerun, "pn": pn, "pair": pair}
+POSTS = {"freerun": freerun, "pn": pn, "pair": pair}
 
 
 def main(argv=None):

@@ -17,12 +17,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError                                    # noqa: E402
-from measure.adler import adler                                     # noqa: E402
-from measure.phase import (held, lockin, locked, phase_slices,  # noqa: E402
+from measure.adler import adler, pulled_range                       # noqa: E402
+from measure.phase import (beat, held, lockin, locked, phase_slices,  # noqa: E402
                            ripple_phase, settle_time, whole_periods)
 from measure.rawfile import read                                    # noqa: E402
 from measure.spectrum import components, dbc, dbm                   # noqa: E402
 from measure.worst import all_locked, lowest_power, withhold, worst_dbc  # noqa: E402
+from model import run as model                                      # noqa: E402
 
 CODES = ROOT / "benches" / "band_codes.txt"
 
@@ -303,13 +304,13 @@ def stress(t, vectors, start=0.0):
     return float(vce), lv, float(vbc), float(pair_vce)
 
 
-def driven(name, code, f_in, pin_dbm, freerun=None, settle=False):
+def driven(name, code, f_in, pin_dbm, freerun=None, settle=False, slip=False):
     """One run: free-running before the input, then locked; its figures.
 
     Given the free-running amplitude of the code from another run (a value
     or a future), the run starts the input at once and is 3.3 ns shorter.
     With settle, a locked run also gives the time from the input to a
-    settled phase.
+    settled phase, and with slip an unlocked run gives its beat.
     """
     t_input = T_INPUT if freerun is None else 0.2e-9
     t_lock = t_input + (T_LOCK - T_INPUT)
@@ -335,6 +336,8 @@ def driven(name, code, f_in, pin_dbm, freerun=None, settle=False):
                    fund_dbc=dbc(fund, third), h2_dbc=dbc(second, third), power_mw=power,
                    vce_peak_v=vce, lv_vmax_v=lv, q1_vbc_fwd_v=vbc, pair_vce_min_v=pair_vce,
                    vcore_move_mv=float(np.ptp(v["v(xdut.vcore)"][window])) * 1e3)
+    if slip and not verdict.locked:
+        figures["beat_hz"] = beat(phase_slices(t, out, src, f_in, t_lock, periods))
     if settle and verdict.locked:
         # no row reads the lock time, so one that can't be measured is left out
         # rather than voiding the lock verdict
@@ -372,14 +375,60 @@ def free_run(name, code):
     return simulate(name, deck(name, code, 0.0, 0.0, 0.0, FREERUN_STOP), FREERUN_STOP)
 
 
-FreeRun = collections.namedtuple("FreeRun", "amplitude_v vce_peak_v lv_vmax_v")
+FreeRun = collections.namedtuple("FreeRun",
+                                 "amplitude_v vce_peak_v lv_vmax_v frequency_hz vcore_v")
 
 
 def free_amplitude(name, code):
-    """Free-running tank amplitude of one code (V peak) and its device stress."""
+    """Free-running tank amplitude of one code (V peak), its frequency and device stress."""
     t, v = simulate(name, deck(name, code, 0.0, 0.0, 0.0, FREERUN[1]), FREERUN[1])
     vce, lv, _, _ = stress(t, v)
-    return FreeRun(envelope(t, difference(v, "xdut.bp", "xdut.bn"), *FREERUN), vce, lv)
+    tank = difference(v, "xdut.bp", "xdut.bn")
+    window = (t >= FREERUN[0]) & (t <= FREERUN[1])
+    return FreeRun(envelope(t, tank, *FREERUN), vce, lv, frequency(t, tank),
+                   float(np.mean(v["v(xdut.vcore)"][window])))
+
+
+def every_code(prefix, one):
+    """Runs one(code) for the four codes side by side; links each run as PREFIX<code>.raw."""
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        list(pool.map(one, range(4)))
+    for code in range(4):
+        (folder / f"{prefix}{code}.raw").unlink(missing_ok=True)
+        (folder / f"{prefix}{code}.raw").symlink_to(folder / f"{prefix}_c{code}" / "run.raw")
+    return folder
+
+
+def core_deck(title, code, vcore=1.5):
+    """The drawn core's start-up deck at one code, with VCORE held at vcore."""
+    first, body = (ROOT / "benches" / "core_freerun.sp").read_text().split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT))
+    for line in (".param band1=0 band0=0\n", ".param vcore_level=1.5\n"):
+        if line not in body:
+            raise BenchError(f"core_freerun.sp has no line {line.strip()}")
+    body = body.replace(".param band1=0 band0=0",
+                        f".param band1={code >> 1 & 1} band0={code & 1}")
+    body = body.replace(".param vcore_level=1.5", f".param vcore_level={vcore:g}")
+    return "\n".join([f"{first} {title}", f".include {environment('SIGNOFF_HEADER')}",
+                      f".include {environment('SIGNOFF_NETLIST')}", body])
+
+
+def injection(name, pin_dbm):
+    """Third-harmonic current (A) that each side of the pair injects, on its bias generator."""
+    text = (ROOT / "benches" / "injection.sp").read_text()
+    if ".param pin=0\n" not in text:
+        raise BenchError("injection.sp has no line .param pin=0")
+    first, body = text.replace(".param pin=0", f".param pin={pin_dbm:g}").split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT))
+    t_stop = 2e-9
+    t, v = simulate(name, "\n".join([first, f".include {environment('SIGNOFF_HEADER')}",
+                                     f".include {environment('SIGNOFF_NETLIST')}", body]), t_stop)
+    f_in = 25.7e9
+    periods = whole_periods(t[-1] - 1e-9, f_in)
+    start = t[-1] - periods / f_in
+    third = components(t, v["v(ipair)"] - v["v(ipairn)"], f_in, start, periods, (3,))[0]
+    return abs(third) / 2
 
 
 def freerun_bench(corner):
@@ -391,42 +440,17 @@ def freerun_bench(corner):
     """
     from post import freerun
 
-    folder = pathlib.Path(environment("SIGNOFF_DIR"))
-
-    def one(code):
-        free_run(f"freerun_c{code}", code)
-
-    with concurrent.futures.ThreadPoolExecutor(4) as pool:
-        list(pool.map(one, range(4)))
-    for code in range(4):
-        (folder / f"freerun{code}.raw").unlink(missing_ok=True)
-        (folder / f"freerun{code}.raw").symlink_to(folder / f"freerun_c{code}" / "run.raw")
-    freerun(folder)
+    freerun(every_code("freerun", lambda code: free_run(f"freerun_c{code}", code)))
 
 
 def core_freerun_bench(corner):
     """Start-up of the drawn core alone at every code, one run of the deck each, side by side."""
     from post import core_freerun
 
-    folder = pathlib.Path(environment("SIGNOFF_DIR"))
-    title, body = (ROOT / "benches" / "core_freerun.sp").read_text().split("\n", 1)
-    body = body.replace("$ROOT", str(ROOT))
-    if ".param band1=0 band0=0\n" not in body:
-        raise BenchError("core_freerun.sp has no line .param band1=0 band0=0")
-
     def one(code):
-        text = "\n".join([title, f".include {environment('SIGNOFF_HEADER')}",
-                          f".include {environment('SIGNOFF_NETLIST')}",
-                          body.replace(".param band1=0 band0=0",
-                                       f".param band1={code >> 1 & 1} band0={code & 1}")])
-        simulate(f"core_freerun_c{code}", text, FREERUN_STOP)
+        simulate(f"core_freerun_c{code}", core_deck(f"code {code}", code), FREERUN_STOP)
 
-    with concurrent.futures.ThreadPoolExecutor(4) as pool:
-        list(pool.map(one, range(4)))
-    for code in range(4):
-        (folder / f"core_freerun{code}.raw").unlink(missing_ok=True)
-        (folder / f"core_freerun{code}.raw").symlink_to(folder / f"core_freerun_c{code}" / "run.raw")
-    core_freerun(folder)
+    core_freerun(every_code("core_freerun", one))
 
 
 def function_bench(corner):
@@ -477,8 +501,17 @@ def lock_bench(corner):
 
 
 def weak_bench(corner):
-    """-6 dBm at 77.0 GHz with the table code."""
-    report_locked("weak", driven("weak", band_code(corner), 77.0e9 / 3, -6.0))
+    """-6 dBm at 77.0 GHz with the table code.
+
+    The pair's third-harmonic current at the same drive, the model's
+    injection strength, runs beside it and is printed as i3_ma.
+    """
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        current = pool.submit(injection, "weak_i3", WEAK_DBM)
+        figures = driven("weak", band_code(corner), 77.0e9 / 3, WEAK_DBM)
+        current = current.result()
+    report_locked("weak", figures)
+    report({"i3_ma": current * 1e3})
 
 
 def neighbour_bench(corner):
@@ -630,8 +663,8 @@ def bracket(runs, known, side):
     return locked_at, unlocked_at
 
 
-def model_bench(corner):
-    """Transistor lock edges with 0 dBm, to 0.1 GHz.
+def edge_search(code, pool, freerun):
+    """Transistor lock edges with 0 dBm, to 0.1 GHz, and the figures of the search.
 
     Locked runs at 76.0, 77.1 and 78.0 GHz fit Adler's equation, and each
     edge it predicts is tried with a run 0.05 GHz inside it and runs 0.05,
@@ -643,7 +676,6 @@ def model_bench(corner):
     rounds start from the outer locked runs. Every round runs side by side,
     and all runs share the free-running amplitude of one undriven run.
     """
-    code = band_code(corner)
     centre, outer, span = 77.1e9, (76.0e9, 78.0e9), 6.0e9
     resolution, margin = 0.1e9, 0.05e9
     runs, rounds = {}, []
@@ -661,47 +693,184 @@ def model_bench(corner):
         runs.update(zip(wanted, results))
         rounds.append(len(wanted))
 
-    with concurrent.futures.ThreadPoolExecutor(10) as pool:
-        freerun = pool.submit(free_amplitude, "edge_free", code)
-        round_of((centre,) + outer, pool, freerun)
-        if not runs[centre]["locked"]:
-            raise BenchError(f"not locked at {centre / 1e9:g} GHz with code {code}")
-        # an outer point that misses is moved halfway to the centre once
-        missed = [f for f in outer if not runs[f]["locked"]]
-        round_of([(f + centre) / 2 for f in missed], pool, freerun)
-        points = sorted(f for f in runs if runs[f]["locked"])
-        if len(points) < 3:
-            raise BenchError("too few locked points for Adler's equation")
+    round_of((centre,) + outer, pool, freerun)
+    if not runs[centre]["locked"]:
+        raise BenchError(f"not locked at {centre / 1e9:g} GHz with code {code}")
+    # an outer point that misses is moved halfway to the centre once
+    missed = [f for f in outer if not runs[f]["locked"]]
+    round_of([(f + centre) / 2 for f in missed], pool, freerun)
+    points = sorted(f for f in runs if runs[f]["locked"])
+    if len(points) < 3:
+        raise BenchError("too few locked points for Adler's equation")
 
-        figures = {}
-        try:
-            fit = adler(points, [runs[f]["phase_deg"] for f in points],
-                        [runs[f]["locked"] for f in points])
-            figures = {"adler_centre_ghz": fit.centre / 1e9,
-                       "adler_half_ghz": fit.half_width / 1e9}
-            first = [(edge + side * step * margin, side)
-                     for edge, side in ((fit.low, -1), (fit.high, 1))
-                     for step in (-1, 1, 5, 11, 19)]
-            round_of([f for f, side in first if side * (f - (points[0] if side < 0 else
-                                                             points[-1])) > 0], pool, freerun)
-        except MeasureError as error:
-            print(f"rf.py model: no Adler fit ({error}); the search steps out from "
-                  f"{points[0] / 1e9:g} and {points[-1] / 1e9:g} GHz", file=sys.stderr)
+    figures = {}
+    try:
+        fit = adler(points, [runs[f]["phase_deg"] for f in points],
+                    [runs[f]["locked"] for f in points])
+        figures = {"adler_centre_ghz": fit.centre / 1e9,
+                   "adler_half_ghz": fit.half_width / 1e9}
+        first = [(edge + side * step * margin, side)
+                 for edge, side in ((fit.low, -1), (fit.high, 1))
+                 for step in (-1, 1, 5, 11, 19)]
+        round_of([f for f, side in first if side * (f - (points[0] if side < 0 else
+                                                         points[-1])) > 0], pool, freerun)
+    except MeasureError as error:
+        print(f"rf.py model: no Adler fit ({error}); the search steps out from "
+              f"{points[0] / 1e9:g} and {points[-1] / 1e9:g} GHz", file=sys.stderr)
 
-        # rounds until both edges are bracketed to the resolution
-        while True:
-            edges = {side: bracket(runs, centre, side) for side in (-1, 1)}
-            wanted = [f for side, (locked_at, unlocked_at) in edges.items()
-                      if unlocked_at is None or abs(unlocked_at - locked_at) > resolution + 1e3
-                      for f in probes(locked_at, unlocked_at, side, resolution)]
-            if not wanted:
-                break
-            round_of(wanted, pool, freerun)
+    # rounds until both edges are bracketed to the resolution
+    while True:
+        edges = {side: bracket(runs, centre, side) for side in (-1, 1)}
+        wanted = [f for side, (locked_at, unlocked_at) in edges.items()
+                  if unlocked_at is None or abs(unlocked_at - locked_at) > resolution + 1e3
+                  for f in probes(locked_at, unlocked_at, side, resolution)]
+        if not wanted:
+            break
+        round_of(wanted, pool, freerun)
 
     low, high = (sum(edges[side]) / 2 for side in (-1, 1))
-    report({"tr_low_ghz": low / 1e9, "tr_high_ghz": high / 1e9,
+    return {"tr_low_ghz": low / 1e9, "tr_high_ghz": high / 1e9,
             "tr_range_ghz": (high - low) / 1e9, **figures, "edge_runs": len(runs),
-            "edge_rounds": sum(1 for count in rounds if count)})
+            "edge_rounds": sum(1 for count in rounds if count)}
+
+
+# ---------------------------------------------------------------- model
+PULL      = 3.0e9       # Hz, pulled runs either side of the free-running frequency
+PUSH_STEP = 0.05        # V, VCORE either side of 1.5 V in the pushing runs
+DRIVES    = (-12.0, -9.0, -6.0, -3.0, 0.0, 3.0)   # dBm, the pair's injection table
+REFERENCE = 0.0         # dBm, drive of the pulled runs
+WEAK_DBM  = -6.0        # dBm, drive of the weak-input row
+
+
+def drive_name(pin_dbm):
+    return f"{'p' if pin_dbm >= 0 else 'm'}{abs(pin_dbm):g}"
+
+
+def pushed(name, code, vcore):
+    """Free-running frequency (Hz) of the drawn core with VCORE held at vcore."""
+    t, v = simulate(name, core_deck(name, code, vcore), FREERUN_STOP)
+    return frequency(t, difference(v, "bp", "bn"))
+
+
+def model_parameters(corner, code, pool, freerun):
+    """The model's parameters from block runs at one corner, and the figures behind them.
+
+    The macro runs free at every code (frequency and tank amplitude), the
+    drawn core runs free with VCORE held 50 mV either side of 1.5 V
+    (pushing), and the pair runs on its bias generator into held emitters
+    at each drive (third-harmonic current). Two runs of the macro at 0 dBm,
+    3 GHz either side of the free-running frequency and so outside the lock
+    range, slip against the input, and Adler's equation turns their beats
+    into the centre and half-width at 0 dBm. The half-width then scales
+    with the injected current against the tank amplitude.
+    """
+    free = {code: freerun}
+    free.update({other: pool.submit(free_amplitude, f"param_free_c{other}", other)
+                 for other in range(4) if other != code})
+
+    push = {vcore: pool.submit(pushed, f"param_push_{vcore:.2f}", code, vcore)
+            for vcore in (1.5 - PUSH_STEP, 1.5 + PUSH_STEP)}
+    currents = {pin: pool.submit(injection, f"param_i3_{drive_name(pin)}", pin) for pin in DRIVES}
+    f_free = freerun.result().frequency_hz
+    pulls = {f_out: pool.submit(driven, f"param_pull_{f_out / 1e9:.2f}", code, f_out / 3,
+                                REFERENCE, freerun, slip=True)
+             for f_out in (f_free - PULL, f_free + PULL)}
+
+    # Adler's equation from the two pulled runs
+    for f_out, run in pulls.items():
+        if run.result()["locked"]:
+            raise BenchError(f"the pulled run at {f_out / 1e9:.3f} GHz locked, so it gives "
+                             f"no beat; widen PULL")
+    beats = {f_out: run.result()["beat_hz"] for f_out, run in pulls.items()}
+    fit = pulled_range(list(beats), list(beats.values()))
+
+    free = {other: run.result() for other, run in free.items()}
+    currents = {pin: run.result() for pin, run in currents.items()}
+    (low_vcore, low_f), (high_vcore, high_f) = sorted((v, run.result()) for v, run in push.items())
+    amplitude = free[code].amplitude_v
+    params = {
+        "corner":    corner,
+        "f_free":    [free[other].frequency_hz for other in range(4)],
+        "amp":       [free[other].amplitude_v for other in range(4)],
+        "vcore0":    free[code].vcore_v,
+        "push":      (high_f - low_f) / (high_vcore - low_vcore),
+        "i3":        [(pin, currents[pin]) for pin in DRIVES],
+        "pin_ref":   REFERENCE,
+        "kappa":     fit.half_width * amplitude / currents[REFERENCE],
+        "shift_ref": fit.centre - f_free,
+    }
+
+    figures = {}
+    for other in range(4):
+        figures[f"f_free_c{other}_ghz"] = free[other].frequency_hz / 1e9
+        figures[f"amp_c{other}_v"] = free[other].amplitude_v
+    figures["vcore0_v"] = params["vcore0"]
+    figures["push_mhz_per_mv"] = params["push"] / 1e9
+    for pin in DRIVES:
+        figures[f"i3_{drive_name(pin)}_ma"] = currents[pin] * 1e3
+    for side, f_out in zip(("low", "high"), sorted(beats)):
+        figures[f"pull_{side}_ghz"] = f_out / 1e9
+        figures[f"beat_{side}_ghz"] = beats[f_out] / 1e9
+    figures["pull_centre_ghz"] = fit.centre / 1e9
+    figures["pull_half_ghz"] = fit.half_width / 1e9
+    figures["shift_ghz"] = params["shift_ref"] / 1e9
+    figures["kappa_ghz_v_per_ma"] = params["kappa"] / 1e9 / 1e3
+    return params, figures
+
+
+def model_edges(params, code, pin_dbm):
+    """The model's lock edges (Hz) at one drive, from Icarus."""
+    folder = pathlib.Path(environment("SIGNOFF_DIR")) / "model_run"
+    try:
+        figures = model.run(params, "edges", folder, code=code, pin=pin_dbm)
+    except model.ModelError as error:
+        raise BenchError(f"the model did not run: {error}") from None
+    for name in ("model_low_ghz", "model_high_ghz"):
+        if name not in figures:
+            raise BenchError(f"the model printed no {name}")
+    return figures["model_low_ghz"] * 1e9, figures["model_high_ghz"] * 1e9
+
+
+def model_bench(corner):
+    """The model's lock edges against the transistors' at 0 dBm.
+
+    The edge search and the block runs for the model's parameters go side
+    by side, and share the free run of the table code. The model then runs
+    in Icarus at 0 dBm and at the weak-input drive.
+    """
+    code = band_code(corner)
+    with concurrent.futures.ThreadPoolExecutor(10) as edge_pool, \
+            concurrent.futures.ThreadPoolExecutor(8) as block_pool, \
+            concurrent.futures.ThreadPoolExecutor(1) as search:
+        freerun = block_pool.submit(free_amplitude, "edge_free", code)
+        edges = search.submit(edge_search, code, edge_pool, freerun)
+        params, parameters = model_parameters(corner, code, block_pool, freerun)
+        figures = edges.result()
+
+    low, high = model_edges(params, code, REFERENCE)
+    weak_low, weak_high = model_edges(params, code, WEAK_DBM)
+    figures.update({
+        "model_low_ghz":   low / 1e9,
+        "model_high_ghz":  high / 1e9,
+        "edge_error_ghz":  max(abs(low / 1e9 - figures["tr_low_ghz"]),
+                               abs(high / 1e9 - figures["tr_high_ghz"])),
+        "model_weak_low_ghz":  weak_low / 1e9,
+        "model_weak_high_ghz": weak_high / 1e9,
+    })
+    report({**figures, **parameters})
+
+
+def params_bench(corner):
+    """The model's parameters at one corner, and its edges at 0 dBm and the weak drive."""
+    code = band_code(corner)
+    with concurrent.futures.ThreadPoolExecutor(8) as pool:
+        freerun = pool.submit(free_amplitude, "param_free", code)
+        params, figures = model_parameters(corner, code, pool, freerun)
+    low, high = model_edges(params, code, REFERENCE)
+    weak_low, weak_high = model_edges(params, code, WEAK_DBM)
+    report({"model_low_ghz": low / 1e9, "model_high_ghz": high / 1e9,
+            "model_weak_low_ghz": weak_low / 1e9, "model_weak_high_ghz": weak_high / 1e9,
+            **figures})
 
 
 RAMP      = 10e-6       # s, VIN from 0 to its corner value
@@ -788,7 +957,8 @@ def ldo_startup_bench(corner):
 
 BENCHES = {"freerun": freerun_bench, "core_freerun": core_freerun_bench, "function": function_bench, "lock": lock_bench, "weak": weak_bench,
            "neighbour": neighbour_bench, "ldo_startup": ldo_startup_bench,
-           "bands": bands_bench, "halfstep": halfstep_bench, "model": model_bench}
+           "bands": bands_bench, "halfstep": halfstep_bench, "model": model_bench,
+           "params": params_bench}
 
 
 def main(argv=None):

@@ -46,7 +46,7 @@ cell left 0.16 mV on VB_PAIR even with CPG in place (see section 1.6).
 
 QP is an npn13G2 Nx=1 fed with 1.0 mA by MP1 (fifty units). VB_PAIR drives
 the bases of the pair's tail devices Q9A and Q9B (Nx=7 each), which run at
-QP's current density, so the pair's tail is 14 mA at every corner. QB is an Nx=1 device
+QP's current density, so the pair's tail is 12.8 to 13.2 mA at every corner (table in section 1.4). QB is an Nx=1 device
 with an 839 ohm rppd (w=2 um, l=6.2 um) in its emitter, fed with 0.30 mA by
 MP2 (fifteen units). The replica recipe is that of the buffer design. CP
 (2 pF) and CB (1 pF) decouple the two outputs, and VB_BUF has no further series

@@ -18,7 +18,7 @@ input and drives 100 ohm differential through a cascode buffer. The
 topology follows Section V-A of "W-Band Silicon-Based Frequency Synthesizers
 Using Injection-Locked and Harmonic Triplers" (Wang, Chen and Heydari).
 
-The pair runs from its own 14 mA tail source, with its collectors fed from
+The pair runs from its own 13 mA tail source, with its collectors fed from
 VCORE through choke lines and coupled to the oscillator's emitters through
 0.3 pF, so its DC current does not change with input power and does not
 flow through Q1 and Q2. The oscillator's tail current follows absolute
@@ -31,6 +31,28 @@ rating is 1.6 V. A 2-bit bank of cap_cmim units switched across the tank
 re-centres the free-running frequency at each corner, with the code held on
 two static pins. A bias generator derives every core bias from a 10 uA input
 current and the chip's 1.2 V reference.
+
+The block diagram below shows the blocks and the signals between them. The
+drawn core holds the pair, the oscillator with its bank, and the buffer.
+The lines of the tank, collectors, chokes, loads and degeneration are
+lumped models outside it.
+
+::
+
+     VIN 3.0-3.6 V     VREF 1.2 V      IBIAS 10 uA
+          |                |                |
+     +----v-----+          |        +-------v--------+
+     | ilft_ldo |<---------+--IB_LDO| ilft_bias      |
+     +----+-----+                   +-------+--------+
+          | VCORE 1.5 V                     | VB_PAIR VB_OSC VB_TAIL VB_BUF VB_CAS
+          v                                 v
+     INP/INN --> ilft_pair --0.3 pF--> ilft_osc + ilft_bank --> ilft_buf --> OUTP/OUTN
+     25.3-26.0 GHz  class AB, tail    Colpitts, BAND[1:0]       cascode      76-78 GHz
+                   <------------------ ilft_core (drawn) ------------------>
+
+An xschem symbol of the macro, ``xschem/ilft.sym``, carries the pins of
+Section 2 in their order, netlisted by name against ``spice/ilft.spice``
+(``tests/test_symbol.py`` places it and runs an operating point).
 
 2. Pins
 =======
@@ -61,7 +83,10 @@ generator and regulator are their schematics, with lumped lines and the band
 code of ``benches/band_codes.txt``. Each figure names its bench. Typical is
 tt (3.3 V, 27 C). slow_hot is ss with wcs passives and HBTs at 3.0 V and
 125 C, slow_cold the same at -40 C, and fast_cold ff with bcs passives and
-HBTs at 3.6 V and -40 C.
+HBTs at 3.6 V and -40 C. Every figure of the table is from the extracted
+core. No schematic figure stands beside it, because the core's schematic
+netlisted as LVS compares it carries no wire loads, so its tank runs about
+7 GHz higher (83.6 GHz at code 1, tt) and no band code applies to it.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +158,7 @@ HBTs at 3.6 V and -40 C.
      - 1.11 ns
      - 0.25 ns
      - at most 3 ns (freerun)
-   * - Time from the input to a phase settled within 10 degrees, 77.1 GHz
+   * - Time from the input to a phase within 5 degrees of its final value, 77.1 GHz
      - 0.54 ns
      - not locked
      - 0.16 ns
@@ -160,6 +185,18 @@ design's Section VI.
 At slow_hot no band code is usable. Code 0 runs free at 74.04 GHz there,
 locks at 76.0 GHz but not at 77.1 or 78.0 GHz with 0 dBm, and does not
 lock at 77.0 GHz with -6 dBm. That corner is open (``signoff/pending``).
+
+The output spectrum below is the function bench's run at tt, locked at
+77.1 GHz with 0 dBm, over its 4 ns lock window (``doc/plots.py`` from the
+clean-clone sign-off run of commit bfe410e). The output power at the three
+lock points of every corner follows it, from the lock bench of the same run.
+At slow_hot only the 76.0 GHz point locks.
+
+.. image:: spectrum.png
+   :width: 60%
+
+.. image:: output_power.png
+   :width: 60%
 
 4. Band code
 ============
@@ -203,7 +240,156 @@ search (extracted core, input undriven), with the code chosen.
 BAND1 carries the high bit. Each chosen code also locks at 75.5 and
 78.5 GHz with 0 dBm (``doc/records/bands.txt``).
 
-5. Changes from the reference design
+In a chip the corner is not known, so the code is chosen with the LO
+applied, as the band search does. The code to keep is the first that stays
+locked at both 76.0 and 78.0 GHz, trying the codes in order of their
+free-running frequency's distance from 77 GHz, which at tt is code 1, then
+0, 2 and 3. Lock can be judged at chip level from the output phase against
+the LO, as the benches do. The output power also tells a usable code from
+one that holds the band only by swamping the oscillator, which gives
+-18 dBm or less (``doc/records/bands.txt``).
+
+5. Start-up and turn-on
+=======================
+
+When VIN ramps from 0 in 10 us, VCORE settles within 2% of its final value
+as VIN passes 3.0 V, with the bias and reference either present from the
+start or switched on 20 us late (ldo_startup). The oscillator then starts
+from noise within 0.39 ns at tt and 1.87 ns at slow_hot, its slowest corner
+(freerun, worst code). The pair draws the same DC current with and without
+the input, so VCORE moves by less than 5 mV when the input arrives. The
+output phase is within 5 degrees of its final value 0.54 ns after the input
+arrives at tt (function bench, 77.1 GHz, 0 dBm), and at most 0.66 ns after
+it at every corner where the code locks. The benches judge lock over 4 ns
+from 5 ns after the input arrives, and every driven run prints how far
+VCORE moves in that window (``vcore_move_mv``).
+
+6. Regulator
+============
+
+The regulator is a two-stage Miller-compensated amplifier with an sg13_hv
+PMOS pass device, referenced to VREF and loaded by the core's 24 mA with
+390 pF of cap_cmim on VCORE (``doc/ldo.rst``). Its loop is broken at the top
+of the feedback divider in the ldo_pm deck. The table below gives the lowest
+phase margin over loads of 1, 10, 30 and 60 mA at every corner, from the
+sign-off run.
+
+==========  ================
+Corner      Phase margin
+==========  ================
+tt          63.5 degrees
+slow_hot    63.6 degrees
+slow_cold   65.8 degrees
+fast_cold   63.1 degrees
+==========  ================
+
+The loop gain below is the ldo_pm deck at tt with 1 and 60 mA
+(``signoff sim signoff/ilft.toml ldo_pm --corner tt --at iload=1m,60m``).
+It crosses 0 dB at 1.7 MHz with 63.5 degrees of margin at 1 mA, and at
+1.9 MHz with 96.2 degrees at 60 mA. A 20 mV ripple at 100 MHz on VIN
+reaches VCORE as the ripple given by the neighbour bench and moves the
+locked output phase by 0.29 degree at tt (Section 3).
+
+.. image:: loop_gain.png
+   :width: 60%
+
+7. Layout
+=========
+
+The core is drawn as one cell by ``layout/ilft_core.tcl``, its two halves
+mirrored about the vertical axis (``doc/layout.rst``). It is 118.68 by
+156.95 um (18,627 um2) with 500 fF of extracted wiring capacitance, passes
+DRC with the kit's KLayout deck and matches its schematic in netgen
+(``signoff run signoff/ilft_core.toml``). The bias generator and the
+regulator are not drawn.
+
+.. image:: ilft_core.png
+   :width: 50%
+
+8. Model
+========
+
+``model/ilft.sv`` is a phase-domain model of the macro in SystemVerilog,
+run in Icarus Verilog with a fixed step. It follows Adler's equation as in
+Section V-A, equation (16), of the reference design. With theta the output
+phase less three times the LO phase,
+
+::
+
+    f_free = f_free[code] + push (VCORE - vcore0)
+    f_c    = f_free + shift_ref (i3(P) / i3(0 dBm))^2
+    h      = kappa i3(P) / amp[code]
+    d theta / dt = 2 pi (f_c - 3 f_LO) - 2 pi h sin(theta)
+
+The model bench measures its parameters at the corner from block runs: the
+macro free-running at every code (frequency and tank amplitude), the drawn
+core with VCORE held 50 mV either side of 1.5 V (pushing), the pair on its
+bias generator into emitters held at 0.45 V (third-harmonic current against
+input power, ``benches/injection.sp``), and two runs of the macro at 0 dBm
+3 GHz either side of the free-running frequency. Those two runs lie outside
+the lock range and slip against the input, and Adler's equation turns their
+beats into the centre and half-width at 0 dBm, which set shift_ref and
+kappa. The table below gives the parameters at tt from the model bench
+(``signoff sim signoff/ilft.toml model --corner tt``) and at slow_hot from
+the params bench of ``make records``, each at the corner's band code.
+
+============================  ==========================  ==========================
+Parameter                     tt, code 1                  slow_hot, code 0
+============================  ==========================  ==========================
+f_free, codes 0 to 3 (GHz)    78.73, 76.81, 74.52, 72.99  74.04, 72.39, 70.52, 69.30
+amp, codes 0 to 3 (V)         0.704, 0.636, 0.560, 0.511  0.582, 0.514, 0.420, 0.317
+push                          87 MHz/V                    156 MHz/V
+i3 at -12, -6, 0, +3 dBm      0.09, 1.89, 3.95, 4.41 mA   0.10, 0.83, 2.67, 3.12 mA
+Pulled runs, beat             +3.35 GHz at 73.81 GHz,     +3.58 GHz at 71.04 GHz,
+                              -1.94 GHz at 79.81 GHz      -1.47 GHz at 77.04 GHz
+shift_ref                     0.62 GHz                    0.89 GHz
+kappa (h at 0 dBm)            0.221 GHz V/mA (1.37 GHz)   0.331 GHz V/mA (1.52 GHz)
+Model lock range, 0 dBm       76.06 to 78.81 GHz          73.41 to 76.45 GHz
+Model lock range, -6 dBm      76.30 to 77.61 GHz          73.65 to 74.60 GHz
+============================  ==========================  ==========================
+
+At 0 dBm the model puts the lock edges at 76.06 and 78.81 GHz, against
+75.48 and 79.25 GHz found on the extracted transistors to 0.1 GHz by the
+same bench. The difference of 0.58 GHz misses the specification's 0.3 GHz
+(model_agreement, open). The core's amplitude moves with its locked phase,
+so its lock range is wider than the beats of the pulled runs imply through
+a phase-only equation (``doc/failures/model-agreement.rst``). With -6 dBm
+the model holds 77.0 GHz at tt, as the weak bench does. At slow_hot it
+holds 76.0 GHz but not 77.1 or 78.0 GHz with 0 dBm, which is what the lock
+bench finds there.
+
+The sweeps of ``make records`` run the model from these parameters, and at
+the worst corner from the params bench, with one transistor point beside
+each curve. The lock range against input power follows, with its record in
+``doc/records/sensitivity.txt``. The lock time against detuning and the
+output phase against supply ripple from 1 to 500 MHz are recorded in
+``doc/records/locktime.txt`` and ``doc/records/ripple.txt``.
+
+.. image:: sensitivity.png
+   :width: 60%
+
+The table below sums up the three records. Every model figure is the
+model's, with the parameters of the table above, and the transistor figure
+beside it comes from the extracted core at tt.
+
+==================================  ============================  ==========================
+Record                              Model, tt                     Transistors, tt
+==================================  ============================  ==========================
+Lock range at -12, -6, 0, +3 dBm    0.07, 1.32, 2.75, 3.07 GHz    3.77 GHz at 0 dBm (model
+                                                                  bench)
+Lock time, 0 to 0.9 of h, 0 dBm     0.35 to 0.56 ns               0.54 ns at 77.1 GHz
+                                                                  (function)
+Output phase, 0.47 mV on VCORE,     0.002 degree at every         0.29 degree at 100 MHz
+1 to 500 MHz                        frequency                     (neighbour, 20 mV on VIN)
+==================================  ============================  ==========================
+
+The model sees the supply only through the oscillator's pushing of
+87 MHz/V, and its lock bandwidth of more than 1 GHz passes every ripple
+frequency up to 500 MHz unchanged. The transistors move the phase 160 times
+more, so most of the ripple reaches the output by other paths, such as the
+bias currents and the pair's injection, which the model does not carry.
+
+9. Changes from the reference design
 ====================================
 
 The reference design runs from 2.5 V in a 0.18 um SiGe process and is
@@ -249,30 +435,30 @@ centred at 96 GHz. The table below lists what changed here and why.
      - The automotive radar band, against 96 GHz for imaging in the
        reference.
 
-6. Behaviour at turn-on
-=======================
-
-The pair draws the same DC current with and without the input, so VCORE
-moves by less than 5 mV when the input arrives. The output phase settles
-within 10 degrees of its final value LOCK_TIME ns after the input arrives at
-tt (function bench, 77.1 GHz, 0 dBm), and within at most LOCK_TIME_MAX ns at
-every corner where the code locks. The benches judge lock over 4 ns
-from 5 ns after the input arrives, and every driven run prints how far VCORE
-moves in that window (``vcore_move_mv``). When VIN ramps from 0 in 10 us,
-VCORE settles within 2% of its final value as VIN passes 3.0 V
-(ldo_startup).
-
-7. Verification
-===============
+10. Verification
+================
 
 Every row of the specification has a bench in ``signoff/ilft.toml``, and
 ``signoff run`` judges all of them at the four corners, with the drawn core's
 extracted netlist in place of its schematic. ``signoff/ilft_core.toml``
 judges the drawn core alone: DRC, LVS, capacitance extraction and start-up
-of every band code. The measurement code under ``measure/`` has its own tests
-(``make test``). Two faults are planted: ``tests/faults/osc_starved.patch``
-(the PTAT copy MPO drawn with 3 units for 32) must stop the oscillator at
-every corner, and ``tests/faults/bank_gate_crossed.patch`` (the bit 1 gate
-line drawn over bit 0's) must fail LVS. The macro contains no logic, so it
-has no logic fault. ``signoff/pending`` lists every open item with its
-figure.
+of every band code. The measurement code under ``measure/``, the model and
+the macro symbol have their own tests (``make test``). Three faults are
+planted, each a patch applied to a copy of the project, and each must fail
+its check:
+
+=====================================  =========================================  ===============
+Patch                                  Slip                                       Caught by
+=====================================  =========================================  ===============
+``tests/faults/osc_starved.patch``     the PTAT copy MPO with 3 units for 32      osc_startup
+``tests/faults/pair_starved.patch``    RP1, the feed of the pair's replica QP,    weak_lock
+                                       with 5 units for 50
+``tests/faults/bank_gate_crossed``     the bit 1 gate line drawn over bit 0's     LVS of the
+``.patch``                                                                        drawn core
+=====================================  =========================================  ===============
+
+Under pair_starved the pair's tail falls from 13.2 to about 2.9 mA at tt,
+and the weak bench prints the pair's third-harmonic current at -6 dBm, the
+model's injection strength, beside its lock verdict. The macro contains no
+logic, so it has no logic fault. ``signoff/pending`` lists every open item
+with its figure.

@@ -12,6 +12,7 @@ MAX_CONDITION  = 1e6       # of the fit matrix, phases too close together above 
 MAX_RESIDUAL   = 0.1       # rms frequency misfit as a share of the half-width
 
 Adler = namedtuple("Adler", "centre half_width phase0_deg low high")
+Pulled = namedtuple("Pulled", "centre half_width")
 
 
 def adler(frequencies, phases_deg, verdicts):
@@ -56,3 +57,34 @@ def adler(frequencies, phases_deg, verdicts):
         raise MeasureError("locked phase does not move one way with frequency")
     return Adler(float(centre), half_width, float(np.degrees(phase0)),
                  float(centre - half_width), float(centre + half_width))
+
+
+def pulled_range(frequencies, beats):
+    """Centre and half-width (Hz) of the lock range from two pulled runs.
+
+    Outside the lock range Adler's equation slips the output against the
+    input with a mean beat of sqrt((f - fc)^2 - h^2), so one run below the
+    range and one above it give fc and h. Below the range the output runs
+    above the input (positive beat) and above it below (negative beat).
+    """
+    if len(frequencies) != 2 or len(beats) != 2:
+        raise MeasureError(f"{len(frequencies)} frequencies and {len(beats)} beats, "
+                           f"two pulled runs are needed")
+    values = np.asarray(list(frequencies) + list(beats), dtype=float)
+    if not np.isfinite(values).all():
+        raise MeasureError("a frequency or beat is NaN or inf")
+    (low, beat_low), (high, beat_high) = sorted(zip(map(float, frequencies), map(float, beats)))
+    if low == high:
+        raise MeasureError(f"both pulled runs are at {low / 1e9:.4g} GHz")
+    if not (beat_low > 0 > beat_high):
+        raise MeasureError(f"beats of {beat_low / 1e9:.3g} GHz at {low / 1e9:.4g} GHz and "
+                           f"{beat_high / 1e9:.3g} GHz at {high / 1e9:.4g} GHz do not lie "
+                           f"either side of a lock range")
+
+    # (fc - low)^2 - beat_low^2 = (high - fc)^2 - beat_high^2
+    centre = ((high ** 2 - beat_high ** 2) - (low ** 2 - beat_low ** 2)) / (2 * (high - low))
+    square = (centre - low) ** 2 - beat_low ** 2
+    if not low < centre < high or square <= 0:
+        raise MeasureError(f"the beats give no lock range (centre {centre / 1e9:.4g} GHz, "
+                           f"h^2 {square / 1e18:.3g} GHz^2)")
+    return Pulled(float(centre), float(np.sqrt(square)))

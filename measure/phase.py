@@ -84,6 +84,37 @@ def locked(t, out, inp, f_in, t_start, freerun_amp, window=WINDOW, t_input=0.0):
     return Lock(bool(verdict), phase_pp, float(slices.amplitude.mean()), float(mean))
 
 
+def beat(slices):
+    """Mean beat (Hz) of an output that slips against the input, over whole turns.
+
+    The phase is unwrapped along the slices, and the beat is timed between
+    the first and the last time that it has moved a whole number of turns
+    from the first slice, so a part turn at either end does not bias it. A
+    pulled oscillator slips fast and then dwells, so a line fitted over a
+    window that holds part of a turn would not do. Positive when the output
+    runs above three times the input.
+    """
+    centre, phase = np.asarray(slices.centre), np.asarray(slices.phase_deg)
+    if len(centre) < 2 or len(phase) != len(centre):
+        raise MeasureError("a beat needs at least two slices of phase")
+    if not (np.isfinite(centre).all() and np.isfinite(phase).all()):
+        raise MeasureError("phase or slice time is NaN or inf")
+    turns = (phase - phase[0]) / 360.0
+    sign = 1.0 if turns[-1] >= 0 else -1.0
+    turns = sign * turns
+    whole = int(np.floor(turns.max() + 1e-9))
+    if whole < 2:
+        raise MeasureError(f"the phase slips {turns.max():.2f} turns, two are needed for a beat")
+
+    # first crossing of each whole turn
+    times = []
+    for turn in (1, whole):
+        after = int(np.flatnonzero(turns >= turn - 1e-9)[0])
+        share = (turn - turns[after - 1]) / (turns[after] - turns[after - 1])
+        times.append(centre[after - 1] + share * (centre[after] - centre[after - 1]))
+    return float(sign * (whole - 1) / (times[1] - times[0]))
+
+
 # ---------------------------------------------------------------------------
 # settling after the input arrives
 # ---------------------------------------------------------------------------

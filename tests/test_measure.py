@@ -2,6 +2,7 @@
 # tests/test_measure.py   known-answer tests of the measure package
 # ---------------------------------------------------------------------------
 
+import concurrent.futures
 import contextlib
 import io
 import subprocess
@@ -13,8 +14,8 @@ from unittest import mock
 
 import numpy as np
 
-from measure import (MeasureError, StartupFailed, adler, all_locked,
-                     components, dbc, dbm, locked, lowest_power, phase_slices, read,
+from measure import (MeasureError, StartupFailed, adler, all_locked, beat,
+                     components, dbc, dbm, locked, lowest_power, phase_slices, pulled_range, read,
                      resample, ripple_phase, settle_time, startup, withhold, worst_dbc)
 from measure.phase import Slices, held, whole_periods
 
@@ -609,6 +610,82 @@ class AdlerTest(unittest.TestCase):
                 adler(frequencies, values, verdicts)
 
 
+def adler_slip(detune, half_width, duration=4e-9, slice_length=1 / F_IN, step=0.1e-12):
+    """Slices of a phase that follows Adler's equation outside the lock range."""
+    count = int(round(duration / step))
+    theta = np.empty(count + 1)
+    theta[0] = 0.3
+    for k in range(count):
+        rate = 2 * np.pi * (detune - half_width * np.sin(theta[k]))
+        middle = theta[k] + 0.5 * step * rate
+        theta[k + 1] = theta[k] + step * 2 * np.pi * (detune - half_width * np.sin(middle))
+    times = np.arange(count + 1) * step
+    centre = np.arange(0.5, duration / slice_length - 0.5) * slice_length
+    return Slices(centre, np.degrees(np.interp(centre, times, theta)), np.ones(len(centre)))
+
+
+class BeatTest(unittest.TestCase):
+
+    def test_adler_beat(self):
+        for detune, half_width in ((3.0e9, 1.5e9), (-2.2e9, 1.9e9), (1.2e9, 0.0)):
+            with self.subTest(detune=detune):
+                expected = np.sign(detune) * np.sqrt(detune ** 2 - half_width ** 2)
+                self.assertAlmostEqual(beat(adler_slip(detune, half_width)) / expected, 1,
+                                       delta=0.005)
+
+    def test_part_turn(self):
+        expected = np.sqrt(2.0e9 ** 2 - 1.8e9 ** 2)
+        for duration in (3.0e-9, 3.3e-9, 3.6e-9, 4.0e-9):
+            with self.subTest(duration=duration):
+                self.assertAlmostEqual(beat(adler_slip(2.0e9, 1.8e9, duration)) / expected, 1,
+                                       delta=0.005)
+
+    def test_refusals(self):
+        centre = np.arange(20) * 1e-10
+        cases = [
+            ("locked", Slices(centre, np.full(20, 30.0), np.ones(20)), "two are needed"),
+            ("one turn", Slices(centre, np.linspace(0, 500, 20), np.ones(20)), "two are needed"),
+            ("nan", Slices(centre, np.where(centre > 1e-9, np.nan, 0.0), np.ones(20)), "NaN"),
+            ("short", Slices(centre[:1], np.zeros(1), np.ones(1)), "two slices"),
+        ]
+        for name, slices, message in cases:
+            with self.subTest(name), self.assertRaisesRegex(MeasureError, message):
+                beat(slices)
+
+
+class PulledTest(unittest.TestCase):
+
+    def beats(self, frequencies, centre, half_width):
+        return [np.sign(centre - f) * np.sqrt((f - centre) ** 2 - half_width ** 2)
+                for f in frequencies]
+
+    def test_two_runs(self):
+        for frequencies in ((74.0e9, 80.5e9), (80.5e9, 74.0e9)):
+            with self.subTest(frequencies=frequencies):
+                fit = pulled_range(frequencies, self.beats(frequencies, 77.4e9, 1.9e9))
+                self.assertAlmostEqual(fit.centre, 77.4e9, delta=1e3)
+                self.assertAlmostEqual(fit.half_width, 1.9e9, delta=1e3)
+
+    def test_off_centre(self):
+        fit = pulled_range((73.8e9, 79.8e9), self.beats((73.8e9, 79.8e9), 76.3e9, 0.9e9))
+        self.assertAlmostEqual(fit.centre, 76.3e9, delta=1e3)
+        self.assertAlmostEqual(fit.half_width, 0.9e9, delta=1e3)
+
+    def test_refusals(self):
+        beats = self.beats((74.0e9, 80.5e9), 77.4e9, 1.9e9)
+        cases = [
+            ("swapped signs", (74.0e9, 80.5e9), [-b for b in beats], "either side"),
+            ("same sign", (74.0e9, 80.5e9), [beats[0], -beats[1]], "either side"),
+            ("one run", (74.0e9,), beats[:1], "two pulled runs"),
+            ("nan", (74.0e9, 80.5e9), [beats[0], np.nan], "NaN"),
+            ("same frequency", (74.0e9, 74.0e9), [1e9, -1e9], "both pulled runs"),
+            ("no range", (74.0e9, 80.5e9), [3.6e9, -3.1e9], "no lock range"),
+        ]
+        for name, frequencies, values, message in cases:
+            with self.subTest(name), self.assertRaisesRegex(MeasureError, message):
+                pulled_range(frequencies, values)
+
+
 # ---------------------------------------------------------------------------
 # benches on stand-in runs
 # ---------------------------------------------------------------------------
@@ -627,12 +704,16 @@ class AdlerCore:
         self.centre, self.half_width, self.bend = centre, half_width, bend
         self.runs = []
 
-    def __call__(self, name, code, f_in, pin_dbm, freerun=None, settle=False):
+    def __call__(self, name, code, f_in, pin_dbm, freerun=None, settle=False, slip=False):
         f_out = 3 * f_in
         self.runs.append(f_out)
         detune = (f_out - self.centre) / self.half_width
         if abs(detune) >= 1:
-            return stand_in(f_out, locked=0, phase=0.0)
+            figures = stand_in(f_out, locked=0, phase=0.0)
+            if slip:
+                figures["beat_hz"] = np.sign(self.centre - f_out) * np.sqrt(
+                    (f_out - self.centre) ** 2 - self.half_width ** 2)
+            return figures
         # bend pulls the phase off the sine, so the fit misses the edges
         return stand_in(f_out, phase=40 + np.degrees(np.arcsin(detune)) + self.bend * detune ** 2)
 
@@ -647,7 +728,9 @@ class BenchTest(unittest.TestCase):
         stdout, stderr = io.StringIO(), io.StringIO()
         with mock.patch.object(rf, "driven", driven), \
                 mock.patch.object(rf, "free_amplitude",
-                                  lambda name, code: rf.FreeRun(0.38, self.FREE_VCE, 1.0)), \
+                                  lambda name, code: rf.FreeRun(0.38, self.FREE_VCE, 1.0,
+                                                                76.8e9 + 1.5e9 * (1 - code), 1.4986)), \
+                mock.patch.object(rf, "injection", lambda name, pin: 4e-3 * 10 ** (pin / 20)), \
                 mock.patch.object(rf, "band_code", lambda corner: 1), \
                 contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
             function("tt")
@@ -707,9 +790,15 @@ class BenchTest(unittest.TestCase):
                 self.assertIn("vce_peak_v", figures)
                 self.assertIn(f"not locked at {missed / 1e9:.1f} GHz", error)
 
+    def search(self, core):
+        with mock.patch.object(rf, "driven", core), \
+                concurrent.futures.ThreadPoolExecutor(10) as pool, \
+                contextlib.redirect_stderr(io.StringIO()):
+            return rf.edge_search(1, pool, 0.38)
+
     def test_model_edges(self):
         core = AdlerCore(76.55e9, 1.73e9)
-        figures, _ = self.bench(rf.model_bench, core)
+        figures = self.search(core)
         self.assertAlmostEqual(figures["adler_centre_ghz"], 76.55, delta=0.001)
         self.assertAlmostEqual(figures["adler_half_ghz"], 1.73, delta=0.001)
         self.assertAlmostEqual(figures["tr_low_ghz"], 74.82, delta=self.EDGE)
@@ -721,13 +810,46 @@ class BenchTest(unittest.TestCase):
         for bend, runs, rounds in ((10.0, 20, 4), (-10.0, 20, 4), (-25.0, 24, 4)):
             with self.subTest(bend=bend):
                 core = AdlerCore(76.55e9, 1.73e9, bend)
-                figures, _ = self.bench(rf.model_bench, core)
+                figures = self.search(core)
                 self.assertGreater(abs(figures["adler_centre_ghz"] - 76.55), 0.15)
                 self.assertAlmostEqual(figures["tr_low_ghz"], 74.82, delta=self.EDGE)
                 self.assertAlmostEqual(figures["tr_high_ghz"], 78.28, delta=self.EDGE)
                 self.assertLessEqual(figures["edge_runs"], runs)
                 self.assertLessEqual(figures["edge_rounds"], rounds)
                 self.assertEqual(figures["edge_runs"], len(set(core.runs)))
+
+    def model(self, core):
+        """The model bench on a stand-in core whose blocks follow Adler's equation."""
+        with tempfile.TemporaryDirectory() as folder, \
+                mock.patch.dict("os.environ", {"SIGNOFF_DIR": folder}), \
+                mock.patch.object(rf, "pushed",
+                                  lambda name, code, vcore: 76.8e9 + 2e9 * (vcore - 1.5)):
+            return self.bench(rf.model_bench, core)
+
+    def test_model_agrees_with_adler_core(self):
+        for centre, half_width in ((77.4e9, 1.9e9), (76.9e9, 1.2e9)):
+            with self.subTest(centre=centre):
+                figures, _ = self.model(AdlerCore(centre, half_width))
+                self.assertAlmostEqual(figures["pull_centre_ghz"], centre / 1e9, delta=1e-6)
+                self.assertAlmostEqual(figures["pull_half_ghz"], half_width / 1e9, delta=1e-6)
+                self.assertAlmostEqual(figures["shift_ghz"], centre / 1e9 - 76.8, delta=1e-6)
+                self.assertAlmostEqual(figures["kappa_ghz_v_per_ma"],
+                                       half_width / 1e9 * 0.38 / 4.0, delta=1e-6)
+                self.assertAlmostEqual(figures["push_mhz_per_mv"], 2.0, delta=1e-5)
+                self.assertAlmostEqual(figures["i3_m6_ma"], 4.0 * 10 ** (-6 / 20), delta=1e-5)
+                self.assertAlmostEqual(figures["model_low_ghz"], (centre - half_width) / 1e9,
+                                       delta=0.01)
+                self.assertAlmostEqual(figures["model_high_ghz"], (centre + half_width) / 1e9,
+                                       delta=0.01)
+                self.assertLess(figures["edge_error_ghz"], self.EDGE + 0.01)
+                # half the current at -6 dBm halves the range, less the shift
+                self.assertAlmostEqual(figures["model_weak_high_ghz"]
+                                       - figures["model_weak_low_ghz"],
+                                       10 ** (-6 / 20) * 2 * half_width / 1e9, delta=0.02)
+
+    def test_model_pulled_run_locks(self):
+        with self.assertRaisesRegex(rf.BenchError, "widen PULL"):
+            self.model(AdlerCore(77.4e9, 3.5e9))
 
     def test_probes(self):
         cases = [
@@ -754,7 +876,7 @@ class BenchTest(unittest.TestCase):
 
     def test_model_never_unlocks(self):
         with self.assertRaisesRegex(rf.BenchError, "widen the search"):
-            self.bench(rf.model_bench, AdlerCore(77.0e9, 20e9))
+            self.search(AdlerCore(77.0e9, 20e9))
 
 
 # ---------------------------------------------------------------------------

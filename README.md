@@ -47,7 +47,7 @@ The table below gives every row of the specification at every corner (extracted 
 | osc_startup: 1 mV kick to 0.2 V, worst code | ≤ 3 ns | 0.39 ns | 1.87 ns | 1.11 ns | 0.25 ns | freerun |
 | core_startup: drawn core alone, worst code | ≤ 3 ns | 0.39 ns | 1.87 ns | 1.11 ns | 0.25 ns | core_freerun (ilft_core) |
 | ldo_startup: VCORE within 2% after VIN passes 3.0 V | ≤ 50 us | 0.00 us | 0.04 us | 0.00 us | 0.00 us | ldo_startup |
-| model_agreement | ≤ 0.3 GHz | model not built | (tt only) | (tt only) | (tt only) | model |
+| model_agreement: model against transistor lock edges, 0 dBm | ≤ 0.3 GHz | 0.58 GHz (model 76.06 to 78.81 GHz, transistors 75.48 to 79.25 GHz) | (tt only) | (tt only) | (tt only) | model |
 | phase_noise (stretch): added at 1 MHz, an estimate from .noise | ≤ 1 dB | 4.3e-6 dB | 8.0e-6 dB | 6.7e-6 dB | 5.0e-6 dB | pn |
 | lock_range (stretch): 0 dBm | ≥ 5 GHz | 3.77 GHz (75.48 to 79.25 GHz) | (tt only) | (tt only) | (tt only) | model |
 
@@ -71,6 +71,12 @@ The band code of each corner is found with 0 dBm applied (`make bands`, record i
 | 3 | 72.99 GHz | 69.30 GHz | 71.48 GHz | 76.94 GHz, chosen |
 
 At tt, slow_cold and fast_cold the chosen code also locks at 75.5 and 78.5 GHz, with at least -8.89 dBm out at 76.0 and 78.0 GHz. At slow_hot no code is usable: code 0 locks at 76.0 GHz but not at 78.0 GHz, and codes 1 to 3 lock at both only by swamping the oscillator, with -18.4 to -21.2 dBm out. The corner budget, with the free-running amplitude of every code, is in [doc/corner_budget.rst](doc/corner_budget.rst).
+
+### Model
+
+`model/ilft.sv` is a phase-domain SystemVerilog model of Adler's equation, run in Icarus Verilog with a fixed step (`model/ilft_tb.sv` finds its lock edges, lock time and response to VCORE ripple). The model bench measures its parameters at tt from block runs in the same run: the macro free-running at every code, the drawn core with VCORE held 50 mV either side of 1.5 V, the pair on its bias generator at six drives from -12 to +3 dBm (`benches/injection.sp`), and two macro runs at 0 dBm 3 GHz either side of the free-running frequency, whose beats give the centre and half-width through Adler's equation. In `signoff sim signoff/ilft.toml model --corner tt` the model put the edges at 76.06 and 78.81 GHz against the transistors' 75.48 and 79.25 GHz, so model_agreement misses by 0.58 GHz against 0.3 GHz. The core's amplitude moves with its locked phase, which a phase-only model does not follow; three attempts are recorded in [doc/failures/model-agreement.rst](doc/failures/model-agreement.rst). Every figure in the datasheet's model section is marked as the model's, with its corner and run.
+
+`make records` runs the model's sweeps that are too long for CI, each with a transistor point beside it: the lock range against input power from -12 to +3 dBm at tt and slow_hot, the lock time against detuning, and the output phase against VCORE ripple from 1 to 500 MHz (`doc/records/`).
 
 ### Layout
 
@@ -102,7 +108,7 @@ Two commands do all the set-up and checking, from a clone:
 | Command | What it does |
 |---|---|
 | `make tt` | netlists the leaves, draws the core and runs the whole macro at typical through `signoff sim`, locked at 77.1 GHz and at the band edges, printing its figures |
-| `make check` | the test command: the measurement tests, then `signoff run` on each configuration in `signoff/` |
+| `make check` | the test command: the unit tests, then `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs what is missing, calls `make check` and prints `signoff/pending`. The macro has no logic (the band code is two static pins), so it has no Liberty view, logic bench or logic fault. Further targets run outside the sign-off:
 
@@ -114,6 +120,8 @@ Two commands do all the set-up and checking, from a clone:
 | `make mismatch` | the function bench's 8 mismatch samples at tt and at the worst corner, written to `doc/records/mismatch.txt` |
 | `make crossed` | block benches at the crossed corners, recorded in `doc/records/crossed.txt` |
 | `make halfstep` | one free-running frequency a corner at half the time step |
+| `make records` | the model's sweeps with their transistor points, written to `doc/records/` with `doc/sensitivity.png` and two plots in `doc/records/` |
+| `make plots` | the datasheet's spectrum, output power and loop gain plots from the sign-off run under `build/signoff/ilft` |
 
 ## Tools
 
@@ -127,16 +135,19 @@ The project needs these tools on the path:
 | Magic, netgen, KLayout | draw, extract, check and plot the core |
 | IHP SG13G2 kit | under `$PDK_ROOT` (default `/opt/pdk`), with its KLayout PyCells for the npn13G2 cells |
 | Python 3 with numpy and klayout | the measurement package `measure/`, the command benches and the npn13G2 cells |
+| Icarus Verilog 13 (`iverilog -g2012`, `vvp`) | the model `model/ilft.sv` |
+| matplotlib | the plots of `make records` and `make plots` only, not CI (`python3 -m pip install matplotlib`) |
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf schematics: ilft_pair, ilft_osc, ilft_bank, ilft_buf, ilft_bias, ilft_ldo |
+| `xschem/` | leaf schematics: ilft_pair, ilft_osc, ilft_bank, ilft_buf, ilft_bias, ilft_ldo, and the macro's symbol `ilft.sym` |
 | `spice/` | hand-written levels above them (ilft_core, ilft) and the lumped line model |
 | `layout/` | the Magic script of the drawn core and its helpers |
 | `benches/` | ngspice decks, the command benches (`rf.py`) and the band code table |
-| `measure/` | numpy measurement code: raw files, spectra, phase against the input, lock, start-up, Adler fit |
+| `measure/` | numpy measurement code: raw files, spectra, phase against the input, lock, start-up, Adler fit and beat |
+| `model/` | the phase-domain SystemVerilog model, its testbench and the runner that the benches call |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | measurement tests, their decks in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement code, the model and the symbol, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, block notes, records and failure notes |
