@@ -18,7 +18,8 @@ CORE_LVS := $(addprefix build/lvs/,$(addsuffix .spice,$(CORE)))
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout picture plots tt test check signoff bands halfstep mismatch crossed records clean
+.PHONY: all netlist layout picture plots tt test check signoff bands halfstep mismatch crossed \
+        records record-runs sensitivity locktime ripple clean
 
 all: netlist
 
@@ -172,12 +173,15 @@ crossed: netlist layout
 	    done; \
 	done
 
-# Model sweeps too long for CI, each with a transistor point beside it: the
-# model bench at tt, the model's parameters at the worst corner, and the
-# function and neighbour benches at tt, run side by side.
+# Model sweeps too long for CI, each with a transistor point beside it. The
+# runs behind them go side by side: the model bench at tt, the model's
+# parameters at the worst corner, and the function and neighbour benches at tt.
 RECORD_RUNS := model:tt params:$(WORST) function:tt neighbour:tt
+MODEL_RUN   := --run build/signoff/records_model:model:tt
 
-records: netlist layout
+records: sensitivity locktime ripple
+
+record-runs: netlist layout
 	@mkdir -p build/records doc/records && rm -f build/records_*.rc
 	@for run in $(RECORD_RUNS); do \
 	    bench=$${run%%:*}; corner=$${run##*:}; \
@@ -192,13 +196,22 @@ records: netlist layout
 	    bench=$${run%%:*}; cat build/records_$$bench.log; \
 	    echo "records: signoff sim $$bench exited $$(cat build/records_$$bench.rc)"; \
 	done
-	$(PYTHON) benches/records.py sensitivity --run build/signoff/records_model:model:tt \
+
+# lock range against input power at tt and the worst corner
+sensitivity: record-runs
+	$(PYTHON) benches/records.py sensitivity $(MODEL_RUN) \
 	    --run build/signoff/records_params:params:$(WORST) \
 	    --out doc/records/sensitivity.txt --png doc/sensitivity.png
-	$(PYTHON) benches/records.py locktime --run build/signoff/records_model:model:tt \
+
+# lock time against detuning at tt
+locktime: record-runs
+	$(PYTHON) benches/records.py locktime $(MODEL_RUN) \
 	    --run build/signoff/records_function:function:tt \
 	    --out doc/records/locktime.txt --png doc/records/locktime.png
-	$(PYTHON) benches/records.py ripple --run build/signoff/records_model:model:tt \
+
+# output phase against VCORE ripple from 1 to 500 MHz at tt
+ripple: record-runs
+	$(PYTHON) benches/records.py ripple $(MODEL_RUN) \
 	    --run build/signoff/records_neighbour:neighbour:tt \
 	    --out doc/records/ripple.txt --png doc/records/ripple.png
 

@@ -188,7 +188,7 @@ lock at 77.0 GHz with -6 dBm. That corner is open (``signoff/pending``).
 
 The output spectrum below is the function bench's run at tt, locked at
 77.1 GHz with 0 dBm, over its 4 ns lock window (``doc/plots.py`` from the
-clean-clone sign-off run of commit bfe410e). The output power at the three
+sign-off run of ``.ci/run`` in a clean clone of commit 468e8c5). The output power at the three
 lock points of every corner follows it, from the lock bench of the same run.
 At slow_hot only the 76.0 GHz point locks.
 
@@ -283,10 +283,9 @@ slow_cold   65.8 degrees
 fast_cold   63.1 degrees
 ==========  ================
 
-The loop gain below is the ldo_pm deck at tt with 1 and 60 mA
-(``signoff sim signoff/ilft.toml ldo_pm --corner tt --at iload=1m,60m``).
-It crosses 0 dB at 1.7 MHz with 63.5 degrees of margin at 1 mA, and at
-1.9 MHz with 96.2 degrees at 60 mA. A 20 mV ripple at 100 MHz on VIN
+The loop gain below is the ldo_pm deck at tt at each load, from the same
+sign-off run as the spectrum of Section 3. It crosses 0 dB at 1.7 MHz with
+63.5 degrees of margin at 1 mA, and at 1.9 MHz with 96.2 degrees at 60 mA. A 20 mV ripple at 100 MHz on VIN
 reaches VCORE as the ripple given by the neighbour bench and moves the
 locked output phase by 0.29 degree at tt (Section 3).
 

@@ -84,7 +84,8 @@ def loop_gain(run, picture):
     figure, (gain_axes, phase_axes) = plt.subplots(2, 1, figsize=(4.2, 3.2), dpi=120,
                                                    sharex=True)
     found = False
-    for folder in sorted((run / "spec" / "ldo_pm").glob("tt_iload_*")):
+    folders = (run / "spec" / "ldo_pm").glob("tt_iload_*")
+    for folder in sorted(folders, key=lambda path: float(path.name.split("_")[-1].rstrip("m"))):
         data = next(folder.rglob("loop_gain.txt"), None)
         if data is None:
             continue

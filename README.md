@@ -84,22 +84,23 @@ The drawn core is 118.68 by 156.95 um (18,627 um2) with 499.7 fF of extracted wi
 
 ### Run time
 
-The whole CI does not fit its 30-minute aim on 8 cores. The clean-clone run of `.ci/run` recorded here (8 cores, an empty HOME) took 65 minutes, against 94 minutes before the lock, model, start-up and core benches were shortened (`doc/failures/bench-ci-run-time.rst`). `signoff/ilft_core.toml` ended SIGNOFF PASS after 10 minutes of benches. The macro's benches took 60 minutes and its planted fault 4 more. The sign-off runs about eight benches at a time in the order of the specification's rows, so the model bench started 43 minutes in, and its three rounds took 17 minutes, the first two beside the last mismatch samples.
+The whole CI does not fit its 30-minute aim on 8 cores. The clean-clone run of `.ci/run` at commit 468e8c5 (8 cores, an empty HOME) took 80 minutes, of which about ten overlapped a sign-off fault run of the working tree on the same machine. `signoff/ilft_core.toml` ended SIGNOFF PASS. The macro's benches took 69 minutes and its two planted faults 11 more. The sign-off runs about eight benches at a time in the order of the specification's rows, so the model bench, now the longest with its block runs beside the edge search, starts last. That run's fault check failed, because pair_starved was aimed at weak_lock, which stays open at slow_hot; the fault now aims at the project's row weak_lock_tt. The run before it, at bfe410e, took 65 minutes (`doc/failures/bench-ci-run-time.rst`).
 
-Each command bench writes the CPU time of every ngspice run (`cpu_s` in the run's folder), and `benches/cpu_table.py` sums them. The table below is its output for that run. The run counts include the first attempts at -40 C that lost their operating point under KLU (about 7 CPU-seconds each). The sign-off's own deck benches (pn, ldo_pm), DRC, LVS and extraction are not in it. Every core was loaded with two to three runs for most of the run, which lengthens each run's CPU time by about a quarter against an idle machine.
+Each command bench writes the CPU time of every ngspice run (`cpu_s` in the run's folder), and `benches/cpu_table.py` sums them. The table below is its output for the run at 468e8c5. The run counts include the first attempts at -40 C that lost their operating point under KLU (about 7 CPU-seconds each). The sign-off's own deck benches (pn, ldo_pm), DRC, LVS and extraction are not in it.
 
 | Bench | ngspice runs | CPU time |
 |---|---|---|
-| function (every corner, 8 mismatch samples at tt) | 14 | 91.6 min |
-| model (tt only, three rounds) | 19 | 90.2 min |
-| neighbour (two runs of 15.65 ns a corner) | 10 | 68.7 min |
-| lock (one undriven and three driven runs a corner) | 20 | 62.0 min |
-| ldo_startup (coarse ramp and 9 ns fine pass, two bias orders) | 16 | 49.5 min |
-| freerun (four codes a corner) | 21 | 38.0 min |
-| core_freerun (ilft_core, four codes a corner) | 16 | 32.5 min |
-| freerun under the planted fault osc_starved | 19 | 28.3 min |
-| weak | 5 | 22.6 min |
-| all | 140 | 483.5 min |
+| model (tt only, three rounds of edge runs and the model's block runs) | 34 | 109.4 min |
+| function (every corner, 8 mismatch samples at tt) | 14 | 76.9 min |
+| neighbour (two runs of 15.65 ns a corner) | 10 | 76.5 min |
+| lock (one undriven and three driven runs a corner) | 20 | 72.8 min |
+| ldo_startup (coarse ramp and 9 ns fine pass, two bias orders) | 16 | 49.0 min |
+| freerun (four codes a corner) | 21 | 42.3 min |
+| core_freerun (ilft_core, four codes a corner) | 16 | 34.3 min |
+| freerun under the planted fault osc_starved | 19 | 30.6 min |
+| weak under the planted fault pair_starved, with the clean runs it is compared with | 9 | 30.0 min |
+| weak (with the pair's injection at -6 dBm) | 9 | 28.9 min |
+| all | 168 | 550.7 min |
 
 ## Use
 
@@ -120,7 +121,7 @@ Two commands do all the set-up and checking, from a clone:
 | `make mismatch` | the function bench's 8 mismatch samples at tt and at the worst corner, written to `doc/records/mismatch.txt` |
 | `make crossed` | block benches at the crossed corners, recorded in `doc/records/crossed.txt` |
 | `make halfstep` | one free-running frequency a corner at half the time step |
-| `make records` | the model's sweeps with their transistor points, written to `doc/records/` with `doc/sensitivity.png` and two plots in `doc/records/` |
+| `make records` | the model's sweeps with their transistor points: `make sensitivity` (lock range against input power, `doc/records/sensitivity.txt`, `doc/sensitivity.png`), `make locktime` and `make ripple` (`doc/records/`, each with its plot) |
 | `make plots` | the datasheet's spectrum, output power and loop gain plots from the sign-off run under `build/signoff/ilft` |
 
 ## Tools
