@@ -450,7 +450,7 @@ its check:
 Patch                                  Slip                                       Caught by
 =====================================  =========================================  ===============
 ``tests/faults/osc_starved.patch``     the PTAT copy MPO with 3 units for 32      osc_startup
-``tests/faults/pair_starved.patch``    RP1, the feed of the pair's replica QP,    weak_lock
+``tests/faults/pair_starved.patch``    RP1, the feed of the pair's replica QP,    weak_lock_tt
                                        with 5 units for 50
 ``tests/faults/bank_gate_crossed``     the bit 1 gate line drawn over bit 0's     LVS of the
 ``.patch``                                                                        drawn core
@@ -458,6 +458,10 @@ Patch                                  Slip                                     
 
 Under pair_starved the pair's tail falls from 13.2 to about 2.9 mA at tt,
 and the weak bench prints the pair's third-harmonic current at -6 dBm, the
-model's injection strength, beside its lock verdict. The macro contains no
+model's injection strength, beside its lock verdict. In the clean-clone run
+at 1c4b7cf it fell from 1.89 to 0.53 mA at tt, and the weak run's phase
+moved 208 degrees in its window. The specification's
+weak_lock row stays open at slow_hot, so the fault is aimed at the
+project's row weak_lock_tt, the same figure at typical alone. The macro contains no
 logic, so it has no logic fault. ``signoff/pending`` lists every open item
 with its figure.

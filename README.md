@@ -31,6 +31,7 @@ The table below gives every row of the specification at every corner (extracted 
 | purity_second: 51.4 GHz, worst of three | ≤ -20 dBc | -71.9 dBc | not measured (unlocked) | -77.5 dBc | -72.4 dBc | lock |
 | drive: lowest output of three | ≥ -10 dBm | -6.30 dBm | not measured (unlocked) | -8.90 dBm | -7.77 dBm | lock |
 | weak_lock: locked at 77.0 GHz, -6 dBm | locked | yes | no | yes | yes | weak |
+| weak_lock_tt (the project's row): locked at 77.0 GHz, -6 dBm, at typical | locked | yes | (tt only) | (tt only) | (tt only) | weak |
 | weak_drive: output, -6 dBm | ≥ -13 dBm | -5.83 dBm | not measured (unlocked) | -9.65 dBm | -7.49 dBm | weak |
 | neighbour: phase for 20 mV at 100 MHz on VIN | ≤ 1 degree | 0.29 degree | not measured (unlocked) | 0.11 degree | 0.35 degree | neighbour |
 | regulator_pm: phase margin, lowest of 1, 10, 30 and 60 mA | ≥ 50 degree | 63.5 degree | 63.6 degree | 65.8 degree | 63.1 degree | ldo_pm |
@@ -50,6 +51,8 @@ The table below gives every row of the specification at every corner (extracted 
 | model_agreement: model against transistor lock edges, 0 dBm | ≤ 0.3 GHz | 0.58 GHz (model 76.06 to 78.81 GHz, transistors 75.48 to 79.25 GHz) | (tt only) | (tt only) | (tt only) | model |
 | phase_noise (stretch): added at 1 MHz, an estimate from .noise | ≤ 1 dB | 4.3e-6 dB | 8.0e-6 dB | 6.7e-6 dB | 5.0e-6 dB | pn |
 | lock_range (stretch): 0 dBm | ≥ 5 GHz | 3.77 GHz (75.48 to 79.25 GHz) | (tt only) | (tt only) | (tt only) | model |
+
+Three faults are planted, each a patch that signoff applies to a copy: `osc_starved` (the PTAT copy MPO with 3 units for 32) must fail osc_startup, `pair_starved` (RP1, the feed of the pair's replica QP, with 5 units for 50) must fail weak_lock_tt, and `bank_gate_crossed` (the bit 1 gate line drawn over bit 0's) must fail LVS of the drawn core. The weak bench prints the pair's third-harmonic current at -6 dBm, the model's injection strength, so the fault's record shows how far it moved.
 
 No schematic figure is given beside the extracted ones. The core's schematic, netlisted as LVS compares it, carries no wire loads, so its tank runs about 7 GHz higher than the drawn one (83.6 GHz at code 1, tt, freerun with `--schematic`) and no band code applies to it.
 
@@ -84,23 +87,23 @@ The drawn core is 118.68 by 156.95 um (18,627 um2) with 499.7 fF of extracted wi
 
 ### Run time
 
-The whole CI does not fit its 30-minute aim on 8 cores. The clean-clone run of `.ci/run` at commit 468e8c5 (8 cores, an empty HOME) took 80 minutes, of which about ten overlapped a sign-off fault run of the working tree on the same machine. `signoff/ilft_core.toml` ended SIGNOFF PASS. The macro's benches took 69 minutes and its two planted faults 11 more. The sign-off runs about eight benches at a time in the order of the specification's rows, so the model bench, now the longest with its block runs beside the edge search, starts last. That run's fault check failed, because pair_starved was aimed at weak_lock, which stays open at slow_hot; the fault now aims at the project's row weak_lock_tt. The run before it, at bfe410e, took 65 minutes (`doc/failures/bench-ci-run-time.rst`).
+The whole CI does not fit its 30-minute aim on 8 cores. The clean-clone run of `.ci/run` at commit 1c4b7cf (8 cores, an empty HOME, nothing else running) took 80 minutes and exited 0. `signoff/ilft_core.toml` ended SIGNOFF PASS, and `signoff/ilft.toml` SIGNOFF OPEN with exactly the rows of `signoff/pending` open and both planted faults caught. The macro's benches took 71 minutes and its faults 8 more. The sign-off runs about eight benches at a time in the order of the specification's rows, so the model bench, now the longest with its block runs beside the edge search, starts last. The run at bfe410e, before the model's block runs, took 65 minutes (`doc/failures/bench-ci-run-time.rst`). The run at 468e8c5 took 80 minutes too, and failed only its fault check, because pair_starved was then aimed at weak_lock, which stays open at slow_hot (`doc/failures/fault-open-row.rst`).
 
-Each command bench writes the CPU time of every ngspice run (`cpu_s` in the run's folder), and `benches/cpu_table.py` sums them. The table below is its output for the run at 468e8c5. The run counts include the first attempts at -40 C that lost their operating point under KLU (about 7 CPU-seconds each). The sign-off's own deck benches (pn, ldo_pm), DRC, LVS and extraction are not in it.
+Each command bench writes the CPU time of every ngspice run (`cpu_s` in the run's folder), and `benches/cpu_table.py` sums them. The table below is its output for the run at 1c4b7cf. The run counts include the first attempts at -40 C that lost their operating point under KLU (about 7 CPU-seconds each). The sign-off's own deck benches (pn, ldo_pm), DRC, LVS and extraction are not in it. Every core was loaded with two to three runs for most of the run, which lengthens each run's CPU time against an idle machine.
 
 | Bench | ngspice runs | CPU time |
 |---|---|---|
-| model (tt only, three rounds of edge runs and the model's block runs) | 34 | 109.4 min |
-| function (every corner, 8 mismatch samples at tt) | 14 | 76.9 min |
-| neighbour (two runs of 15.65 ns a corner) | 10 | 76.5 min |
-| lock (one undriven and three driven runs a corner) | 20 | 72.8 min |
-| ldo_startup (coarse ramp and 9 ns fine pass, two bias orders) | 16 | 49.0 min |
-| freerun (four codes a corner) | 21 | 42.3 min |
-| core_freerun (ilft_core, four codes a corner) | 16 | 34.3 min |
-| freerun under the planted fault osc_starved | 19 | 30.6 min |
-| weak under the planted fault pair_starved, with the clean runs it is compared with | 9 | 30.0 min |
-| weak (with the pair's injection at -6 dBm) | 9 | 28.9 min |
-| all | 168 | 550.7 min |
+| model (tt only, three rounds of edge runs and the model's block runs) | 34 | 110.9 min |
+| function (every corner, 8 mismatch samples at tt) | 14 | 87.7 min |
+| neighbour (two runs of 15.65 ns a corner) | 10 | 86.0 min |
+| lock (one undriven and three driven runs a corner) | 20 | 83.2 min |
+| ldo_startup (coarse ramp and 9 ns fine pass, two bias orders) | 16 | 53.9 min |
+| freerun (four codes a corner) | 21 | 49.4 min |
+| core_freerun (ilft_core, four codes a corner) | 16 | 38.0 min |
+| weak (with the pair's injection at -6 dBm) | 9 | 32.9 min |
+| freerun under the planted fault osc_starved | 19 | 25.5 min |
+| weak under the planted fault pair_starved | 2 | 6.3 min |
+| all | 161 | 573.8 min |
 
 ## Use
 
