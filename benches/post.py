@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from rf import BenchError, difference, frequency, report, stress  # noqa: E402
+from rf import BenchError, difference, frequency, injected, report, stress  # noqa: E402
 from measure import MeasureError                                  # noqa: E402
 from measure.rawfile import read                                  # noqa: E402
 from measure.spectrum import components                            # noqa: E402
@@ -114,14 +114,12 @@ def pair(folder):
     for path in runs:
         emf = float(path.name[len("pair+"):])
         t, vectors = read(path)
-        start, periods = settled(t)
-        current = vectors["v(ipair)"] - vectors["v(ipairn)"]
-        third = components(t, current, F_IN, start, periods, (3,))[0]
+        third, start = injected(t, vectors, F_IN)
         keep = t >= start
         dc = np.mean(vectors["v(idc)"][keep]) / 2
         level = round(10 * np.log10(emf ** 2 / (2 * 100 * 1e-3)))
         name = f"{'p' if level >= 0 else 'm'}{abs(level)}dbm"
-        figures[f"i3_{name}_ma"] = abs(third) / 2 * 1e3
+        figures[f"i3_{name}_ma"] = third * 1e3
         figures[f"idc_{name}_ma"] = dc * 1e3
     report(figures)
 

@@ -11,7 +11,10 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "benches"))
+
 from model import run as model                                      # noqa: E402
+from rf import BenchError, band_code                                # noqa: E402
 
 RULE = "# " + "-" * 75
 FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
@@ -57,17 +60,18 @@ def need(found, name, where):
 
 
 def code_of(path):
-    """The band code of a parameter file's corner, from the committed table."""
+    """The corner of a parameter file and its band code from the committed table."""
     corner = None
     for line in path.read_text().splitlines():
         fields = line.split("#")[0].split()
-        if fields[:1] == ["corner"]:
+        if fields[:1] == ["corner"] and len(fields) == 2:
             corner = fields[1]
-    for line in (ROOT / "benches" / "band_codes.txt").read_text().splitlines():
-        fields = line.split("#")[0].split()
-        if len(fields) == 2 and fields[0] == corner:
-            return corner, int(fields[1])
-    raise RecordError(f"no band code for the corner of {path}")
+    if corner is None:
+        raise RecordError(f"{path} names no corner")
+    try:
+        return corner, band_code(corner)
+    except BenchError as error:
+        raise RecordError(str(error)) from None
 
 
 def pick(runs, wanted):
@@ -88,6 +92,16 @@ def plotter():
     import matplotlib.pyplot as plt
     plt.rcParams.update({"font.size": 8})
     return plt
+
+
+def finish(figure, axes, picture, xlabel, ylabel, title):
+    """Labels, legend and the PNG of a one-panel plot."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=8)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(picture)
 
 
 # ---------------------------------------------------------------------------
@@ -173,12 +187,7 @@ def locktime(runs, record, picture, work):
     figure, axes = plt.subplots(figsize=(4.2, 2.6), dpi=120)
     axes.plot([f for f, _ in points], [t for _, t in points], "o-", label="model, tt")
     axes.plot([77.1], [measured], "kx", label="transistors, tt")
-    axes.set_xlabel("output frequency (GHz)")
-    axes.set_ylabel("lock time (ns)")
-    axes.set_title("Lock time at 0 dBm", fontsize=8)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(picture)
+    finish(figure, axes, picture, "output frequency (GHz)", "lock time (ns)", "Lock time at 0 dBm")
 
 
 def ripple(runs, record, picture, work):
@@ -210,12 +219,8 @@ def ripple(runs, record, picture, work):
     axes.loglog([m for m, _ in points], [p for _, p in points], "o-",
                 label=f"model, {ripple_mv:.2f} mV on VCORE")
     axes.loglog([100], [measured], "kx", label="transistors, 20 mV on VIN")
-    axes.set_xlabel("ripple frequency (MHz)")
-    axes.set_ylabel("output phase (deg peak)")
-    axes.set_title("Output phase against supply ripple, tt", fontsize=8)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(picture)
+    finish(figure, axes, picture, "ripple frequency (MHz)", "output phase (deg peak)",
+           "Output phase against supply ripple, tt")
 
 
 RECORDS = {"sensitivity": sensitivity, "locktime": locktime, "ripple": ripple}

@@ -424,11 +424,16 @@ def injection(name, pin_dbm):
     t_stop = 2e-9
     t, v = simulate(name, "\n".join([first, f".include {environment('SIGNOFF_HEADER')}",
                                      f".include {environment('SIGNOFF_NETLIST')}", body]), t_stop)
-    f_in = 25.7e9
+    return injected(t, v)[0]
+
+
+def injected(t, vectors, f_in=25.7e9):
+    """I3 a side (A) into the held emitters after the first nanosecond, and that window's start."""
     periods = whole_periods(t[-1] - 1e-9, f_in)
     start = t[-1] - periods / f_in
-    third = components(t, v["v(ipair)"] - v["v(ipairn)"], f_in, start, periods, (3,))[0]
-    return abs(third) / 2
+    third = components(t, vectors["v(ipair)"] - vectors["v(ipairn)"], f_in, start, periods,
+                       (3,))[0]
+    return abs(third) / 2, start
 
 
 def freerun_bench(corner):

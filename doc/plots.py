@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from records import RecordError, printed                           # noqa: E402
+from records import RecordError, finish, printed                   # noqa: E402
 from measure import MeasureError                                    # noqa: E402
 from measure.rawfile import read                                    # noqa: E402
 from measure.spectrum import dbm, resample                          # noqa: E402
@@ -68,12 +68,8 @@ def output_power(run, picture):
         else:
             axes.plot([], [], "o-", label=f"{corner}, not locked")
     axes.axhline(-10, color="k", lw=0.6, ls="--")
-    axes.set_xlabel("output frequency (GHz)")
-    axes.set_ylabel("output power (dBm)")
-    axes.set_title("Output power with 0 dBm in, band code of each corner", fontsize=8)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(picture)
+    finish(figure, axes, picture, "output frequency (GHz)", "output power (dBm)",
+           "Output power with 0 dBm in, band code of each corner")
 
 
 def loop_gain(run, picture):
