@@ -78,7 +78,7 @@ OUTP, OUTN    output     76 to 78 GHz into 100 ohm differential, DC-blocked
 ==================
 
 The characteristics below come from the sign-off run (``signoff run
-signoff/ilft.toml``), in which the core is its extracted layout and the bias
+signoff/ilft.toml``) of ``.ci/run`` in a clean clone of commit 1c4b7cf, in which the core is its extracted layout and the bias
 generator and regulator are their schematics, with lumped lines and the band
 code of ``benches/band_codes.txt``. Each figure names its bench. Typical is
 tt (3.3 V, 27 C). slow_hot is ss with wcs passives and HBTs at 3.0 V and

@@ -20,7 +20,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), the drawn core is descr
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` in a clean clone (`signoff run signoff/ilft.toml` and `signoff run signoff/ilft_core.toml`), with the band code of `benches/band_codes.txt`. In every bench of the macro the core is the extracted layout (Magic, capacitance only), while the bias generator and the regulator, which are not drawn, are their schematics. Each run's own netlist shows this: `build/signoff/ilft/spec/lock/tt/cells.spice` begins with `* ilft_core, extracted by Magic` and holds no `.subckt ilft_pair`, and the benches include no copy of the core. Rows not met at every corner are listed, with their reasons, in `signoff/pending`.
+The figures below come from the sign-off run of `.ci/run` in a clean clone of commit 1c4b7cf, and equal those of the clean-clone runs of 751be11 and bfe410e (`signoff run signoff/ilft.toml` and `signoff run signoff/ilft_core.toml`), with the band code of `benches/band_codes.txt`. In every bench of the macro the core is the extracted layout (Magic, capacitance only), while the bias generator and the regulator, which are not drawn, are their schematics. Each run's own netlist shows this: `build/signoff/ilft/spec/lock/tt/cells.spice` begins with `* ilft_core, extracted by Magic` and holds no `.subckt ilft_pair`, and the benches include no copy of the core. Rows not met at every corner are listed, with their reasons, in `signoff/pending`.
 
 The table below gives every row of the specification at every corner (extracted core). A figure that a bench withholds from an unlocked run is marked as not measured.
 
@@ -62,7 +62,7 @@ The function bench runs 8 fixed-seed mismatch samples at tt in CI, and `make mis
 
 ### Lock range and band codes
 
-The model bench gives the lock edges at 0 dBm at tt (stretch row lock_range): 75.48 and 79.25 GHz in the clean-clone run, a range of 3.77 GHz against the stretch row's 5 GHz, found to 0.1 GHz in 18 driven runs. Adler's fit to the locked phases put the centre at 77.12 GHz with a half-width of 1.14 GHz, narrower than the runs found. The edge runs start the input at 0.2 ns with no free-running stretch before it. The earlier form of the bench, whose runs let the oscillator run free for 3.5 ns first, found 75.45 and 79.16 GHz on the same core. The band search bounds the range at the other corners: at slow_cold and fast_cold the chosen code locks at 75.5, 76.0, 78.0 and 78.5 GHz, so the range is at least 3 GHz there. At slow_hot, the worst corner, code 0 locks at 76.0 GHz but not at 77.1 GHz.
+The model bench gives the lock edges at 0 dBm at tt (stretch row lock_range): 75.48 and 79.25 GHz in the clean-clone run of 1c4b7cf, a range of 3.77 GHz against the stretch row's 5 GHz, found to 0.1 GHz in 18 driven runs. Adler's fit to the locked phases put the centre at 77.12 GHz with a half-width of 1.14 GHz, narrower than the runs found. The edge runs start the input at 0.2 ns with no free-running stretch before it. The earlier form of the bench, whose runs let the oscillator run free for 3.5 ns first, found 75.45 and 79.16 GHz on the same core. The band search bounds the range at the other corners: at slow_cold and fast_cold the chosen code locks at 75.5, 76.0, 78.0 and 78.5 GHz, so the range is at least 3 GHz there. At slow_hot, the worst corner, code 0 locks at 76.0 GHz but not at 77.1 GHz.
 
 The band code of each corner is found with 0 dBm applied (`make bands`, record in `doc/records/bands.txt`). The table below gives each code's free-running frequency from that search and the code chosen.
 
