@@ -38,18 +38,21 @@ rlp     outp    0       50
 rln     outn    0       50
 
 xdut    inp inn band0 band1 vb_pair vb_osc vb_tail vb_buf vb_cas
-+       bp bn bt ep en et cp cn pcp pcn bep ben blp bln outp outn vcore 0  ilft_core
++       bp bn bt tp tn ep en et cp cn pcp pcn bep ben blp bln outp outn vcore 0  ilft_core
 
 * ---------------------------------------------------------------- lines
 *      a     b      shield  model      inductance  Q
-xlbp   bp    bt     0       ilft_line  l=57p       q=15
-xlbn   bn    bt     0       ilft_line  l=57p       q=15
+xlbp   bp    tp     0       ilft_line  l=36p       q=15
+xlbn   bn    tn     0       ilft_line  l=36p       q=15
+xltp   tp    bt     0       ilft_line  l=20p       q=15
+xltn   tn    bt     0       ilft_line  l=20p       q=15
 xlep   ep    et     0       ilft_line  l=300p      q=12
 xlen   en    et     0       ilft_line  l=300p      q=12
 xlcp   cp    vcore  0       ilft_line  l=20p       q=15
 xlcn   cn    vcore  0       ilft_line  l=20p       q=15
-xlpp   pcp   vcore  0       ilft_line  l=107p      q=15
-xlpn   pcn   vcore  0       ilft_line  l=107p      q=15
+xlpp   pcp   pret   0       ilft_line  l=107p      q=15
+xlpn   pcn   pret   0       ilft_line  l=107p      q=15
+xrpr   pret  vcore  0       rppd w=20e-6 l=1.15e-6 m=1 b=0
 xlbep  bep   0      0       ilft_line  l=150p      q=12
 xlben  ben   0      0       ilft_line  l=150p      q=12
 xlblp  blp   vcore  0       ilft_line  l=78p       q=15

@@ -15,20 +15,21 @@ vvin    vin     0       {vdd}
 vcore   vcore   0       1.5
 iibias  vin     ibias   10u
 xbias   vin vcore ibias vin vb_osc vb_pair vb_buf vb_cas vb_tail 0  ilft_bias
-xpair   inp inn vb_pair vb_osc pcp pcn ep en 0                      ilft_pair
+xpair   inp inn vb_pair vb_osc pcp pcn tp tn 0                      ilft_pair
 
 * collector chokes as in the macro
-xlpp    pcp     vcore   0  ilft_line l=107p q=15
-xlpn    pcn     vcore   0  ilft_line l=107p q=15
+xlpp    pcp     pret    0  ilft_line l=107p q=15
+xlpn    pcn     pret    0  ilft_line l=107p q=15
+xrpr    pret    vcore   0  rppd w=20e-6 l=1.15e-6 m=1 b=0
 
-* Oscillator emitters held at their 0.45 V operating point; noiseless
+* Tank line taps held at the 1.33 V base bias; noiseless
 * transresistances read the injected currents.
-vep     epsrc   0       0.45
-vsep    epsrc   ep      0
-ven     ensrc   0       0.45
-vsen    ensrc   en      0
-hpair   ipair   0       vsep  1
-hpairn  ipairn  0       vsen  1
+vtp     tpsrc   0       1.33
+vstp    tpsrc   tp      0
+vtn     tnsrc   0       1.33
+vstn    tnsrc   tn      0
+hpair   ipair   0       vstp  1
+hpairn  ipairn  0       vstn  1
 
 * 100 ohm differential source
 vsp     srcp    0       dc 0 sin(0 {emf} 25.7e9 0 0 0)

@@ -3,7 +3,7 @@
 * pair.sp   third-harmonic and DC current of the pair against drive
 * ---------------------------------------------------------------------------
 
-* The coupling caps feed oscillator emitters held at 0.45 V, and noiseless
+* The coupling caps feed tank line taps held at the base bias, and noiseless
 * transresistances read the injected currents. The chokes return to a 1.5 V
 * source whose current is the pair's DC current.
 
@@ -19,20 +19,21 @@ xqp     vbpair  vbpair  0  0  npn13G2 Nx=1
 xcp     vbpair  0       cap_cmim w=36.5e-6 l=36.5e-6 m=1
 vbo     vbos    0       1.35
 rbo     vbos    vbosc   100
-xpair   inp inn vbpair vbosc pcp pcn ep en 0  ilft_pair
+xpair   inp inn vbpair vbosc pcp pcn tp tn 0  ilft_pair
 
 * collector feeds and injected currents
 vcc     vccs    0       1.5
 vsc     vccs    vcore   0
 hdc     idc     0       vsc  1
-xlpp    pcp     vcore   0  ilft_line l=107p q=15
-xlpn    pcn     vcore   0  ilft_line l=107p q=15
-vep     epsrc   0       0.45
-vsep    epsrc   ep      0
-ven     ensrc   0       0.45
-vsen    ensrc   en      0
-hpair   ipair   0       vsep  1
-hpairn  ipairn  0       vsen  1
+xlpp    pcp     pret    0  ilft_line l=107p q=15
+xlpn    pcn     pret    0  ilft_line l=107p q=15
+xrpr    pret    vcore   0  rppd w=20e-6 l=1.15e-6 m=1 b=0
+vtp     tpsrc   0       1.33
+vstp    tpsrc   tp      0
+vtn     tnsrc   0       1.33
+vstn    tnsrc   tn      0
+hpair   ipair   0       vstp  1
+hpairn  ipairn  0       vstn  1
 
 * 100 ohm differential source
 vsp     srcp    0       dc 0 sin(0 {emf} 25.7e9 0 0 0)

@@ -13,21 +13,22 @@
 
 * ---------------------------------------------------------------- pair
 * tail and base bias from sources at their macro levels; the coupling caps
-* into oscillator emitters held at 0.45 V by a source whose current a
+* into tank line taps held at the base bias by a source whose current a
 * noiseless transresistance reads
 vbp     vbps    0       0.88
 rbp     vbps    vbpair  100
 vbo     vbos    0       1.35
 rbo     vbos    vbosc   100
-xpair   inp inn vbpair vbosc pcp pcn ep en 0  ilft_pair
-xlpp    pcp     vcore   0  ilft_line l=107p q=15
-xlpn    pcn     vcore   0  ilft_line l=107p q=15
-vep     epsrc   0       0.45
-vsep    epsrc   ep      0
-ven     ensrc   0       0.45
-vsen    ensrc   en      0
-hpair   ipair   0       vsep  1
-hpairn  ipairn  0       vsen  1
+xpair   inp inn vbpair vbosc pcp pcn tp tn 0  ilft_pair
+xlpp    pcp     pret    0  ilft_line l=107p q=15
+xlpn    pcn     pret    0  ilft_line l=107p q=15
+xrpr    pret    vcore   0  rppd w=20e-6 l=1.15e-6 m=1 b=0
+vtp     tpsrc   0       1.33
+vstp    tpsrc   tp      0
+vtn     tnsrc   0       1.33
+vstn    tnsrc   tn      0
+hpair   ipair   0       vstp  1
+hpairn  ipairn  0       vstn  1
 
 * 0 dBm from the 100 ohm differential source, and its quiet copy for .noise
 vsp     srcp    0       dc 0 ac 1 sin(0 0.447 25.7e9 0 0 0)

@@ -22,6 +22,7 @@ from measure.phase import (beat, held, lockin, locked, phase_slices,  # noqa: E4
                            ripple_phase, settle_time, whole_periods)
 from measure.rawfile import read                                    # noqa: E402
 from measure.spectrum import components, dbc, dbm                   # noqa: E402
+from measure.startup import supply_settle                            # noqa: E402
 from measure.worst import all_locked, lowest_power, withhold, worst_dbc  # noqa: E402
 from model import run as model                                      # noqa: E402
 
@@ -325,15 +326,18 @@ def driven(name, code, f_in, pin_dbm, freerun=None, settle=False, slip=False):
         freerun = getattr(freerun, "amplitude_v", freerun)
     out = difference(v, "outp", "outn")
     src = difference(v, "srcp", "srcn")
-    verdict = locked(t, out, src, f_in, t_lock, freerun, t_stop - t_lock, t_input)
+    tank = envelope(t, difference(v, "xdut.bp", "xdut.bn"), t_lock, t_stop)
+    verdict = locked(t, out, src, f_in, t_lock, freerun, t_stop - t_lock, t_input, tank_amp=tank)
     periods = whole_periods(t_stop - t_lock, f_in)
-    fund, second, third = components(t, out, f_in, t_lock, periods, (1, 2, 3))
+    fund, second, third, fourth, fifth = components(t, out, f_in, t_lock, periods, (1, 2, 3, 4, 5))
     window = t >= t_lock
     power = float(-np.mean(v["i(vvin)"][window]) * float(environment("SIGNOFF_VDD")) * 1e3)
     vce, lv, vbc, pair_vce = stress(t, v)
     figures = dict(locked=int(verdict.locked), phase_pp_deg=verdict.phase_pp_deg,
-                   phase_deg=verdict.phase_deg, freerun_v=freerun, pout_dbm=dbm(third),
-                   fund_dbc=dbc(fund, third), h2_dbc=dbc(second, third), power_mw=power,
+                   phase_deg=verdict.phase_deg, freerun_v=freerun, tank_ratio=verdict.tank_ratio,
+                   pout_dbm=dbm(third),
+                   fund_dbc=dbc(fund, third), h2_dbc=dbc(second, third),
+                   h4_dbc=dbc(fourth, third), h5_dbc=dbc(fifth, third), power_mw=power,
                    vce_peak_v=vce, lv_vmax_v=lv, q1_vbc_fwd_v=vbc, pair_vce_min_v=pair_vce,
                    vcore_move_mv=float(np.ptp(v["v(xdut.vcore)"][window])) * 1e3)
     if slip and not verdict.locked:
@@ -487,12 +491,13 @@ def lock_bench(corner):
         figures.update({
             "fund_dbc":     worst_dbc(p["fund_dbc"] for p in points.values()),
             "h2_dbc":       worst_dbc(p["h2_dbc"] for p in points.values()),
+            "h45_dbc":      worst_dbc(p[name] for p in points.values() for name in ("h4_dbc", "h5_dbc")),
             "pout_min_dbm": lowest_power(p["pout_dbm"] for p in points.values()),
         })
     else:
         missed = ", ".join(f"{f_out / 1e9:.1f}" for f_out, p in points.items() if not p["locked"])
-        print(f"rf.py lock: not locked at {missed} GHz, so fund_dbc, h2_dbc and "
-              f"pout_min_dbm left out", file=sys.stderr)
+        print(f"rf.py lock: not locked at {missed} GHz, so fund_dbc, h2_dbc, h45_dbc "
+              f"and pout_min_dbm left out", file=sys.stderr)
     figures.update({
         "power_mw":     points[77.1e9]["power_mw"],
         "vce_peak_v":   max([p["vce_peak_v"] for p in points.values()]
@@ -891,7 +896,7 @@ def ramp_pass(name, code, vdd, vref, late):
     on = f"{T_LATE:g} 0 {T_LATE + 1e-6:g}"
     reference = f"pwl(0 0 {on} {vref})" if late else "{vref}"
     bias = f"pwl(0 0 {on} 10u)" if late else "10u"
-    stop = T_LATE + 30e-6 if late else RAMP + 50e-6
+    stop = T_LATE + 30e-6 if late else RAMP + 80e-6
     return simulate(name, deck(name, code, 0.0, 0.0, 0.0, stop, kick=False,
                                supply=f"pwl(0 0 {RAMP:g} {vdd})", reference=reference,
                                bias=bias, step=COARSE, saved=""), stop)
@@ -937,11 +942,12 @@ def ldo_startup_bench(corner):
         vcore = vectors["v(xdut.vcore)"]
         figures[f"{case}_vcore_peak_v"] = float(vcore.max())
         if not late:
-            final = vcore[-1]
-            t_cross = RAMP * 3.0 / vdd
-            outside = np.flatnonzero(np.abs(vcore - final) > SETTLE * final)
-            last = t[outside[-1] + 1] if outside.size and outside[-1] + 1 < len(t) else t[0]
-            figures["settle_us"] = max(0.0, last - t_cross) * 1e6
+            # a VCORE still creeping at the end has no final value, so its row fails
+            try:
+                settle, _ = supply_settle(t, vcore, RAMP * 3.0 / vdd, SETTLE)
+                figures["settle_us"] = settle * 1e6
+            except MeasureError as error:
+                print(f"rf.py ldo_startup: settle_us left out: {error}", file=sys.stderr)
         ramp_vce, ramp_lv, _, _ = stress(t, vectors)
         (t_rf, rf_vectors), t_kick = rf_pass(f"rf_{case}", code, vdd, vref, late, t, vectors)
         figures[f"{case}_kick_us"] = t_kick * 1e6

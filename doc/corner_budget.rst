@@ -24,104 +24,176 @@ only through the lower amplitude it settles to. The amplitude in turn
 follows the loop gain, which is two to three times larger at fast_cold
 than at slow_hot for one bias current.
 
-2. Free-running frequency and amplitude
-=======================================
+Code 0 of the emitter-injected core ran free from 74.04 GHz (slow_hot) to
+82.78 GHz (fast_cold), 11.8%. The kit moves every capacitance the same way at
+slow_hot (cap_cmim x1.10, npn13G2 cje x1.17, cjc x1.13, tf x1.11 and a
+further x1.22 at 125 C), so no mix of MIM and transistor capacitance cancels
+the spread. Four codes across about 8.5 GHz of driven centres need h of at
+least 2.6 GHz at the weakest corner (2.7 GHz with the bank's uneven steps).
+That core had 1.89 GHz at tt and about 1.5 GHz at slow_hot, so slow_hot
+needed a wider lock rather than another re-centring. The runs of the band
+search bound h from below only: a code that locks 1.5 GHz either side of
+77 GHz has a lock range of at least 3 GHz. The transistor lock edges at tt
+are found to 0.1 GHz by the model bench (README).
 
-The table below gives the free-running frequency and the differential tank
-amplitude of each code. It comes from the freerun bench of the sign-off run
-(whole macro with the extracted core, 57 pH tank lines, input undriven, a
-1 mV kick).
+2. Injection into the tank
+==========================
 
-.. list-table::
-   :header-rows: 1
-   :widths: 12 22 22 22 22
+An .ac run of the core at its operating point drives a differential current
+at the pair's collectors and then the same current at the tank (BP, BN).
+The ratio of the tank voltages is the share of the pair's current that
+reaches the tank. The table below gives it at the free-running frequency,
+for the emitter injection of the first drawn core and for the taps of the
+present one.
 
-   * - Code
-     - tt
-     - slow_hot
-     - slow_cold
-     - fast_cold
-   * - 0
-     - 78.73 GHz, 0.71 V
-     - 74.05 GHz, 0.58 V
-     - 77.27 GHz, 0.45 V
-     - 82.79 GHz, 0.76 V
-   * - 1
-     - 76.81 GHz, 0.64 V
-     - 72.40 GHz, 0.51 V
-     - 75.19 GHz, 0.39 V
-     - 80.93 GHz, 0.67 V
-   * - 2
-     - 74.52 GHz, 0.56 V
-     - 70.52 GHz, 0.42 V
-     - 72.92 GHz, 0.32 V
-     - 78.55 GHz, 0.59 V
-   * - 3
-     - 72.99 GHz, 0.51 V
-     - 69.30 GHz, 0.32 V
-     - 71.48 GHz, 0.26 V
-     - 76.94 GHz, 0.53 V
-   * - Start-up
-     - 0.39 ns
-     - 1.87 ns
-     - 1.11 ns
-     - 0.25 ns
+==========================================  ==========  ==========  ==========
+Injection point                             tt          slow_hot    fast_cold
+==========================================  ==========  ==========  ==========
+Colpitts emitters through 0.3 pF            0.17        0.21        0.13
+Tank line taps, 20 of 56 pH (built)         0.37        0.37        0.37
+==========================================  ==========  ==========  ==========
 
-Code 0 spans 11.8% from slow_hot to fast_cold, and the bank spans 6.4%
-(slow_hot) to 7.5% (slow_cold), in steps of 1.2 to 2.4 GHz. Code 3 at fast_cold
-still sits 3.9% above code 0 at slow_hot, so the lock ranges at those two
-corners must reach across the band from opposite sides.
+At the emitters most of the pair's current is shunted by Q1's 1/gm (about
+4 ohm) and C2. The tank lines outside the core are therefore split, 36 pH
+from each tank node to its tap (TP, TN) and 20 pH from the tap to the
+centre tap BT, and the pair's 0.3 pF capacitors go to the taps. The tap
+acts as an autotransformer, so the tank gets 0.37 of the pair's current and
+sees 0.13 of the pair's collector admittance.
 
-The drawn core with one multi-emitter cell a device carries less tank
-capacitance than the schematic's estimated wire loads, so the tank lines
-are 57 pH. Bit 1 of the bank is 27 fF, which brings code 3 at fast_cold to
-76.9 GHz.
+That admittance is 3.8 to 4.8 mS differential at 77 GHz, mostly Cbc's
+feedback into the driven base. Cross-coupled 6 fF cap_cmim (CNP from PCP to
+B4, CNN from PCN to B3) cancel most of it, and 8 fF overshoots into a
+negative conductance at tt and slow_cold. C2 is 65 fF, which raises the
+Colpitts' negative conductance. The table below gives the tank's net
+negative conductance at the weakest code from the same .ac runs of the
+extracted core with its lines.
 
-3. Injection
-============
+==========  ====  ==============  ===================
+Corner      Code  Conductance     Small-signal f0
+==========  ====  ==============  ===================
+slow_hot    3     -0.95 mS        72.7 GHz
+slow_cold   3     -0.91 mS        75.2 GHz
+fast_cold   3     -1.71 mS        83.5 GHz
+tt          1     -2.75 mS        82.4 GHz
+==========  ====  ==============  ===================
 
-The pair bench (``signoff sim signoff/ilft.toml pair``, one corner a run,
-the pair's schematic with its estimated wire loads, before the bias
-mirrors were narrowed) gives the third-harmonic current that each side of
-the pair injects into an oscillator emitter held at 0.45 V, with the tail bias from a
-replica at 1 mA as in the bias generator. The pair's DC current stays at
-6.2 to 6.6 mA a side at every drive, because the pair runs from a tail
-source.
+The small-signal f0 runs 1 to 6 GHz above the free-running frequency of the
+transient runs, because the swing lowers Q1's mean capacitance less than its
+diffusion capacitance grows.
 
-==========  ==========  ==========  ==========
-Corner      0 dBm       -3 dBm      -6 dBm
-==========  ==========  ==========  ==========
-tt          4.01 mA     3.20 mA     1.92 mA
-slow_hot    2.64 mA     1.79 mA     0.80 mA
-fast_cold   4.06 mA     3.32 mA     1.84 mA
-==========  ==========  ==========  ==========
+The pair's third harmonic depends on its collectors resonating near the
+input frequency, through the 107 pH chokes against the coupling branch. Into
+a held tap at tt the pair gives 3.95, 3.17 and 1.89 mA at 0, -3 and -6 dBm.
+With 55 to 70 pH chokes it gave only 0.4 to 0.7 mA (Section 5). The same
+resonance swings the collectors, and with the tap it took the pair to
+1.81 V collector-emitter at fast_cold. The two chokes therefore return to
+VCORE through one shared 15 ohm rppd, which the differential current never
+crosses. It drops the collectors 0.2 V and damps the common-mode second
+harmonic of the class-C pair at the taps, and the pair's peak fell to
+1.50 V at the same point.
 
-The current pulses reach about 29 mA in each Nx=4 device, above the model's
-fitted 3 mA per emitter, so these currents are extrapolated. The pair with
-Nx=6 or 8 and its choke retuned gave less I3 at every corner in exploratory
-runs, which were not kept.
+3. Free-running frequency
+=========================
+
+The table below gives the free-running frequency of each code at each
+corner, from the band search on the extracted core (``make bands``, record
+in ``doc/records/bands.txt``).
+
+==========  ==========  ==========  ==========  ==========
+Code        tt          slow_hot    slow_cold   fast_cold
+==========  ==========  ==========  ==========  ==========
+0           79.76 GHz   75.58 GHz   78.45 GHz   83.80 GHz
+1           77.73 GHz   73.98 GHz   76.46 GHz   81.55 GHz
+2           75.57 GHz   72.24 GHz   74.35 GHz   79.15 GHz
+3           74.21 GHz   71.16 GHz   73.08 GHz   77.70 GHz
+==========  ==========  ==========  ==========  ==========
+
+Code 0 spans 10.9% from slow_hot to fast_cold, and the bank 5.8% (slow_hot)
+to 7.5% (slow_cold).
 
 4. Result
 =========
 
-The band search (``make bands``, record in ``doc/records/bands.txt``) tries
-the codes in order of their free-running frequency's distance from 77 GHz,
-with 0 dBm applied. The table below gives the code chosen at each corner,
-the lowest output at 76.0 and 78.0 GHz, and whether the code also holds
-75.5 and 78.5 GHz.
+The band search tries the codes in order of their free-running frequency's
+distance from 77 GHz, with 0 dBm applied. The table below gives the code
+chosen at each corner, the lowest output of its runs at 76.0 and 78.0 GHz,
+and whether it also holds 75.5 and 78.5 GHz.
 
-==========  ======  ==================  ===================  ========================================
-Corner      Code    Lowest output       75.5 and 78.5 GHz    Note
-==========  ======  ==================  ===================  ========================================
-tt          1       -6.29 dBm           locked
-slow_hot    0       none                not run              locks at 76.0 GHz, not at 78.0 GHz
-slow_cold   0       -8.89 dBm           locked
-fast_cold   3       -7.77 dBm           locked
-==========  ======  ==================  ===================  ========================================
+==========  ======  ==================  ===================
+Corner      Code    Lowest output       75.5 and 78.5 GHz
+==========  ======  ==================  ===================
+tt          1       -5.36 dBm           locked
+slow_hot    0       -6.64 dBm           not both
+slow_cold   1       -6.65 dBm           locked
+fast_cold   3       -6.98 dBm           locked
+==========  ======  ==================  ===================
 
-Three corners are covered with 0.5 GHz of margin at each band edge, so the
-lock range at 0 dBm is at least 3 GHz wide there. At slow_hot the highest
-code runs free at 74.04 GHz, 3 GHz below the band's centre, and codes 1 to
-3 lock at 76.0 and 78.0 GHz only by swamping the oscillator, with -18.4 to
--21.2 dBm out. That corner needs about 2 GHz more at code 0 without moving
-fast_cold, and stays open (``signoff/pending``).
+Every corner now has a usable code. At slow_hot code 0 runs free at
+75.58 GHz and its lock reaches 78.0 GHz, but 75.5 and 78.5 GHz are not both
+held, so the margin there is under 0.5 GHz at one edge. Weak input at
+slow_hot (-6 dBm at 77.0 GHz) did not lock in a run on the extracted core
+with the final lines, 1.4 GHz above code 0's free-running frequency. The
+sign-off figures at every corner are in the README.
+
+5. Tank injection, explored
+===========================
+
+The first tap form put the taps at half of each line (34 + 34 pH) with 55 pH
+chokes. The tap then passes 0.50 of the pair's current and the tank sees a
+quarter of the pair's admittance. Its core is the drawn core of today (the
+core did not change afterwards), and ``make bands`` on it found slow_hot's
+code 0 (74.09 GHz free) locked at 75.5, 76.0, 78.0 and 78.5 GHz with
+0 dBm, and tt and slow_cold covered with margin. The form was changed for
+the following reasons.
+
+* The 55 pH chokes had been chosen because 107 pH, with the coupling branch
+  to a half-line tap, resonates near 25.7 GHz and took the pair to 1.78 V
+  collector-emitter at fast_cold
+  (``doc/failures/pair-collector-resonance.rst``). But the pair's third
+  harmonic depends on that resonance: into a held tap at tt with 0 dBm it
+  gives 4.0 mA with 107 pH, 2.9 mA with 95 pH, 1.4 mA with 85 pH and 0.4 to
+  0.7 mA with 55 to 70 pH.
+* With 55 pH the lock at 0 dBm came mostly from the fundamental that the tap
+  puts into the tank, which Q1 mixes up, and that falls steeply with drive.
+  Code 1 at tt no longer locked at 77.0 GHz with -6 dBm, nor at 76.0, 76.5,
+  77.5 or 78.0 GHz.
+* The pair's common-mode second harmonic reached the tank through the tap,
+  and the bank gate G1 reached 1.206 V at fast_cold with 0 dBm at 76.0 GHz
+  (``doc/failures/tank-tap-common-mode.rst``).
+* The band search of that form ran with the input match of Section 6, and
+  found no usable code at fast_cold: code 3 locked at 76.0 GHz, but at 77.5
+  to 78.0 GHz its phase moved 12 to 15 degrees in the window, while VCORE
+  fell 10 mV over the run, and code 2 did the same at 78.0 GHz.
+
+The built form moves the tap to 20 of 56 pH, so its swing at the pair's
+collectors is smaller, keeps the 107 pH chokes for the pair's third
+harmonic, and returns them through the shared 15 ohm rppd (Section 2).
+
+6. Input match, explored
+========================
+
+Each pair input is 10.7 - j123 ohm at 25.6 GHz at tt (14.6 - j113 ohm at
+slow_hot, 8.7 - j134 ohm at fast_cold), so |Gamma| is 0.91 to 0.96 and about
+a tenth of the available power enters the pair. A match outside the core,
+a 38 fF cap_cmim in series with each input and a 500 pH line (Q 15 at
+25.7 GHz, its end capacitance included) across the two pair inputs after
+them, was run on the explored form. The table below gives the match at
+25.7 GHz from .ac runs of the whole macro, as the pair's differential base
+voltage per unit of source EMF.
+
+==========  =============  =============  =====================
+Corner      |Gamma|        Base per EMF   Base per EMF, unmatched
+==========  =============  =============  =====================
+tt          0.17           1.13           0.71
+slow_hot    0.32           1.00           0.69
+slow_cold   0.18           1.16           not run
+fast_cold   0.27           1.16           not run
+==========  =============  =============  =====================
+
+Across 25.4 to 26.0 GHz |Gamma| stayed under 0.41 at every corner, and
+25.17 to 26.17 GHz, the inputs of the 75.5 and 78.5 GHz points, was not
+swept. A line from each input to ground instead of across the inputs made
+the pair oscillate in common mode
+(``doc/failures/input-match-common-mode.rst``). The match is not built,
+because with it fast_cold had no usable code (Section 5), and weak input at
+slow_hot still missed at 77.0 GHz.

@@ -19,7 +19,11 @@ reviewer who read only the specification and the changed plan and worked
 its cases by hand, which gave C1 to C4. The block benches run once at the
 crossed corners (fast HBTs hot at 3.0 V, slow against fast passives and the
 reverse, sf and fs MOS) gave X1 and X2, and the mismatch samples of the
-function bench gave M1. No limit of the specification was eased.
+function bench gave M1. A tank-injection form (``doc/corner_budget.rst``, Sections 5 and 6) was
+reviewed by a reviewer who read only the specification and that plan, and
+worked its cases by hand, which gave T1 to T6. The form was explored on
+transistors and drawn, but not kept, so each of T1 to T6 stands against the
+next form. No limit of the specification was eased.
 
 The table below gives each failing case, its severity, the fix taken and the
 test or run that covers it.
@@ -236,3 +240,59 @@ test or run that covers it.
        slow_cold (``doc/failures/bias-replica-mismatch.rst``).
      - Function bench, 8 samples at tt in CI; ``make mismatch``
        (``doc/records/mismatch.txt``) at tt and slow_hot.
+   * - T1
+     - Weak input at slow_hot: the tap plan's own numbers put the -6 dBm
+       injection at least half the 0 dBm one, so the miss is nearer 0.5 to
+       1.5 GHz than the 2.5 GHz of the free-running offset, and the band
+       search has no -6 dBm condition, so it can pick a code that fails
+       weak input at tt or slow_cold.
+     - fails weak_lock
+     - Not built. On the explored form the -6 dBm lock at tt collapsed to
+       about 0.2 GHz around the free-running frequency, because the 55 pH
+       chokes removed most of the pair's I3. A -6 dBm point in the band
+       search goes with the next form.
+     - Explored runs in ``doc/corner_budget.rst``, Section 5; weak row.
+   * - T2
+     - The match's 500 pH line across the inputs, worked by hand without
+       its end capacitance, gives |Gamma| 0.94, and the sweep stops short
+       of the 25.17 and 26.17 GHz inputs of the 75.5 and 78.5 GHz points.
+     - minor
+     - The .ac runs of the whole macro include the line model's 70 fF at
+       each end, and give |Gamma| 0.17 at tt. The wider sweep was not run.
+     - ``doc/corner_budget.rst``, Section 6.
+   * - T3
+     - The tap returns through the 0.3 pF capacitor and the 55 pH choke to
+       VCORE, a common-mode loop near 75 to 85 GHz, and each half is a full
+       Colpitts, so the tank may oscillate in common mode.
+     - possible blocker
+     - No common-mode stability analysis was run. A capacitor from BT to
+       VSS did start a common-mode oscillation at 79.3 GHz
+       (``doc/failures/tank-tap-common-mode.rst``), and without it every code
+       started differentially.
+     - To be run on the next form: stability at TP and TN, 20 to 150 GHz,
+       every code and corner.
+   * - T4
+     - The pair's base reaches about 1.85 V at fast_cold with the match,
+       against a collector near 1.5 V, so its base-collector junction is
+       forward biased near the current peak, and the peaks exceed the
+       model's 3 mA an emitter.
+     - risk to I3, Locking and Purity
+     - Not built. The stress figures of every RF bench include the pair's
+       lowest collector-emitter voltage.
+     - ``pair_vce_min_v`` of every RF bench.
+   * - T5
+     - The neutralisation margin at slow_cold is about 1 fF, and the drawn
+       cross routes add coupling.
+     - minor, stability risk
+     - Not built. The drawn form's cross routes were not extracted
+       separately.
+     - Against the next form: the pair's collector admittance from the
+       extracted core at every corner.
+   * - T6
+     - Arithmetic in the plan: C2 of 65 fF is 32 ohm at 77 GHz, not
+       21 ohm, and the bank's middle step is 1.15 times the mean, so
+       four codes across 8.5 GHz need h of 2.7 GHz.
+     - minor
+     - ``doc/corner_budget.rst`` states 2.6 GHz for equal steps. The 21 ohm
+       figure belongs to the built core's 96 fF.
+     - ``doc/corner_budget.rst``.

@@ -9,7 +9,7 @@
 # npn13G2 listed once stands for its mirrored partner too.
 set sizes {
     osc/Q1    npn   5     -      -
-    osc/C2P   cmim  8     -      -
+    osc/C2P   cmim  6.5   -      -
     osc/RT    rppd  0.5   18     1
     osc/RB    rppd  2     2      1
     osc/Q10A  npn   7     -      -
@@ -24,8 +24,8 @@ set sizes {
     bank/R1G  rppd  0.5   4.5    1
     bank/R0S  rppd  0.5   194    12
     bank/R1S  rppd  0.5   194    12
-    bank/C0G  cmim  8.2   -      -
-    bank/C1G  cmim  8.2   -      -
+    bank/C0G  cmim  11.6  -      -
+    bank/C1G  cmim  11.6  -      -
     bank/RD1  rppd  0.5   262.5  16
     bank/RD2  rppd  0.5   9.5    1
     bank/CD   cmim  18    -      -
@@ -45,6 +45,7 @@ set sizes {
     pair/C3   cmim  11.5  -      -
     pair/R3   rppd  0.5   3.7    1
     pair/CCP  cmim  14    -      -
+    pair/CNP  cmim  2     -      -
     pair/C5   cmim  26    -      -
 }
 
@@ -384,8 +385,7 @@ place buf/C1 $x_c1 $y_cp
 hwire metal5 1.0 $xs -$edge $y_cp
 pin metal5 [expr {-$edge + 1}] $y_cp CP CN
 
-# emitters (EP, EN) onto the degeneration cap top, and on Metal5 to the
-# bottom of the pair's coupling cap
+# emitters (EP, EN) onto the degeneration cap top
 hwire metal3 1.0 [expr {-[last osc/Q1] - 0.5}] $xs $y_osc
 vwire metal3 1.0 $xs $y_osc $y_c2p
 via 3 6 $xs $y_c2p
@@ -396,8 +396,6 @@ hwire metal6 2.0 $x_c2 -$edge $y_c2p
 pin metal6 [expr {-$edge + 1}] $y_c2p EP EN
 hwire metal5 1.5 [expr {$x_c2 - [plate osc/C2P]}] -$ring [expr {$y_c2p - 2.3}]
 via 1 5 -$ring [expr {$y_c2p - 2.3}] 1.0 0.8
-vwire metal5 1.0 $xs $y_c2p $y_ccp
-hwire metal5 1.0 $xs $xcap $y_ccp
 
 # tail sources Q10A and Q10B above the cascodes: collectors (ET) and bases
 # (VB_TAIL) joined at the inner ends and across the axis, emitters to the
@@ -663,7 +661,8 @@ single {
 
 npn_row pair/Q3 $y_pair
 
-# collectors (PCP, PCN) down Metal4 to the coupling cap top; its bottom is EP
+# collectors (PCP, PCN) down Metal4 to the coupling cap top; its bottom
+# leaves on Metal5 to the tank line tap (TP, TN)
 set y_pcp [expr {$y_pair + $coll}]
 set x_pcp [expr {-($outer + 0.6)}]
 hwire metal1 0.7 -$outer [expr {$x_pcp - 0.3}] $y_pcp
@@ -676,6 +675,9 @@ place pair/CCP $x_ccp $y_ccp
 hwire metal6 1.64 $x_pcp $x_ccp $y_pcc
 hwire metal6 2.0 $x_ccp -$edge $y_ccp
 pin metal6 [expr {-$edge + 1}] $y_ccp PCP PCN
+set y_tp [expr {$y_ccp - 3.0}]
+hwire metal5 2.0 [expr {$x_ccp - [plate pair/CCP]}] -$edge $y_tp
+pin metal5 [expr {-$edge + 1}] $y_tp TP TN
 
 # emitters (TAIL) down to the collectors of the tail sources Q9A and Q9B
 npn_row pair/Q9A $y_q9
@@ -721,6 +723,28 @@ place pair/R3 $x_vbo $y_pair
 via 2 4 $x_vbo [expr {$y_pair + [rpad pair/R3]}] 0.4 0.4
 via 1 2 $x_vbo $y_b3 0.4 0.4
 vwire metal2 0.36 $x_vbo $y_b3 [expr {$y_pair - [rpad pair/R3]}]
+
+# Neutralisation caps CNP (CNN) under the inner emitters, tops up onto the
+# collector bus. Each bottom crosses the axis on Metal4 under the VSS spine,
+# at its own height, and rises on Metal5 to the far base bus.
+set x_cn [expr {max($xq, -$x_bank + max([plate bank/C0P], [plate bank/C1P]) + 1.6 + [plate pair/CNP])}]
+set x_nb [expr {$x_cn - [plate pair/CNP] - 0.8}]
+set y_cn [expr {$y_feed + [rpad bank/R0P] - 1.5}]
+place pair/CNP -$x_cn $y_cn
+vwire metal6 1.64 -$x_cn $y_cn $y_pcp
+via 1 6 -$x_cn $y_pcp
+hwire metal1 0.7 -$inner [expr {-$x_nb + 0.3}] $y_b3
+via 1 5 -$x_nb $y_b3
+single {
+    foreach side {-1 1} y [list [expr {$y_cn + 0.6}] [expr {$y_cn - 0.6}]] {
+        set x_drop [expr {$side * ($x_cn - 1.3)}]
+        set x_rise [expr {-$side * $x_nb}]
+        paint_box via4 [expr {$x_drop - 0.2}] [expr {$y - 0.2}] [expr {$x_drop + 0.2}] [expr {$y + 0.2}]
+        paint_box metal4 $x_drop [expr {$y - 0.3}] $x_rise [expr {$y + 0.3}]
+        paint_box via4 [expr {$x_rise - 0.3}] [expr {$y - 0.3}] [expr {$x_rise + 0.3}] [expr {$y + 0.3}]
+        paint_box metal5 [expr {$x_rise - 0.3}] $y [expr {$x_rise + 0.3}] $y_b3
+    }
+}
 
 # VB_PAIR from the tail bases down Metal4 to its cap C5 and the bottom edge
 set y_c5p [expr {$y_rowb - [plate pair/C5]}]

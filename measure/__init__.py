@@ -22,6 +22,6 @@ class MeasureError(Exception):
 from measure.rawfile import read
 from measure.spectrum import components, dbc, dbm, resample
 from measure.phase import beat, locked, lockin, phase_slices, ripple_phase, settle_time
-from measure.startup import StartupFailed, startup
+from measure.startup import StartupFailed, startup, supply_settle
 from measure.worst import all_locked, lowest_power, withhold, worst_dbc
 from measure.adler import adler, pulled_range

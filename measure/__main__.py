@@ -47,10 +47,12 @@ def spectrum(args):
 def lock(args):
     t, vectors = read(args.raw, args.out + args.inp)
     result = locked(t, difference(vectors, *args.out), difference(vectors, *args.inp),
-                    args.fin, args.tstart, args.freerun_amp, args.window, args.tinput)
+                    args.fin, args.tstart, args.freerun_amp, args.window, args.tinput,
+                    tank_amp=args.tank_amp)
     return [("locked",       int(result.locked)),
             ("phase_pp_deg", result.phase_pp_deg),
-            ("amp3_v",       result.amp3_v)]
+            ("amp3_v",       result.amp3_v),
+            ("tank_ratio",   result.tank_ratio)]
 
 
 def tank_startup(args):
@@ -133,6 +135,8 @@ def parser():
     sub.add_argument("--window", type=float, default=WINDOW, help="lock window (s)")
     sub.add_argument("--freerun-amp", type=float, required=True,
                      help="free-running tank amplitude of the code (V peak)")
+    sub.add_argument("--tank-amp", type=float, required=True,
+                     help="tank amplitude in the lock window (V peak)")
     sub.add_argument("--tinput", type=float, default=0.0, help="input applied (s)")
 
     sub = command("startup", tank_startup, "start-up time from the kick")

@@ -12,13 +12,14 @@ from measure.spectrum import resample
 SETTLE         = 5e-9      # s, from the input to the lock window
 WINDOW         = 4e-9      # s, lock window
 MIN_FREERUN    = 0.2       # V peak, free-running differential tank
+MIN_OWN        = 0.5       # of the free-running tank amplitude, in the window
 MAX_PHASE_PP   = 10.0      # deg, locked phase peak to peak
 SETTLED        = 5.0       # deg, either side of the final phase
 HOLD           = 1e-9      # s, least settled stretch at the end of a run
 RIPPLE         = 100e6     # Hz, supply ripple
 
 Slices = namedtuple("Slices", "centre phase_deg amplitude")
-Lock = namedtuple("Lock", "locked phase_pp_deg amp3_v phase_deg")
+Lock = namedtuple("Lock", "locked phase_pp_deg amp3_v phase_deg tank_ratio")
 Ripple = namedtuple("Ripple", "phase_pk_deg drift_deg")
 
 
@@ -65,23 +66,32 @@ def held(slices):
     return phase_pp < MAX_PHASE_PP, phase_pp
 
 
-def locked(t, out, inp, f_in, t_start, freerun_amp, window=WINDOW, t_input=0.0):
+def locked(t, out, inp, f_in, t_start, freerun_amp, window=WINDOW, t_input=0.0, *, tank_amp):
     """Lock decision over window from t_start, with the figures behind it.
 
     Locked needs a free-running tank amplitude (freerun_amp, V peak, from
-    its own run) of at least MIN_FREERUN, and a phase that moves less than
-    MAX_PHASE_PP peak to peak. Slices longer than one input period would
-    hide a pulled oscillator whose beat period equals the slice. The phase
-    given is the circular mean over the window, from -180 to 180 degrees.
+    its own run) of at least MIN_FREERUN, a tank amplitude in the window
+    (tank_amp, V peak) of at least MIN_OWN of it, and a phase that moves
+    less than MAX_PHASE_PP peak to peak. A core driven far from its own
+    frequency can hold the output's phase while its oscillation is quenched,
+    which the second condition refuses. Slices longer than one input period
+    would hide a pulled oscillator whose beat period equals the slice. The
+    phase given is the circular mean over the window, from -180 to 180
+    degrees.
     """
+    if not (np.isfinite(freerun_amp) and freerun_amp > 0):
+        raise MeasureError(f"free-running tank amplitude is {freerun_amp}")
+    if not (np.isfinite(tank_amp) and tank_amp >= 0):
+        raise MeasureError(f"tank amplitude in the window is {tank_amp}")
     if t_start < t_input + SETTLE - 1e-15:
         raise MeasureError(f"lock window starts {(t_start - t_input) * 1e9:.3g} ns "
                            f"after the input, at least {SETTLE * 1e9:g} ns needed")
     slices = phase_slices(t, out, inp, f_in, t_start, whole_periods(window, f_in))
     steady, phase_pp = held(slices)
-    verdict = freerun_amp >= MIN_FREERUN and steady
+    ratio = tank_amp / freerun_amp
+    verdict = freerun_amp >= MIN_FREERUN and ratio >= MIN_OWN and steady
     mean = np.degrees(np.angle(np.exp(1j * np.radians(slices.phase_deg)).mean()))
-    return Lock(bool(verdict), phase_pp, float(slices.amplitude.mean()), float(mean))
+    return Lock(bool(verdict), phase_pp, float(slices.amplitude.mean()), float(mean), float(ratio))
 
 
 def beat(slices):

@@ -7,7 +7,8 @@ import math
 from measure import MeasureError
 
 # figures of a run that mean something only when its output locked
-LOCKED_ONLY = ("pout_dbm", "fund_dbc", "h2_dbc", "phase_deg", "lock_time_ns")
+LOCKED_ONLY = ("pout_dbm", "fund_dbc", "h2_dbc", "h4_dbc", "h5_dbc", "phase_deg",
+               "lock_time_ns")
 
 
 def worst_dbc(levels):

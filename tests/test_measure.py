@@ -16,7 +16,8 @@ import numpy as np
 
 from measure import (MeasureError, StartupFailed, adler, all_locked, beat,
                      components, dbc, dbm, locked, lowest_power, phase_slices, pulled_range, read,
-                     resample, ripple_phase, settle_time, startup, withhold, worst_dbc)
+                     resample, ripple_phase, settle_time, startup, supply_settle, withhold,
+                     worst_dbc)
 from measure.phase import Slices, held, whole_periods
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -250,7 +251,7 @@ class PhaseTest(unittest.TestCase):
         cls.t = simulator_times(9.2e-9)
 
     def lock(self, out, inp, freerun_amp=0.35):
-        return locked(self.t, out, inp, F_IN, 5e-9, freerun_amp)
+        return locked(self.t, out, inp, F_IN, 5e-9, freerun_amp, tank_amp=freerun_amp)
 
     def slices(self, out, inp, n_slices=100):
         return phase_slices(self.t, out, inp, F_IN, 5e-9, n_slices)
@@ -320,6 +321,19 @@ class PhaseTest(unittest.TestCase):
         self.assertFalse(self.lock(out, inp, freerun_amp=0.19).locked)
         self.assertTrue(self.lock(out, inp, freerun_amp=0.2).locked)
 
+    def test_swamped(self):
+        # a quenched tank holds the output's phase but is not locked
+        out, inp = tripler(self.t)
+        for tank, verdict in ((0.174, False), (0.176, True), (0.35, True)):
+            with self.subTest(tank=tank):
+                result = locked(self.t, out, inp, F_IN, 5e-9, 0.35, tank_amp=tank)
+                self.assertEqual(result.locked, verdict)
+                self.assertAlmostEqual(result.tank_ratio, tank / 0.35, delta=1e-9)
+        for freerun, tank in ((0.0, 0.3), (float("nan"), 0.3), (0.35, -0.1), (0.35, float("nan"))):
+            with self.subTest(freerun=freerun, tank=tank), \
+                    self.assertRaisesRegex(MeasureError, "amplitude"):
+                locked(self.t, out, inp, F_IN, 5e-9, freerun, tank_amp=tank)
+
     def test_locked_phase(self):
         out, inp = tripler(self.t)
         self.assertAlmostEqual(self.lock(out, inp).phase_deg, np.degrees(0.4), delta=0.05)
@@ -334,9 +348,9 @@ class PhaseTest(unittest.TestCase):
     def test_refusals(self):
         out, inp = tripler(self.t)
         with self.assertRaisesRegex(MeasureError, "3 ns after the input"):
-            locked(self.t, out, inp, F_IN, 3e-9, 0.35)
+            locked(self.t, out, inp, F_IN, 3e-9, 0.35, tank_amp=0.35)
         with self.assertRaisesRegex(MeasureError, "beyond the data"):
-            locked(self.t, out, inp, F_IN, 6e-9, 0.35)
+            locked(self.t, out, inp, F_IN, 6e-9, 0.35, tank_amp=0.35)
         with self.assertRaisesRegex(MeasureError, "input has no component"):
             self.slices(out, 0 * inp)
 
@@ -500,6 +514,45 @@ class StartupTest(unittest.TestCase):
             startup(self.t, tank, self.t_kick)
         self.assertIsInstance(caught.exception, MeasureError)
         self.assertAlmostEqual(caught.exception.amplitude_v, 0.15, delta=0.002)
+
+
+class SupplySettleTest(unittest.TestCase):
+
+    def ramp(self, tau, creep=0.0):
+        # 1.5 V reached through a first-order tail from 3 us on, with an optional creep
+        t = np.linspace(0, 90e-6, 9001)
+        values = np.where(t < 3e-6, 0.5 * t / 3e-6, 1.5 - 1.0 * np.exp(-(t - 3e-6) / tau))
+        return t, values + creep * t
+
+    def test_first_order(self):
+        for tau in (1e-6, 4e-6):
+            with self.subTest(tau=tau):
+                t, values = self.ramp(tau)
+                settle, final = supply_settle(t, values, 3e-6, 0.02)
+                # 1.0 V falls to 2% of 1.5 V after tau ln(1 / 0.03)
+                self.assertAlmostEqual(settle, tau * np.log(1 / 0.03), delta=2e-8)
+                self.assertAlmostEqual(final, 1.5, delta=1e-6)
+
+    def test_overshoot_counts(self):
+        t, values = self.ramp(1e-6)
+        values = values + 0.1 * np.exp(-((t - 30e-6) / 1e-6) ** 2)
+        settle, _ = supply_settle(t, values, 3e-6, 0.02)
+        self.assertGreater(settle, 27e-6)
+
+    def test_creeping_refused(self):
+        # 1 mV/us keeps moving 20 mV over the last 20 us, more than 0.2% of 1.5 V
+        t, values = self.ramp(1e-6, creep=1e3)
+        with self.assertRaisesRegex(MeasureError, "still moving"):
+            supply_settle(t, values, 3e-6, 0.02)
+
+    def test_refusals(self):
+        t, values = self.ramp(1e-6)
+        with self.assertRaisesRegex(MeasureError, "settled stretch"):
+            supply_settle(t[t < 20e-6], values[t < 20e-6], 3e-6, 0.02)
+        with self.assertRaisesRegex(MeasureError, "not finite"):
+            supply_settle(t, np.where(t > 50e-6, np.nan, values), 3e-6, 0.02)
+        with self.assertRaisesRegex(MeasureError, "empty"):
+            supply_settle([], [], 3e-6, 0.02)
 
 
 # ---------------------------------------------------------------------------
@@ -692,8 +745,8 @@ class PulledTest(unittest.TestCase):
 
 def stand_in(f_out, locked=1, h2_dbc=-48.9, pout_dbm=-5.0, vce=1.4, phase=30.0):
     return {"locked": locked, "phase_pp_deg": 2.0 if locked else 2670.0, "phase_deg": phase,
-            "freerun_v": 0.38, "pout_dbm": pout_dbm, "fund_dbc": h2_dbc - 3,
-            "h2_dbc": h2_dbc, "power_mw": 92.5, "vce_peak_v": vce, "lv_vmax_v": 1.1,
+            "freerun_v": 0.38, "tank_ratio": 1.1, "pout_dbm": pout_dbm, "fund_dbc": h2_dbc - 3,
+            "h2_dbc": h2_dbc, "h4_dbc": h2_dbc + 7, "h5_dbc": h2_dbc + 5, "power_mw": 92.5, "vce_peak_v": vce, "lv_vmax_v": 1.1,
             "q1_vbc_fwd_v": 0.2, "pair_vce_min_v": 0.6}
 
 
@@ -765,6 +818,7 @@ class BenchTest(unittest.TestCase):
                 self.assertEqual(figures["locked"], 1)
                 self.assertEqual(figures["h2_dbc"], -40.0)
                 self.assertEqual(figures["fund_dbc"], -43.0)
+                self.assertEqual(figures["h45_dbc"], -33.0)
                 self.assertEqual(figures["pout_min_dbm"], -7.0)
                 self.assertEqual(figures["vce_peak_v"], 1.5)
 
@@ -781,7 +835,7 @@ class BenchTest(unittest.TestCase):
 
                 figures, error = self.bench(rf.lock_bench, driven)
                 self.assertEqual(figures["locked"], 0)
-                for name in ("h2_dbc", "fund_dbc", "pout_min_dbm"):
+                for name in ("h2_dbc", "fund_dbc", "h45_dbc", "pout_min_dbm"):
                     self.assertNotIn(name, figures)
                 prefix = f"f{missed / 1e8:.0f}_"
                 self.assertNotIn(prefix + "h2_dbc", figures)
@@ -917,7 +971,7 @@ class CommandLineTest(unittest.TestCase):
             with self.subTest(name):
                 code, figures, _ = command("lock", self.work / f"{name}.raw", *RF,
                                            "--tstart", 5e-9, "--window", 4e-9,
-                                           "--freerun-amp", 0.35)
+                                           "--freerun-amp", 0.35, "--tank-amp", 0.35)
                 self.assertEqual(code, 0)
                 self.assertEqual(figures["locked"], verdict)
                 self.assertAlmostEqual(figures["amp3_v"], 0.3, delta=0.01)
@@ -980,7 +1034,7 @@ class CommandLineTest(unittest.TestCase):
              r"no vector v\(x\)"),
             ("window", ["spectrum", TONE, *RF, "--tstart", 0, "--periods", 3], "beyond the data"),
             ("lock window", ["lock", self.work / "pulled.raw", *RF, "--tstart", 6e-9,
-                             "--freerun-amp", 0.35], "beyond the data"),
+                             "--freerun-amp", 0.35, "--tank-amp", 0.35], "beyond the data"),
             ("neighbour run", ["neighbour", self.work / "ripple.raw", self.work / "pulled.raw",
                                *RF, "--tstart", 5e-9, "--periods", 2], "pulled.raw: window"),
             ("unknown vector", ["extremes", TONE, "--max", "vce_v=v(xdut.c1)-v(xdut.e1)"],

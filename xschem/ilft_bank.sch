@@ -74,15 +74,15 @@ C {sg13g2_pr/rppd.sym} 150 400 0 0 {name=R0S w=0.5e-6 l=194e-6 model=rppd body=V
 C {devices/lab_pin.sym} 150 370 0 1 {name=l43 lab=G0}
 C {devices/lab_pin.sym} 150 430 0 1 {name=l44 lab=VSS}
 T {100 kohm: keeps the gate below 1.2 V with RF on it} 170 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 50 400 0 0 {name=C0G model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 50 400 0 0 {name=C0G model=cap_cmim w=11.6e-6 l=11.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 50 370 0 1 {name=l45 lab=G0}
 C {devices/lab_pin.sym} 50 430 0 1 {name=l46 lab=VSS}
-T {100 fF: holds the gate at RF} 70 390 0 0 0.2 0.2 {}
+T {200 fF: holds the gate at RF, where the tank now carries 51 GHz common mode} 70 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 750 400 0 0 {name=R1S w=0.5e-6 l=194e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 750 370 0 1 {name=l47 lab=G1}
 C {devices/lab_pin.sym} 750 430 0 1 {name=l48 lab=VSS}
 T {matches R0S} 770 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 650 400 0 0 {name=C1G model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 650 400 0 0 {name=C1G model=cap_cmim w=11.6e-6 l=11.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 650 370 0 1 {name=l49 lab=G1}
 C {devices/lab_pin.sym} 650 430 0 1 {name=l50 lab=VSS}
 T {matches C0G} 670 390 0 0 0.2 0.2 {}

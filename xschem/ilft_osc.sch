@@ -32,12 +32,12 @@ C {devices/lab_pin.sym} 720 30 0 1 {name=l7 lab=EN}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l8 lab=VSS}
 T {matches Q1} 740 -60 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 250 200 0 0 {name=C2P model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 200 0 0 {name=C2P model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 170 0 1 {name=l9 lab=EP}
 C {devices/lab_pin.sym} 250 230 0 1 {name=l10 lab=VSS}
-T {100 fF: with the degeneration line, sets the negative resistance} 270 190 0 0 0.2 0.2 {}
+T {65 fF: with the degeneration line, sets the negative resistance} 270 190 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 550 200 0 0 {name=C2N model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 550 200 0 0 {name=C2N model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 550 170 0 1 {name=l11 lab=EN}
 C {devices/lab_pin.sym} 550 230 0 1 {name=l12 lab=VSS}
 T {matches C2P} 570 190 0 0 0.2 0.2 {}

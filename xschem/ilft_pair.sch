@@ -5,15 +5,15 @@ V {}
 S {}
 E {}
 T {ilft_pair.sch   third-harmonic injection pair} 0 -420 0 0 0.4 0.4 {}
-T {Class-AB pair on a tail source, AC-coupled into the Colpitts emitters} 0 -370 0 0 0.25 0.25 {}
+T {Class-AB pair on a tail source, AC-coupled into the tank line taps} 0 -370 0 0 0.25 0.25 {}
 C {devices/ipin.sym} 0 -300 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} 0 -270 0 0 {name=p2 lab=INN}
 C {devices/ipin.sym} 0 -240 0 0 {name=p3 lab=VB_PAIR}
 C {devices/ipin.sym} 0 -210 0 0 {name=p4 lab=VB_OSC}
 C {devices/iopin.sym} 0 -180 0 0 {name=p5 lab=PCP}
 C {devices/iopin.sym} 0 -150 0 0 {name=p6 lab=PCN}
-C {devices/iopin.sym} 0 -120 0 0 {name=p7 lab=EP}
-C {devices/iopin.sym} 0 -90 0 0 {name=p8 lab=EN}
+C {devices/iopin.sym} 0 -120 0 0 {name=p7 lab=TP}
+C {devices/iopin.sym} 0 -90 0 0 {name=p8 lab=TN}
 C {devices/iopin.sym} 0 -60 0 0 {name=p9 lab=VSS}
 
 C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=4}
@@ -71,13 +71,24 @@ T {matches R3} 570 590 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 250 800 0 0 {name=CCP model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 770 0 1 {name=l27 lab=PCP}
-C {devices/lab_pin.sym} 250 830 0 1 {name=l28 lab=EP}
-T {0.3 pF: 7 ohm at 77 GHz into the emitter} 270 790 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 250 830 0 1 {name=l28 lab=TP}
+T {0.3 pF: 7 ohm at 77 GHz into the line tap} 270 790 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 550 800 0 0 {name=CCN model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 550 770 0 1 {name=l29 lab=PCN}
-C {devices/lab_pin.sym} 550 830 0 1 {name=l30 lab=EN}
+C {devices/lab_pin.sym} 550 830 0 1 {name=l30 lab=TN}
 T {matches CCP} 570 790 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 850 800 0 0 {name=CNP model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 850 770 0 1 {name=l47 lab=PCP}
+C {devices/lab_pin.sym} 850 830 0 1 {name=l48 lab=B4}
+T {6 fF cross-coupled: cancels most of Cbc, so the pair barely loads the tank} 870 790 0 0 0.2 0.2 {}
+T {Equal to Cbc it cancels the loss at 77 GHz exactly, and 8 fF overshoots at slow_cold.} 870 810 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 850 900 0 0 {name=CNN model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 850 870 0 1 {name=l49 lab=PCN}
+C {devices/lab_pin.sym} 850 930 0 1 {name=l50 lab=B3}
+T {matches CNP} 870 890 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 850 600 0 0 {name=C5 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 850 570 0 1 {name=l31 lab=VB_PAIR}

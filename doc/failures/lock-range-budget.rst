@@ -48,3 +48,21 @@ swamping the oscillator, with -18.4 dBm or less out. Raising slow_hot's
 code 0 by about 2 GHz without lifting code 0 at fast_cold needs a bank
 that moves the tank less at 125 C, or amplitude control. The rows stay in
 ``signoff/pending`` with their figures.
+
+Fourth attempt: injection at the tank line taps
+-----------------------------------------------
+
+An .ac run of the drawn core showed that only 0.13 to 0.21 of the pair's
+current injected at the emitters reaches the tank, because Q1's 1/gm and C2
+shunt it. The pair's 0.3 pF capacitors now go to taps on the tank lines
+(pins TP, TN, 20 pH from the centre tap and 36 pH from the tank nodes),
+which pass 0.36 of the pair's current into the tank while the pair's own
+collector admittance loads it by 0.13 of its value. Cross-coupled 6 fF
+capacitors cancel most of the pair's Cbc, C2 is 65 fF, and the 107 pH chokes
+return through one shared 15 ohm rppd, which lowers the pair's collectors
+0.2 V and damps the common mode at the taps. The exploration that led there
+(taps at half the line with 55 pH chokes, and an input match) is in
+``doc/corner_budget.rst``, Section 5, with the notes pair-tank-loading,
+pair-collector-resonance, tank-tap-common-mode and input-match-common-mode.
+``make bands`` found a usable code at every corner, and the sign-off figures
+are in the README.

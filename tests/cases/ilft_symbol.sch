@@ -85,7 +85,7 @@ C {devices/code_shown.sym} 300 200 0 0 {name=NGSPICE only_toplevel=true
 format="tcleval( @value )"
 value="
 .temp 27
-.option seed=1
+.option seed=1 itl1=500 gmin=1e-11
 .control
 pre_osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 pre_osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi

@@ -1,6 +1,6 @@
 # suklocktripler
 
-suklocktripler is an injection-locked frequency tripler hard macro on IHP SG13G2. It takes a differential 25.33 to 26.00 GHz LO from the radar synthesizer and gives a locked 76 to 78 GHz LO into 100 ohm differential. A class-AB npn13G2 pair on its own tail source injects its third-harmonic current, through choke lines and 0.3 pF coupling capacitors, at the emitters of a common-collector differential Colpitts oscillator, after Section V-A of "W-Band Silicon-Based Frequency Synthesizers Using Injection-Locked and Harmonic Triplers". The oscillator's tail current follows absolute temperature. A 2-bit switched cap_cmim bank across the tank re-centres the free-running frequency at each corner, and a cascode buffer drives the output. The core runs from a local 1.5 V rail made by a Miller-compensated regulator from the 3.0 to 3.6 V input.
+suklocktripler is an injection-locked frequency tripler hard macro on IHP SG13G2. It takes a differential 25.33 to 26.00 GHz LO from the radar synthesizer and gives a locked 76 to 78 GHz LO into 100 ohm differential. A class-AB npn13G2 pair on its own tail source, neutralised by cross-coupled 6 fF capacitors, injects its third-harmonic current through 0.3 pF coupling capacitors into taps on the tank lines of a common-collector differential Colpitts oscillator, after Section V-A of "W-Band Silicon-Based Frequency Synthesizers Using Injection-Locked and Harmonic Triplers", which injects at the oscillator's emitters. The taps pass 0.37 of the pair's current into the tank, against 0.13 to 0.21 at the emitters (`doc/corner_budget.rst`). The oscillator's tail current follows absolute temperature. A 2-bit switched cap_cmim bank across the tank re-centres the free-running frequency at each corner, and a cascode buffer drives the output. The core runs from a local 1.5 V rail made by a Miller-compensated regulator from the 3.0 to 3.6 V input.
 
 ```
  VIN 3.0-3.6 V     VREF 1.2 V      IBIAS 10 uA
@@ -10,8 +10,9 @@ suklocktripler is an injection-locked frequency tripler hard macro on IHP SG13G2
  +----+-----+                   +-------+--------+
       | VCORE 1.5 V                     | VB_PAIR VB_OSC VB_TAIL VB_BUF VB_CAS
       v                                 v
- INP/INN --> ilft_pair --0.3 pF--> ilft_osc + ilft_bank --> ilft_buf --> OUTP/OUTN
- 25.3-26.0 GHz  class AB, tail    Colpitts, BAND[1:0]       cascode      76-78 GHz
+ INP/INN --> ilft_pair --0.3 pF--> TP/TN tank line taps
+ 25.3-26.0 GHz  class AB, tail    ilft_osc + ilft_bank --> ilft_buf --> OUTP/OUTN
+                neutralised       Colpitts, BAND[1:0]       cascode      76-78 GHz
                <------------------ ilft_core (drawn) ------------------>
                lumped lines outside the core: tank, chokes, loads, degeneration
 ```
