@@ -8,6 +8,7 @@ import collections
 import concurrent.futures
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -23,6 +24,7 @@ from measure.phase import (beat, held, lockin, locked, phase_slices,  # noqa: E4
 from measure.rawfile import read                                    # noqa: E402
 from measure.spectrum import components, dbc, dbm                   # noqa: E402
 from measure.startup import supply_settle                            # noqa: E402
+from measure.tank import tank                                       # noqa: E402
 from measure.worst import all_locked, lowest_power, withhold, worst_dbc  # noqa: E402
 from model import run as model                                      # noqa: E402
 
@@ -46,6 +48,9 @@ KICK_AMP  = 20e-6       # A
 KICK_LEN  = 1.5e-12     # s
 
 DRIVE_DBM = -10.0       # dBm, least output of a usable band code
+
+TANK_SPAN   = (60e9, 95e9)   # Hz, .ac sweep of the tank bench
+TANK_POINTS = 141
 
 RIPPLE_V  = 20e-3       # V peak on VIN
 RIPPLE_F  = 100e6       # Hz
@@ -624,6 +629,59 @@ def bands_bench(corner):
     print(f"code = {usable[0] if chosen is None else chosen}")
 
 
+def tank_bench(corner):
+    """Small-signal resonance of the tank at the table code, and the share of the pair's current.
+
+    Two .ac sweeps at the operating point drive a unit differential current
+    into the tank (BP, BN) and then into the pair's collectors (PCP, PCN),
+    and read the tank voltage. No row reads the figures.
+    """
+    code = band_code(corner)
+    text = deck("tank", code, 0.0, 0.0, 0.0, 1e-9, kick=False)
+    text = text[:text.index(".control")] + "\n".join([
+        "* unit currents into BP and PCP, out of BN and PCN",
+        "itank  xdut.bn  xdut.bp  dc 0 ac 0",
+        "ipair  xdut.pcn xdut.pcp dc 0 ac 0",
+        "",
+        ".control",
+        "set num_threads=1",
+        "option reltol=1e-4 itl1=500 rshunt=1e10",
+        "op",
+        "alter itank acmag=1",
+        f"ac lin {TANK_POINTS} {TANK_SPAN[0]:g} {TANK_SPAN[1]:g}",
+        "wrdata tank.txt v(xdut.bp,xdut.bn)",
+        "alter itank acmag=0",
+        "alter ipair acmag=1",
+        f"ac lin {TANK_POINTS} {TANK_SPAN[0]:g} {TANK_SPAN[1]:g}",
+        "wrdata pair.txt v(xdut.bp,xdut.bn)",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    folder = pathlib.Path(environment("SIGNOFF_DIR")) / "tank"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    for name in ("tank.txt", "pair.txt"):
+        (folder / name).unlink(missing_ok=True)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    sweeps = []
+    for name in ("tank.txt", "pair.txt"):
+        path = folder / name
+        if done.returncode or not path.exists():
+            raise BenchError(f"ngspice failed in {folder} (exit {done.returncode}, no {name})")
+        table = np.loadtxt(path, ndmin=2)
+        if table.shape != (TANK_POINTS, 3):
+            raise BenchError(f"{path} holds {table.shape}, not {TANK_POINTS} rows of 3 columns")
+        sweeps.append(table)
+    result = tank(sweeps[0][:, 0], sweeps[0][:, 1] + 1j * sweeps[0][:, 2],
+                  sweeps[1][:, 1] + 1j * sweeps[1][:, 2])
+    report({"code": code, "f0_ghz": result.f0_hz / 1e9, "g_ms": result.conductance_s * 1e3,
+            "c_ff": result.capacitance_f * 1e15, "half_band_ghz": result.half_band_hz / 1e9,
+            "share": result.share})
+
+
 def halfstep_bench(corner):
     """Free-running frequency of code 0 at 0.2 ps and at 0.1 ps."""
     code = 0
@@ -686,7 +744,7 @@ def edge_search(code, pool, freerun):
     rounds start from the outer locked runs. Every round runs side by side,
     and all runs share the free-running amplitude of one undriven run.
     """
-    centre, outer, span = 77.1e9, (76.0e9, 78.0e9), 6.0e9
+    centre, outer, span = 77.1e9, (76.0e9, 78.0e9), 10.0e9
     resolution, margin = 0.1e9, 0.05e9
     runs, rounds = {}, []
 
@@ -745,7 +803,9 @@ def edge_search(code, pool, freerun):
 
 
 # ---------------------------------------------------------------- model
-PULL      = 3.0e9       # Hz, pulled runs either side of the free-running frequency
+PULL      = 3.0e9       # Hz, first pulled runs either side of the free-running frequency
+PULL_STEP = 2.0e9       # Hz, further out for a pulled run that locked
+PULL_RUNS = 3           # pulled runs a side at most
 PUSH_STEP = 0.05        # V, VCORE either side of 1.5 V in the pushing runs
 DRIVES    = (-12.0, -9.0, -6.0, -3.0, 0.0, 3.0)   # dBm, the pair's injection table
 REFERENCE = 0.0         # dBm, drive of the pulled runs
@@ -767,10 +827,10 @@ def model_parameters(corner, code, pool, freerun):
 
     The macro runs free at every code (frequency and tank amplitude), the
     drawn core runs free with VCORE held 50 mV either side of 1.5 V
-    (pushing), and the pair runs on its bias generator into held emitters
-    at each drive (third-harmonic current). Two runs of the macro at 0 dBm,
-    3 GHz either side of the free-running frequency and so outside the lock
-    range, slip against the input, and Adler's equation turns their beats
+    (pushing), and the pair runs on its bias generator into held taps at
+    each drive (third-harmonic current). Two runs of the macro at 0 dBm,
+    3 GHz or further either side of the free-running frequency and so
+    outside the lock range, slip against the input, and Adler's equation turns their beats
     into the centre and half-width at 0 dBm. The half-width then scales
     with the injected current against the tank amplitude.
     """
@@ -782,16 +842,21 @@ def model_parameters(corner, code, pool, freerun):
             for vcore in (1.5 - PUSH_STEP, 1.5 + PUSH_STEP)}
     currents = {pin: pool.submit(injection, f"param_i3_{drive_name(pin)}", pin) for pin in DRIVES}
     f_free = freerun.result().frequency_hz
-    pulls = {f_out: pool.submit(driven, f"param_pull_{f_out / 1e9:.2f}", code, f_out / 3,
-                                REFERENCE, freerun, slip=True)
-             for f_out in (f_free - PULL, f_free + PULL)}
+    def pulled(side):
+        # a run that locks gives no beat, so the next one goes further out
+        for step in range(PULL_RUNS):
+            f_out = f_free + side * (PULL + step * PULL_STEP)
+            run = driven(f"param_pull_{f_out / 1e9:.2f}", code, f_out / 3, REFERENCE, freerun,
+                         slip=True)
+            if not run["locked"]:
+                return f_out, run
+        raise BenchError(f"the pulled run at {f_out / 1e9:.3f} GHz locked, so it gives "
+                         f"no beat; widen PULL")
+
+    pulls = [pool.submit(pulled, side) for side in (-1, 1)]
 
     # Adler's equation from the two pulled runs
-    for f_out, run in pulls.items():
-        if run.result()["locked"]:
-            raise BenchError(f"the pulled run at {f_out / 1e9:.3f} GHz locked, so it gives "
-                             f"no beat; widen PULL")
-    beats = {f_out: run.result()["beat_hz"] for f_out, run in pulls.items()}
+    beats = dict((f_out, run["beat_hz"]) for f_out, run in (pull.result() for pull in pulls))
     fit = pulled_range(list(beats), list(beats.values()))
 
     free = {other: run.result() for other, run in free.items()}
@@ -887,6 +952,7 @@ RAMP      = 10e-6       # s, VIN from 0 to its corner value
 T_LATE    = 30e-6       # s, IBIAS and VREF switched on in the late case
 COARSE    = 10e-9       # s, largest step of the ramp pass
 LEAD      = 4e-9        # s, fine pass from its kick to the VCORE maximum
+RETRY_LEADS = (5e-9, 6e-9)   # s, earlier kicks of a fine pass that stalled
 FINE      = 9e-9        # s, length of the fine pass
 SETTLE    = 0.02        # share of the final VCORE
 
@@ -911,9 +977,9 @@ def shifted(points, t_shift):
     return "pwl(" + " ".join(f"{time:g} {value:g}" for time, value in corners) + ")"
 
 
-def rf_pass(name, code, vdd, vref, late, t, vectors):
-    """Fine pass kicked LEAD before the VCORE maximum, FINE long."""
-    t_kick = t[np.argmax(vectors["v(xdut.vcore)"])] - LEAD
+def rf_pass(name, code, vdd, vref, late, t, vectors, lead=LEAD):
+    """Fine pass kicked lead before the VCORE maximum, FINE long."""
+    t_kick = t[np.argmax(vectors["v(xdut.vcore)"])] - lead
     on = [(0, 0), (T_LATE, 0), (T_LATE + 1e-6, 1)] if late else [(0, 1), (1, 1)]
     ic = [f".ic {node}={float(np.interp(t_kick, t, values)):.6g}"
           for node, values in vectors.items() if node.startswith("v(") and "#" not in node]
@@ -949,10 +1015,21 @@ def ldo_startup_bench(corner):
             except MeasureError as error:
                 print(f"rf.py ldo_startup: settle_us left out: {error}", file=sys.stderr)
         ramp_vce, ramp_lv, _, _ = stress(t, vectors)
-        (t_rf, rf_vectors), t_kick = rf_pass(f"rf_{case}", code, vdd, vref, late, t, vectors)
+        # At -40 C the solver can stall at or just after the first time point
+        # from the coarse pass's state, so a stalled fine pass is kicked again
+        # from another point of the same ramp, up to 2 ns earlier.
+        for lead in (LEAD, *RETRY_LEADS):
+            try:
+                (t_rf, rf_vectors), t_kick = rf_pass(f"rf_{case}_{lead * 1e9:g}ns", code, vdd,
+                                                     vref, late, t, vectors, lead)
+                break
+            except (BenchError, MeasureError) as error:
+                if lead == RETRY_LEADS[-1] or not re.search(r"stopped at|1 points", str(error)):
+                    raise
+                print(f"rf.py ldo_startup: {error}; kicked again earlier", file=sys.stderr)
         figures[f"{case}_kick_us"] = t_kick * 1e6
         figures[f"{case}_tank_v"] = envelope(t_rf, difference(rf_vectors, "xdut.bp", "xdut.bn"),
-                                             LEAD, FINE)
+                                             lead, FINE)
         rf_vce, rf_lv, _, _ = stress(t_rf, rf_vectors)
         return figures, max(ramp_vce, rf_vce), max(ramp_lv, rf_lv)
 
@@ -969,7 +1046,7 @@ def ldo_startup_bench(corner):
 BENCHES = {"freerun": freerun_bench, "core_freerun": core_freerun_bench, "function": function_bench, "lock": lock_bench, "weak": weak_bench,
            "neighbour": neighbour_bench, "ldo_startup": ldo_startup_bench,
            "bands": bands_bench, "halfstep": halfstep_bench, "model": model_bench,
-           "params": params_bench}
+           "params": params_bench, "tank": tank_bench}
 
 
 def main(argv=None):

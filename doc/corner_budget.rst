@@ -39,12 +39,13 @@ are found to 0.1 GHz by the model bench (README).
 2. Injection into the tank
 ==========================
 
-An .ac run of the core at its operating point drives a differential current
-at the pair's collectors and then the same current at the tank (BP, BN).
-The ratio of the tank voltages is the share of the pair's current that
-reaches the tank. The table below gives it at the free-running frequency,
-for the emitter injection of the first drawn core and for the taps of the
-present one.
+The tank bench (``signoff sim signoff/ilft.toml tank``) drives a unit
+differential current into the tank (BP, BN) of the whole macro at its
+operating point, and then the same current into the pair's collectors, and
+reads the tank voltage. The ratio is the share of the pair's current that
+reaches the tank. The table below compares the emitter injection of the
+first drawn core (.ac runs of the same deck on that core) with the taps of
+the present one.
 
 ==========================================  ==========  ==========  ==========
 Injection point                             tt          slow_hot    fast_cold
@@ -64,22 +65,22 @@ That admittance is 3.8 to 4.8 mS differential at 77 GHz, mostly Cbc's
 feedback into the driven base. Cross-coupled 6 fF cap_cmim (CNP from PCP to
 B4, CNN from PCN to B3) cancel most of it, and 8 fF overshoots into a
 negative conductance at tt and slow_cold. C2 is 65 fF, which raises the
-Colpitts' negative conductance. The table below gives the tank's net
-negative conductance at the weakest code from the same .ac runs of the
-extracted core with its lines.
+Colpitts' negative conductance. The table below gives the tank bench's
+figures at the table code of each corner, with the net conductance of the
+weakest code (code 3) from .ac runs of the same deck.
 
-==========  ====  ==============  ===================
-Corner      Code  Conductance     Small-signal f0
-==========  ====  ==============  ===================
-slow_hot    3     -0.95 mS        72.7 GHz
-slow_cold   3     -0.91 mS        75.2 GHz
-fast_cold   3     -1.71 mS        83.5 GHz
-tt          1     -2.75 mS        82.4 GHz
-==========  ====  ==============  ===================
+==========  ====  ==========  ==========  ==========  ==========  ===========
+Corner      Code  f0          G           C           Share       G, code 3
+==========  ====  ==========  ==========  ==========  ==========  ===========
+tt          1     82.36 GHz   -2.75 mS    41.4 fF     0.373       not run
+slow_hot    0     77.96 GHz   -2.65 mS    49.1 fF     0.371       -0.95 mS
+slow_cold   1     79.66 GHz   -2.11 mS    44.1 fF     0.372       -0.91 mS
+fast_cold   3     83.45 GHz   -1.71 mS    37.1 fF     0.373       -1.71 mS
+==========  ====  ==========  ==========  ==========  ==========  ===========
 
-The small-signal f0 runs 1 to 6 GHz above the free-running frequency of the
-transient runs, because the swing lowers Q1's mean capacitance less than its
-diffusion capacitance grows.
+The small-signal f0 runs 2.4 to 5.8 GHz above the free-running frequency of
+the band search, because Q1's capacitances change with the swing. G and C
+give a net half-band, |G| / (4 pi C), of 3.7 to 5.3 GHz.
 
 The pair's third harmonic depends on its collectors resonating near the
 input frequency, through the 107 pH chokes against the coupling branch. Into

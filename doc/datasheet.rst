@@ -12,16 +12,21 @@ suklocktripler: 76 to 78 GHz injection-locked tripler
 suklocktripler is an injection-locked frequency tripler hard macro on IHP
 SG13G2 for an automotive radar LO. A differential 25.33 to 26.00 GHz input
 drives a class-AB npn13G2 pair, Q3 and Q4, whose third-harmonic collector
-current is injected at the emitters of a common-collector differential
+current is injected into the tank of a common-collector differential
 Colpitts oscillator, Q1 and Q2. The oscillator locks to three times the
 input and drives 100 ohm differential through a cascode buffer. The
 topology follows Section V-A of "W-Band Silicon-Based Frequency Synthesizers
-Using Injection-Locked and Harmonic Triplers" (Wang, Chen and Heydari).
+Using Injection-Locked and Harmonic Triplers" (Wang, Chen and Heydari),
+which injects at the oscillator's emitters.
 
 The pair runs from its own 13 mA tail source, with its collectors fed from
-VCORE through choke lines and coupled to the oscillator's emitters through
-0.3 pF, so its DC current does not change with input power and does not
-flow through Q1 and Q2. The oscillator's tail current follows absolute
+VCORE through 107 pH choke lines that share one 15 ohm return, so its DC
+current does not change with input power and does not flow through Q1 and
+Q2. Its collectors couple through 0.3 pF into taps on the tank lines, 20 pH
+from the centre tap and 36 pH from the tank nodes, which pass 0.37 of its
+current into the tank (0.13 to 0.21 at the emitters). Cross-coupled 6 fF
+capacitors between each collector and the other base cancel most of the
+pair's Cbc, so the pair barely loads the tank. The oscillator's tail current follows absolute
 temperature, from about 8.7 mA at -40 C to 13.7 mA at 125 C, which keeps
 its swing, and with it the lock range, nearly the same at every corner.
 
@@ -409,6 +414,17 @@ centred at 96 GHz. The table below lists what changed here and why.
        moved the locked centre through Q1, and the regulator took 280 ns to
        recover from its step when the input arrived
        (``doc/design_review.rst``, R5 and R6).
+   * - Pair injected at taps on the tank lines, neutralised
+     - At the emitters only 0.13 to 0.21 of the pair's current reached the
+       tank, because Q1's 1/gm and C2 shunt it, and slow_hot had no usable
+       band code. The taps pass 0.37 and load the tank with 0.13 of the
+       pair's admittance, which cross-coupled 6 fF capacitors mostly cancel
+       (``doc/corner_budget.rst``, Section 2).
+   * - Pair chokes on a shared 15 ohm return
+     - The pair's third harmonic needs its collectors resonant near the
+       input frequency, which swings them hard. The shared return lowers
+       them 0.2 V and damps their common mode, which the differential
+       current never sees (``doc/failures/pair-collector-resonance.rst``).
    * - Colpitts tail following absolute temperature
      - The loop gain, and with it the swing, is two to three times larger
        at fast_cold than at slow_hot for one current, and the lock range

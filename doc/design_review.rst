@@ -21,9 +21,11 @@ crossed corners (fast HBTs hot at 3.0 V, slow against fast passives and the
 reverse, sf and fs MOS) gave X1 and X2, and the mismatch samples of the
 function bench gave M1. A tank-injection form (``doc/corner_budget.rst``, Sections 5 and 6) was
 reviewed by a reviewer who read only the specification and that plan, and
-worked its cases by hand, which gave T1 to T6. The form was explored on
-transistors and drawn, but not kept, so each of T1 to T6 stands against the
-next form. No limit of the specification was eased.
+worked its cases by hand, which gave T1 to T6. After runs on transistors
+the reviewed form (taps at half the line, 55 pH chokes, an input match) was
+changed into the built one (taps at 20 of 56 pH, 107 pH chokes on a shared
+15 ohm return, no match), and each of T1 to T6 says how the built form
+answers it. No limit of the specification was eased.
 
 The table below gives each failing case, its severity, the fix taken and the
 test or run that covers it.
@@ -247,52 +249,54 @@ test or run that covers it.
        search has no -6 dBm condition, so it can pick a code that fails
        weak input at tt or slow_cold.
      - fails weak_lock
-     - Not built. On the explored form the -6 dBm lock at tt collapsed to
-       about 0.2 GHz around the free-running frequency, because the 55 pH
-       chokes removed most of the pair's I3. A -6 dBm point in the band
-       search goes with the next form.
-     - Explored runs in ``doc/corner_budget.rst``, Section 5; weak row.
+     - Not fixed. With the taps at 20 of 56 pH, code 0 at slow_hot runs
+       free at 75.58 GHz and -6 dBm at 77.0 GHz still did not lock. The
+       band search keeps its 0 dBm conditions, and the weak row at every
+       corner shows whether the chosen code also holds -6 dBm.
+     - weak row at every corner; ``signoff/pending``.
    * - T2
      - The match's 500 pH line across the inputs, worked by hand without
        its end capacitance, gives |Gamma| 0.94, and the sweep stops short
        of the 25.17 and 26.17 GHz inputs of the 75.5 and 78.5 GHz points.
      - minor
      - The .ac runs of the whole macro include the line model's 70 fF at
-       each end, and give |Gamma| 0.17 at tt. The wider sweep was not run.
+       each end, and give |Gamma| 0.17 at tt. The match is not built.
      - ``doc/corner_budget.rst``, Section 6.
    * - T3
-     - The tap returns through the 0.3 pF capacitor and the 55 pH choke to
+     - The tap returns through the 0.3 pF capacitor and the choke to
        VCORE, a common-mode loop near 75 to 85 GHz, and each half is a full
        Colpitts, so the tank may oscillate in common mode.
      - possible blocker
-     - No common-mode stability analysis was run. A capacitor from BT to
+     - The two chokes return through one shared 15 ohm rppd, which damps
+       the common mode and is never crossed by the differential current.
+       No stability analysis at TP and TN was run. A capacitor from BT to
        VSS did start a common-mode oscillation at 79.3 GHz
-       (``doc/failures/tank-tap-common-mode.rst``), and without it every code
-       started differentially.
-     - To be run on the next form: stability at TP and TN, 20 to 150 GHz,
-       every code and corner.
+       (``doc/failures/tank-tap-common-mode.rst``), and BT keeps none.
+     - freerun and core_freerun at every code and corner (differential
+       start-up); lv and vce rows.
    * - T4
-     - The pair's base reaches about 1.85 V at fast_cold with the match,
-       against a collector near 1.5 V, so its base-collector junction is
-       forward biased near the current peak, and the peaks exceed the
-       model's 3 mA an emitter.
+     - The pair's base swings above its collector near the current peak,
+       so its base-collector junction is forward biased, and its peaks
+       exceed the model's 3 mA an emitter.
      - risk to I3, Locking and Purity
-     - Not built. The stress figures of every RF bench include the pair's
-       lowest collector-emitter voltage.
-     - ``pair_vce_min_v`` of every RF bench.
+     - Not changed. The lock bench at tt prints the pair's lowest
+       collector-emitter voltage, 0.149 V, and Q1's forward base-collector
+       voltage, 0.55 V (``signoff sim`` of the lock bench at tt). No row
+       reads either.
+     - ``pair_vce_min_v`` and ``q1_vbc_fwd_v`` of every RF bench.
    * - T5
      - The neutralisation margin at slow_cold is about 1 fF, and the drawn
        cross routes add coupling.
      - minor, stability risk
-     - Not built. The drawn form's cross routes were not extracted
-       separately.
-     - Against the next form: the pair's collector admittance from the
-       extracted core at every corner.
+     - Not changed. The .ac runs of the drawn core with its lines give a
+       net tank conductance of -0.91 mS at slow_cold code 3, and every
+       code starts, but the pair's own collector admittance was not
+       extracted from the drawn routes.
+     - freerun at every code and corner; function bench mismatch samples.
    * - T6
-     - Arithmetic in the plan: C2 of 65 fF is 32 ohm at 77 GHz, not
-       21 ohm, and the bank's middle step is 1.15 times the mean, so
-       four codes across 8.5 GHz need h of 2.7 GHz.
+     - Arithmetic in the plan: C2 of 65 fF is 32 ohm at 77 GHz, and the
+       bank's middle step is 1.15 times the mean, so four codes across
+       8.5 GHz need h of 2.7 GHz rather than 2.6 GHz.
      - minor
-     - ``doc/corner_budget.rst`` states 2.6 GHz for equal steps. The 21 ohm
-       figure belongs to the built core's 96 fF.
+     - ``doc/corner_budget.rst`` gives both figures.
      - ``doc/corner_budget.rst``.

@@ -30,6 +30,14 @@ floorplan are computed from that table, so that a changed Nx, W, cap side
 or resistor length is a one-line edit. The pair is drawn last, in its own
 section, so that it can be replaced alone.
 
+The pair's coupling caps CCP and CCN leave on Metal5 to the tank line taps
+(TP, TN). Its neutralisation caps CNP and CNN sit under the inner emitter
+columns, just below the bank feed pads, as mirror images. Each top rises on
+TopMetal1 to its own collector bus, and each bottom crosses the axis on
+Metal4 under the VSS spine to the far base bus (CNP to B4, CNN to B3). The
+two crossings are 1.2 um apart in y, so the halves differ there and in one
+0.6 by 0.6 um overlap of Metal4 and Metal5 between the two base nets.
+
 The wire-load capacitors of the leaf schematics (``devices/capa`` with
 ``lvs_ignore``) are not drawn. LVS compares the layout with
 ``spice/ilft_core.spice`` and the leaves netlisted without them
@@ -153,9 +161,10 @@ table. The N port of a pair lies at the mirror image of the P port.
 Port               Layer       Place
 =================  ==========  ==============================================
 BP, BN             Metal4      side edges, y = -3.95
-EP, EN             TopMetal1   side edges, y = -9.85
+EP, EN             TopMetal1   side edges, y = -9.1
 CP, CN             Metal5      side edges, y = 4.3
-PCP, PCN           TopMetal1   side edges, y = -24.55
+PCP, PCN           TopMetal1   side edges, y = -23.05
+TP, TN             Metal5      side edges, y = -26.05
 BEP, BEN           TopMetal1   side edges, y = 19.31
 OUTP, OUTN         Metal5      side edges, y = 27.41
 BLP, BLN           TopMetal1   side edges, y = 30.61

@@ -25,3 +25,4 @@ from measure.phase import beat, locked, lockin, phase_slices, ripple_phase, sett
 from measure.startup import StartupFailed, startup, supply_settle
 from measure.worst import all_locked, lowest_power, withhold, worst_dbc
 from measure.adler import adler, pulled_range
+from measure.tank import tank

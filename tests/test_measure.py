@@ -16,8 +16,8 @@ import numpy as np
 
 from measure import (MeasureError, StartupFailed, adler, all_locked, beat,
                      components, dbc, dbm, locked, lowest_power, phase_slices, pulled_range, read,
-                     resample, ripple_phase, settle_time, startup, supply_settle, withhold,
-                     worst_dbc)
+                     resample, ripple_phase, settle_time, startup, supply_settle, tank,
+                     withhold, worst_dbc)
 from measure.phase import Slices, held, whole_periods
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -555,6 +555,46 @@ class SupplySettleTest(unittest.TestCase):
             supply_settle([], [], 3e-6, 0.02)
 
 
+class TankTest(unittest.TestCase):
+
+    @staticmethod
+    def rlc(frequencies, conductance, capacitance, inductance):
+        omega = 2 * np.pi * np.asarray(frequencies)
+        return 1 / (conductance + 1j * omega * capacitance + 1 / (1j * omega * inductance))
+
+    def test_parallel_rlc(self):
+        # 40 fF and 100 pH resonate at 79.577 GHz
+        frequencies = np.linspace(60e9, 90e9, 301)
+        f0 = 1 / (2 * np.pi * np.sqrt(40e-15 * 100e-12))
+        for conductance, share, order in ((1e-3, 0.37, 1), (-0.9e-3, 0.2, -1)):
+            with self.subTest(conductance=conductance, order=order):
+                z_tank = self.rlc(frequencies, conductance, 40e-15, 100e-12)
+                result = tank(frequencies[::order], z_tank[::order], (share * z_tank)[::order])
+                self.assertAlmostEqual(result.f0_hz / f0, 1, delta=1e-4)
+                self.assertAlmostEqual(result.conductance_s, conductance, delta=1e-7)
+                self.assertAlmostEqual(result.capacitance_f / 40e-15, 1, delta=2e-3)
+                self.assertAlmostEqual(result.half_band_hz / (abs(conductance) / (4 * np.pi * 40e-15)),
+                                       1, delta=2e-3)
+                self.assertAlmostEqual(result.share, share, delta=1e-6)
+
+    def test_refusals(self):
+        frequencies = np.linspace(60e9, 90e9, 31)
+        z_tank = self.rlc(frequencies, 1e-3, 40e-15, 100e-12)
+        far = self.rlc(frequencies, 1e-3, 40e-15, 20e-12)
+        # a susceptance that rises through zero twice
+        twice = 1 / (1e-3 + 1j * np.sin(2 * np.pi * (frequencies - 61e9) / 20e9))
+        cases = [
+            ("no resonance", frequencies, far, far, "no resonance"),
+            ("two resonances", frequencies, twice, twice, "2 resonances"),
+            ("NaN", frequencies, np.where(frequencies > 70e9, np.nan, z_tank), z_tank, "NaN"),
+            ("short", frequencies[:2], z_tank[:2], z_tank[:2], "at least three"),
+            ("uneven", frequencies, z_tank, z_tank[:-1], "at least three"),
+        ]
+        for name, f, zt, ze, message in cases:
+            with self.subTest(name), self.assertRaisesRegex(MeasureError, message):
+                tank(f, zt, ze)
+
+
 # ---------------------------------------------------------------------------
 # worst of several points
 # ---------------------------------------------------------------------------
@@ -881,8 +921,9 @@ class BenchTest(unittest.TestCase):
             return self.bench(rf.model_bench, core)
 
     def test_model_agrees_with_adler_core(self):
-        for centre, half_width in ((77.4e9, 1.9e9), (76.9e9, 1.2e9)):
-            with self.subTest(centre=centre):
+        # the widest needs a second pulled run above, 5 GHz out
+        for centre, half_width in ((77.4e9, 1.9e9), (76.9e9, 1.2e9), (77.4e9, 3.5e9)):
+            with self.subTest(centre=centre, half_width=half_width):
                 figures, _ = self.model(AdlerCore(centre, half_width))
                 self.assertAlmostEqual(figures["pull_centre_ghz"], centre / 1e9, delta=1e-6)
                 self.assertAlmostEqual(figures["pull_half_ghz"], half_width / 1e9, delta=1e-6)
@@ -903,7 +944,7 @@ class BenchTest(unittest.TestCase):
 
     def test_model_pulled_run_locks(self):
         with self.assertRaisesRegex(rf.BenchError, "widen PULL"):
-            self.model(AdlerCore(77.4e9, 3.5e9))
+            self.model(AdlerCore(77.4e9, 7.5e9))
 
     def test_probes(self):
         cases = [
