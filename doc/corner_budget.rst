@@ -129,7 +129,12 @@ slow_cold   1       -6.65 dBm           locked
 fast_cold   3       -6.98 dBm           locked
 ==========  ======  ==================  ===================
 
-Every corner now has a usable code. At slow_hot code 0 runs free at
+Every corner now has a usable code. At tt the model bench found the
+transistor lock edges at 75.03 and 82.96 GHz with 0 dBm (clean-clone run of
+7a0b12a), a range of 7.93 GHz about code 1's 77.73 GHz, 2.7 GHz below it and
+5.2 GHz above. At the other corners the band search bounds the range from
+below only: at least 3 GHz at slow_cold and fast_cold, and at least 2 GHz at
+slow_hot. At slow_hot code 0 runs free at
 75.58 GHz and its lock reaches 78.0 GHz, but 75.5 and 78.5 GHz are not both
 held, so the margin there is under 0.5 GHz at one edge. Weak input at
 slow_hot (-6 dBm at 77.0 GHz) did not lock in a run on the extracted core

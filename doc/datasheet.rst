@@ -83,15 +83,16 @@ OUTP, OUTN    output     76 to 78 GHz into 100 ohm differential, DC-blocked
 ==================
 
 The characteristics below come from the sign-off run (``signoff run
-signoff/ilft.toml``) of ``.ci/run`` in a clean clone of commit 1c4b7cf, in which the core is its extracted layout and the bias
-generator and regulator are their schematics, with lumped lines and the band
-code of ``benches/band_codes.txt``. Each figure names its bench. Typical is
-tt (3.3 V, 27 C). slow_hot is ss with wcs passives and HBTs at 3.0 V and
-125 C, slow_cold the same at -40 C, and fast_cold ff with bcs passives and
-HBTs at 3.6 V and -40 C. Every figure of the table is from the extracted
-core. No schematic figure stands beside it, because the core's schematic
-netlisted as LVS compares it carries no wire loads, so its tank runs about
-7 GHz higher (83.6 GHz at code 1, tt) and no band code applies to it.
+signoff/ilft.toml``) of ``.ci/run`` in a clean clone of commit 7a0b12a, in
+which the core is its extracted layout and the bias generator and regulator
+are their schematics, with lumped lines and the band code of
+``benches/band_codes.txt``. Each figure names its bench. Typical is tt
+(3.3 V, 27 C). slow_hot is ss with wcs passives and HBTs at 3.0 V and 125 C,
+slow_cold the same at -40 C, and fast_cold ff with bcs passives and HBTs at
+3.6 V and -40 C. Every figure of the table is from the extracted core. No
+schematic figure stands beside it, because the core's schematic netlisted
+as LVS compares it carries no wire loads, so its tank runs several GHz
+higher and no band code applies to it.
 
 .. list-table::
    :header-rows: 1
@@ -105,97 +106,107 @@ netlisted as LVS compares it carries no wire loads, so its tank runs about
      - Limit (bench)
    * - Locked at 76.0, 77.1 and 78.0 GHz, 0 dBm
      - yes (code 1)
-     - no, code 0 misses 77.1 and 78.0 GHz
      - yes (code 0)
+     - yes (code 1)
      - yes (code 3)
      - locked (lock)
    * - Output power, lowest of the three
-     - -6.30 dBm
-     - not measured
-     - -8.90 dBm
-     - -7.77 dBm
+     - -5.36 dBm
+     - -6.64 dBm
+     - -6.65 dBm
+     - -6.98 dBm
      - at least -10 dBm (lock)
    * - 25.7 GHz component, worst of the three
-     - -52.4 dBc
-     - not measured
-     - -47.1 dBc
-     - -48.2 dBc
+     - -75.6 dBc
+     - -71.6 dBc
+     - -70.0 dBc
+     - -59.7 dBc
      - at most -20 dBc (lock)
    * - 51.4 GHz component, worst of the three
-     - -71.9 dBc
-     - not measured
-     - -77.5 dBc
-     - -72.4 dBc
+     - -84.6 dBc
+     - -95.8 dBc
+     - -79.0 dBc
+     - -82.6 dBc
      - at most -20 dBc (lock)
+   * - 102.8 and 128.5 GHz components, worst of the three
+     - -33.4 dBc
+     - -25.8 dBc
+     - -25.8 dBc
+     - -24.9 dBc
+     - at most -20 dBc, the project's row (lock)
    * - Locked with -6 dBm at 77.0 GHz, output
-     - -5.83 dBm
+     - -4.80 dBm
      - not locked
-     - -9.65 dBm
-     - -7.49 dBm
+     - -7.34 dBm
+     - -6.04 dBm
      - at least -13 dBm (weak)
+   * - The pair's third harmonic a side, -6 dBm
+     - 2.59 mA
+     - 1.40 mA
+     - 2.27 mA
+     - 3.44 mA
+     - at least 1.5 mA at tt, the project's row (weak)
    * - Output phase for 20 mV at 100 MHz on VIN
-     - 0.29 degree
-     - not locked
-     - 0.11 degree
-     - 0.35 degree
+     - 0.056 degree
+     - 0.068 degree
+     - 0.060 degree
+     - 0.164 degree
      - at most 1 degree (neighbour)
    * - Total power from VIN, locked at 77.1 GHz
-     - 133.2 mW
-     - 116.9 mW
-     - 110.5 mW
-     - 145.9 mW
+     - 132.9 mW
+     - 116.8 mW
+     - 110.0 mW
+     - 145.8 mW
      - at most 170 mW at tt (lock)
    * - Highest npn13G2 collector-emitter voltage, free-running and locked
-     - 1.476 V
-     - 1.462 V
-     - 1.510 V
-     - 1.552 V
+     - 1.494 V
+     - 1.449 V
+     - 1.451 V
+     - 1.499 V
      - at most 1.6 V (lock)
    * - Highest sg13_lv terminal voltage, free-running and locked
-     - 1.168 V
-     - 0.245 V
-     - 0.217 V
-     - 1.170 V
+     - 1.182 V
+     - 0.350 V
+     - 1.068 V
+     - 1.181 V
      - at most 1.2 V (lock)
    * - Start-up to 0.2 V peak, worst code
-     - 0.39 ns
-     - 1.87 ns
-     - 1.11 ns
+     - 0.31 ns
+     - 0.65 ns
+     - 0.61 ns
      - 0.25 ns
      - at most 3 ns (freerun)
    * - Time from the input to a phase within 5 degrees of its final value, 77.1 GHz
-     - 0.54 ns
-     - not locked
+     - 0.39 ns
+     - 1.05 ns
      - 0.16 ns
-     - 0.66 ns
+     - 0.16 ns
      - none (function)
 
-Of the 8 mismatch samples of the function bench at tt, 7 lock at
-77.1 GHz with the 51.4 GHz component at most -54.4 dBc, and sample 4 does
-not lock (its phase moved 2146 degrees in the window). Its tail replica
-QPT, a single npn13G2 whose emitter area the kit varies by 10% sigma, puts
-VB_TAIL 17.6 mV high, so the tank swings 0.89 V against 0.64 V
-(``doc/failures/bias-replica-mismatch.rst``). At slow_hot, where the
-nominal run does not lock at 77.1 GHz, one sample of 8 locks
-(``make mismatch``, ``doc/records/mismatch.txt``). At tt the lock range at
-0 dBm runs from 75.48 to 79.25 GHz (model bench), and at slow_cold and
-fast_cold it is at least 3 GHz (75.5 to 78.5 GHz, ``make bands``). The regulator's phase margin is at least
-63.1 degrees at every corner and load from 1 to 60 mA (ldo_pm). During
-the VIN ramp VCORE is within 2% of its final value before VIN reaches
-3.0 V (ldo_startup). The phase noise added above 20log10(3) at 1 MHz
-offset is estimated at 8e-6 dB or less from .noise of the pair and buffer (pn),
-against an input of -103 dBc/Hz, the 32 GHz core PLL of the reference
-design's Section VI.
+Every one of the 8 mismatch samples of the function bench at tt locks at
+77.1 GHz, with the 51.4 GHz component at most -53.0 dBc and the sg13_lv
+terminals at most 1.191 V. Sample 8 reaches 1.657 V collector-emitter,
+over the 1.6 V rating, because the single replica QP puts its VB_PAIR high
+(``doc/failures/bias-replica-mismatch.rst``), and that row is open. At tt
+the lock range at 0 dBm runs from 75.03 to 82.96 GHz (model bench), and at
+slow_cold and fast_cold it is at least 3 GHz (75.5 to 78.5 GHz,
+``make bands``). The regulator's phase margin is at least 63.1 degrees at
+every corner and load from 1 to 60 mA (ldo_pm). During the VIN ramp VCORE
+is within 2% of its final value 0.04 us or less after VIN reaches 3.0 V
+(ldo_startup), with collector-emitter peaks of at most 1.483 V. The phase
+noise added above 20log10(3) at 1 MHz offset is estimated at 8e-6 dB or
+less from .noise of the pair and buffer (pn), against an input of
+-103 dBc/Hz, the 32 GHz core PLL of the reference design's Section VI.
 
-At slow_hot no band code is usable. Code 0 runs free at 74.04 GHz there,
-locks at 76.0 GHz but not at 77.1 or 78.0 GHz with 0 dBm, and does not
-lock at 77.0 GHz with -6 dBm. That corner is open (``signoff/pending``).
+At slow_hot code 0 runs free at 75.58 GHz and locks the band with 0 dBm,
+but -6 dBm at 77.0 GHz does not lock. Weak input at that corner is open
+(``signoff/pending``).
 
 The output spectrum below is the function bench's run at tt, locked at
 77.1 GHz with 0 dBm, over its 4 ns lock window (``doc/plots.py`` from the
-sign-off run of ``.ci/run`` in a clean clone of commit 468e8c5). The output power at the three
-lock points of every corner follows it, from the lock bench of the same run.
-At slow_hot only the 76.0 GHz point locks.
+sign-off run of ``.ci/run`` in a clean clone of commit 7a0b12a). The output
+power at the three lock points of every corner follows it, from the lock
+bench of the same run.
 
 .. image:: spectrum.png
    :width: 60%
@@ -222,37 +233,41 @@ search (extracted core, input undriven), with the code chosen.
      - slow_cold
      - fast_cold
    * - 0
-     - 78.72 GHz
-     - 74.04 GHz (fallback)
-     - 77.27 GHz (chosen)
-     - 82.78 GHz
+     - 79.76 GHz
+     - 75.58 GHz (chosen)
+     - 78.45 GHz
+     - 83.80 GHz
    * - 1
-     - 76.81 GHz (chosen)
-     - 72.39 GHz
-     - 75.19 GHz
-     - 80.92 GHz
+     - 77.73 GHz (chosen)
+     - 73.98 GHz
+     - 76.46 GHz (chosen)
+     - 81.55 GHz
    * - 2
-     - 74.52 GHz
-     - 70.52 GHz
-     - 72.92 GHz
-     - 78.54 GHz
+     - 75.57 GHz
+     - 72.24 GHz
+     - 74.35 GHz
+     - 79.15 GHz
    * - 3
-     - 72.99 GHz
-     - 69.30 GHz
-     - 71.48 GHz
-     - 76.94 GHz (chosen)
+     - 74.21 GHz
+     - 71.16 GHz
+     - 73.08 GHz
+     - 77.70 GHz (chosen)
 
-BAND1 carries the high bit. Each chosen code also locks at 75.5 and
-78.5 GHz with 0 dBm (``doc/records/bands.txt``).
+BAND1 carries the high bit. The chosen codes of tt, slow_cold and fast_cold
+also lock at 75.5 and 78.5 GHz with 0 dBm, and slow_hot's code 0 locks at
+76.0 and 78.0 GHz but not at both 75.5 and 78.5 GHz
+(``doc/records/bands.txt``).
 
 In a chip the corner is not known, so the code is chosen with the LO
 applied, as the band search does. The code to keep is the first that stays
 locked at both 76.0 and 78.0 GHz, trying the codes in order of their
 free-running frequency's distance from 77 GHz, which at tt is code 1, then
-0, 2 and 3. Lock can be judged at chip level from the output phase against
+2, 0 and 3. Lock can be judged at chip level from the output phase against
 the LO, as the benches do. The output power also tells a usable code from
-one that holds the band only by swamping the oscillator, which gives
--18 dBm or less (``doc/records/bands.txt``).
+one that holds the band only by swamping the oscillator, whose output falls
+far under the -10 dBm of the drive row. The benches refuse such a run as
+unlocked, because the tank's own amplitude in the window falls under half
+its free-running amplitude.
 
 5. Start-up and turn-on
 =======================
@@ -260,12 +275,12 @@ one that holds the band only by swamping the oscillator, which gives
 When VIN ramps from 0 in 10 us, VCORE settles within 2% of its final value
 as VIN passes 3.0 V, with the bias and reference either present from the
 start or switched on 20 us late (ldo_startup). The oscillator then starts
-from noise within 0.39 ns at tt and 1.87 ns at slow_hot, its slowest corner
+from noise within 0.31 ns at tt and 0.65 ns at slow_hot, its slowest corner
 (freerun, worst code). The pair draws the same DC current with and without
 the input, so VCORE moves by less than 5 mV when the input arrives. The
-output phase is within 5 degrees of its final value 0.54 ns after the input
-arrives at tt (function bench, 77.1 GHz, 0 dBm), and at most 0.66 ns after
-it at every corner where the code locks. The benches judge lock over 4 ns
+output phase is within 5 degrees of its final value 0.39 ns after the input
+arrives at tt (function bench, 77.1 GHz, 0 dBm), and at most 1.05 ns after
+it at every corner (slow_hot). The benches judge lock over 4 ns
 from 5 ns after the input arrives, and every driven run prints how far
 VCORE moves in that window (``vcore_move_mv``).
 
@@ -292,7 +307,7 @@ The loop gain below is the ldo_pm deck at tt at each load, from the same
 sign-off run as the spectrum of Section 3. It crosses 0 dB at 1.7 MHz with
 63.5 degrees of margin at 1 mA, and at 1.9 MHz with 96.2 degrees at 60 mA. A 20 mV ripple at 100 MHz on VIN
 reaches VCORE as the ripple given by the neighbour bench and moves the
-locked output phase by 0.29 degree at tt (Section 3).
+locked output phase by 0.056 degree at tt (Section 3).
 
 .. image:: loop_gain.png
    :width: 60%
@@ -302,7 +317,7 @@ locked output phase by 0.29 degree at tt (Section 3).
 
 The core is drawn as one cell by ``layout/ilft_core.tcl``, its two halves
 mirrored about the vertical axis (``doc/layout.rst``). It is 118.68 by
-156.95 um (18,627 um2) with 500 fF of extracted wiring capacitance, passes
+156.95 um (18,627 um2) with 513 fF of extracted wiring capacitance, passes
 DRC with the kit's KLayout deck and matches its schematic in netgen
 (``signoff run signoff/ilft_core.toml``). The bias generator and the
 regulator are not drawn.
@@ -328,43 +343,47 @@ phase less three times the LO phase,
 The model bench measures its parameters at the corner from block runs: the
 macro free-running at every code (frequency and tank amplitude), the drawn
 core with VCORE held 50 mV either side of 1.5 V (pushing), the pair on its
-bias generator into emitters held at 0.45 V (third-harmonic current against
-input power, ``benches/injection.sp``), and two runs of the macro at 0 dBm
-3 GHz either side of the free-running frequency. Those two runs lie outside
-the lock range and slip against the input, and Adler's equation turns their
-beats into the centre and half-width at 0 dBm, which set shift_ref and
-kappa. The table below gives the parameters at tt from the model bench
-(``signoff sim signoff/ilft.toml model --corner tt``) and at slow_hot from
-the params bench of ``make records``, each at the corner's band code.
+bias generator into tank taps held at their bias (third-harmonic current
+against input power, ``benches/injection.sp``), and two runs of the macro at
+0 dBm outside the lock range, 3 GHz either side of the free-running
+frequency and moved 2 GHz further out where one locks. Those two runs slip
+against the input, and Adler's equation turns their beats into the centre
+and half-width at 0 dBm, which set shift_ref and kappa. At 0 dBm the
+injection strength and the amplitude cancel in the half-width, so the
+compared edges rest on the two pulled runs. The quadratic centre shift is
+a fit, in neither Adler's equation nor the reference design. The table
+below gives the parameters at tt, code 1, from the model bench of the
+clean-clone run of 7a0b12a. The params bench at slow_hot of
+``make records`` was not run on the tap core.
 
-============================  ==========================  ==========================
-Parameter                     tt, code 1                  slow_hot, code 0
-============================  ==========================  ==========================
-f_free, codes 0 to 3 (GHz)    78.73, 76.81, 74.52, 72.99  74.04, 72.39, 70.52, 69.30
-amp, codes 0 to 3 (V)         0.704, 0.636, 0.560, 0.511  0.582, 0.514, 0.420, 0.317
-push                          87 MHz/V                    156 MHz/V
-i3 at -12, -6, 0, +3 dBm      0.09, 1.89, 3.95, 4.41 mA   0.10, 0.83, 2.67, 3.12 mA
-Pulled runs, beat             +3.35 GHz at 73.81 GHz,     +3.58 GHz at 71.04 GHz,
-                              -1.94 GHz at 79.81 GHz      -1.47 GHz at 77.04 GHz
-shift_ref                     0.62 GHz                    0.89 GHz
-kappa (h at 0 dBm)            0.221 GHz V/mA (1.37 GHz)   0.331 GHz V/mA (1.52 GHz)
-Model lock range, 0 dBm       76.06 to 78.81 GHz          73.41 to 76.45 GHz
-Model lock range, -6 dBm      76.30 to 77.61 GHz          73.65 to 74.60 GHz
-============================  ==========================  ==========================
+============================  ====================================
+Parameter                     tt, code 1
+============================  ====================================
+f_free, codes 0 to 3 (GHz)    79.76, 77.73, 75.57, 74.21
+amp, codes 0 to 3 (V)         0.739, 0.687, 0.640, 0.618
+push                          -534 MHz/V
+i3 at -12, -6, 0, +3 dBm      0.77, 2.59, 4.18, 4.66 mA
+Pulled runs, beat             +1.55 GHz at 74.73 GHz,
+                              -6.41 GHz at 84.73 GHz
+shift_ref                     0.06 GHz
+kappa (h at 0 dBm)            0.433 GHz V/mA (2.64 GHz)
+Model lock range, 0 dBm       75.15 to 80.44 GHz
+Model lock range, -6 dBm      76.12 to 79.40 GHz
+============================  ====================================
 
-At 0 dBm the model puts the lock edges at 76.06 and 78.81 GHz, against
-75.48 and 79.25 GHz found on the extracted transistors to 0.1 GHz by the
-same bench. The difference of 0.58 GHz misses the specification's 0.3 GHz
-(model_agreement, open). The core's amplitude moves with its locked phase,
-so its lock range is wider than the beats of the pulled runs imply through
-a phase-only equation (``doc/failures/model-agreement.rst``). With -6 dBm
-the model holds 77.0 GHz at tt, as the weak bench does. At slow_hot it
-holds 76.0 GHz but not 77.1 or 78.0 GHz with 0 dBm, which is what the lock
-bench finds there.
+At 0 dBm the model puts the lock edges at 75.15 and 80.44 GHz, against
+75.03 and 82.96 GHz found on the extracted transistors to 0.1 GHz by the
+same bench. The difference of 2.52 GHz misses the specification's 0.3 GHz
+(model_agreement, open). The tap core's lock is lopsided about its
+free-running frequency, 2.7 GHz below and 5.2 GHz above, which one centre
+and one half-width cannot follow. On the emitter-injected core the miss was
+0.58 GHz (``doc/failures/model-agreement.rst``). With -6 dBm the model holds
+77.0 GHz at tt, as the weak bench does.
 
 The sweeps of ``make records`` run the model from these parameters, and at
 the worst corner from the params bench, with one transistor point beside
-each curve. The lock range against input power follows, with its record in
+each curve. The records and the plot below were made on the emitter-injected
+core, before the taps, and were not run again. The lock range against input power follows, with its record in
 ``doc/records/sensitivity.txt``. The lock time against detuning and the
 output phase against supply ripple from 1 to 500 MHz are recorded in
 ``doc/records/locktime.txt`` and ``doc/records/ripple.txt``.
@@ -373,8 +392,8 @@ output phase against supply ripple from 1 to 500 MHz are recorded in
    :width: 60%
 
 The table below sums up the three records. Every model figure is the
-model's, with the parameters of the table above, and the transistor figure
-beside it comes from the extracted core at tt.
+model's, with the parameters of the emitter-injected core at tt, and the
+transistor figure beside it comes from that extracted core at tt.
 
 ==================================  ============================  ==========================
 Record                              Model, tt                     Transistors, tt
@@ -387,8 +406,8 @@ Output phase, 0.47 mV on VCORE,     0.002 degree at every         0.29 degree at
 1 to 500 MHz                        frequency                     (neighbour, 20 mV on VIN)
 ==================================  ============================  ==========================
 
-The model sees the supply only through the oscillator's pushing of
-87 MHz/V, and its lock bandwidth of more than 1 GHz passes every ripple
+The model saw the supply only through the oscillator's pushing of
+87 MHz/V (emitter-injected core), and its lock bandwidth of more than 1 GHz passes every ripple
 frequency up to 500 MHz unchanged. The transistors move the phase 160 times
 more, so most of the ripple reaches the output by other paths, such as the
 bias currents and the pair's injection, which the model does not carry.
@@ -465,8 +484,8 @@ its check:
 =====================================  =========================================  ===============
 Patch                                  Slip                                       Caught by
 =====================================  =========================================  ===============
-``tests/faults/osc_starved.patch``     the PTAT copy MPO with 3 units for 32      osc_startup
-``tests/faults/pair_starved.patch``    RP1, the feed of the pair's replica QP,    weak_lock_tt
+``tests/faults/osc_starved.patch``     the PTAT copy MPO with 3 units for 32      osc_startup_tt
+``tests/faults/pair_starved.patch``    RP1, the feed of the pair's replica QP,    injection_tt
                                        with 5 units for 50
 ``tests/faults/bank_gate_crossed``     the bit 1 gate line drawn over bit 0's     LVS of the
 ``.patch``                                                                        drawn core
@@ -474,10 +493,10 @@ Patch                                  Slip                                     
 
 Under pair_starved the pair's tail falls from 13.2 to about 2.9 mA at tt,
 and the weak bench prints the pair's third-harmonic current at -6 dBm, the
-model's injection strength, beside its lock verdict. In the clean-clone run
-at 1c4b7cf it fell from 1.89 to 0.53 mA at tt, and the weak run's phase
-moved 208 degrees in its window. The specification's
-weak_lock row stays open at slow_hot, so the fault is aimed at the
-project's row weak_lock_tt, the same figure at typical alone. The macro contains no
+model's injection strength. In the clean-clone run at 7a0b12a it fell from
+2.59 to 0.52 mA at tt, under the 1.5 mA of the project's row injection_tt.
+The weak run at tt still locked (phase within 5.1 degrees), because the
+taps also pass the pair's fundamental into the tank, which Q1 mixes up, so
+the fault is aimed at the injection row. The macro contains no
 logic, so it has no logic fault. ``signoff/pending`` lists every open item
 with its figure.

@@ -195,7 +195,8 @@ it once for each band code, side by side. The fault
 axis, and LVS must fail.
 
 The results of ``signoff run signoff/ilft_core.toml`` (SIGNOFF PASS, on
-the extracted layout) are given in the following table.
+the extracted layout, clean-clone run of 7a0b12a) are given in the
+following table.
 
 ==========================================  ==============================
 Check or figure                             Result
@@ -204,16 +205,17 @@ DRC, KLayout deck                           0 errors
 LVS                                         match
 Fault bank_gate_crossed                     caught by LVS
 Area (ilft_core.area_um2)                   18,627 um2
-Wiring capacitance (ilft_core.wiring_fF)    500 fF
+Wiring capacitance (ilft_core.wiring_fF)    513 fF
 npn13g2 in the extracted core               12, one for each schematic
                                             device
-Start-up, worst code, tt                    0.39 ns
-Start-up, worst code, slow_hot              1.87 ns
-Start-up, worst code, slow_cold             1.11 ns
+Start-up, worst code, tt                    0.31 ns
+Start-up, worst code, slow_hot              0.65 ns
+Start-up, worst code, slow_cold             0.61 ns
 Start-up, worst code, fast_cold             0.25 ns
 ==========================================  ==============================
 
-The free-running tank of the drawn core is given in the following table,
+The free-running tank of the emitter-injected form of the drawn core, before
+the pair's taps, is given in the following table,
 from ``signoff sim signoff/ilft_core.toml core_freerun`` at tt and
 fast_cold on the extracted core, and at tt with ``--schematic``, whose
 leaves carry no wire loads. The span is the fall from code 0 to code 3 as a
