@@ -60,7 +60,7 @@ xlbln  bln   vcore  0       ilft_line  l=78p       q=15
 
 * The bias generator's thermal nodes start at ambient, because the operating
 * point at -40 C can stall in the self-heating network.
-.nodeset v(xbias.xqp1.t)=0 v(xbias.xqp2.t)=0 v(xbias.xqp3.t)=0 v(xbias.xqp4.t)=0 v(xbias.xqb.t)=0 v(xbias.xqs1.t)=0 v(xbias.xqs2.t)=0
+.nodeset v(xbias.xqp.t)=0 v(xbias.xqb.t)=0 v(xbias.xqs1.t)=0 v(xbias.xqs2.t)=0
 + v(xbias.xqpa.t)=0 v(xbias.xqpb.t)=0 v(xbias.xqpt.t)=0
 
 * A symmetric core never starts in ngspice, so the tank gets a differential

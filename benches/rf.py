@@ -84,8 +84,7 @@ THERMAL = ["xdut.xcore.xpair.xq3", "xdut.xcore.xpair.xq4", "xdut.xcore.xpair.xq9
            "xdut.xcore.xpair.xq9b", "xdut.xcore.xosc.xq1", "xdut.xcore.xosc.xq2",
            "xdut.xcore.xosc.xq10a", "xdut.xcore.xosc.xq10b", "xdut.xcore.xbuf.xq5",
            "xdut.xcore.xbuf.xq6", "xdut.xcore.xbuf.xq7", "xdut.xcore.xbuf.xq8",
-           "xdut.xbias.xqp1", "xdut.xbias.xqp2", "xdut.xbias.xqp3",
-           "xdut.xbias.xqp4", "xdut.xbias.xqb", "xdut.xbias.xqs1", "xdut.xbias.xqs2",
+           "xdut.xbias.xqp", "xdut.xbias.xqb", "xdut.xbias.xqs1", "xdut.xbias.xqs2",
            "xdut.xbias.xqpa", "xdut.xbias.xqpb", "xdut.xbias.xqpt"]
 # bias levels that the -40 C operating point is started from
 REFERENCES = {"xdut.vcore": 1.5, "xdut.vb_osc": 1.35, "xdut.vb_cas": 1.3, "xdut.vb_buf": 1.0,

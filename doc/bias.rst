@@ -44,9 +44,9 @@ cell left 0.16 mV on VB_PAIR even with CPG in place (see section 1.6).
 1.2 Replicas
 ------------
 
-QP1 to QP4 are four npn13G2 Nx=1 fed with 4.0 mA by MP1 (two hundred units), 1.0 mA each, because the kit draws one area factor for every instance whatever its Nx, and four instances halve the spread of VB_PAIR. VB_PAIR drives
+QP is an npn13G2 Nx=1 fed with 1.0 mA by MP1 (fifty units). VB_PAIR drives
 the bases of the pair's tail devices Q9A and Q9B (Nx=7 each), which run at
-the replicas' current density, so the pair's tail is 12.8 to 13.2 mA at every corner (table in section 1.4). QB is an Nx=1 device
+QP's current density, so the pair's tail is 12.8 to 13.2 mA at every corner (table in section 1.4). QB is an Nx=1 device
 with an 839 ohm rppd (w=2 um, l=6.2 um) in its emitter, fed with 0.30 mA by
 MP2 (fifteen units). The replica recipe is that of the buffer design. CP
 (2 pF) and CB (1 pF) decouple the two outputs, and VB_BUF has no further series
@@ -167,7 +167,7 @@ VCORE    supply     1.50 V from ilft_ldo, feeds the divider only
 IBIAS    input      10 uA sourced into the pin, sits at 0.89 to 1.02 V
 IB_LDO   output     20 uA sink for the regulator bias, pin near VIN - 1 V
 VB_OSC   output     0.900 x VCORE, oscillator base reference
-VB_PAIR  output     QP1 to QP4 replica voltage, pair tail reference
+VB_PAIR  output     QP replica voltage, pair tail reference
 VB_BUF   output     QB replica voltage, buffer base reference
 VB_CAS   output     0.967 x VCORE, cascode base reference
 VB_TAIL  output     QPT replica voltage, PTAT Colpitts tail reference
@@ -191,12 +191,12 @@ MN2, RN2  cell x4                                 20 uA into the PMOS diode
 MN3, RN3  cell x1                                 5 uA enable against 0.2 uA of MPU
 MP0       hv pmos 4/1 um                          PMOS diode, 20 uA cell, Vsg 1.3 V (tt)
 RP0       rppd 0.5 x 19.2 um                      10 kohm cell resistor, 0.2 V at 20 uA
-MP1, RP1  PMOS cell x200                          4.0 mA into QP1 to QP4
+MP1, RP1  PMOS cell x50                           1.0 mA into QP
 MP2, RP2  PMOS cell x15                           0.30 mA into QB
 MP3, RP3  PMOS cell x14                           0.28 mA, covers 150 uA of VB_OSC load
 MP4, RP4  PMOS cell x8                            0.16 mA, covers 55 uA of VB_CAS load
 CPG       cap_cmim 50 x 50 um                     3.8 pF, holds PGATE on VIN at 100 MHz
-QP1-QP4   npn13G2 Nx=1, four instances            pair replica at 1.0 mA each
+QP        npn13G2 Nx=1                            pair replica at 1.0 mA
 CP        cap_cmim 36.5 x 36.5 um                 2 pF decoupling of VB_PAIR
 QB        npn13G2 Nx=1                            buffer replica at 0.30 mA
 RB        rppd 2 x 6.2 um                         839 ohm, sets the buffer current with R3, R4
@@ -242,10 +242,6 @@ capacitors add up to about 15,000 um2.
 The figures below come from the schematic netlist
 (``build/xschem/ilft_bias.spice`` from ``make netlist``) in ngspice 45, in
 the block fixture of section 5. Each table names the deck that made it.
-They were made with the single replica QP at 1.0 mA. The four replicas QP1
-to QP4 draw 4.0 mA together at the same density, so VB_PAIR stays at the
-same level and the block draws about 3 mA more from VIN. The tables were not
-run again.
 
 The DC operating point with the base-current loads of section 5 is given in
 the table below (``dc`` deck, operating point).

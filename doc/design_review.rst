@@ -237,11 +237,9 @@ test or run that covers it.
        tank swings 0.89 V and it does not lock at 77.1 GHz. Sample 8's
        VB_PAIR sits 23 mV high and one npn13G2 reaches 1.611 V.
      - fails purity_mismatch
-     - Replicas split into four instances halved the spread of VB_TAIL on
-       the operating point but lost the operating point at slow_cold. QP
-       alone as four Nx=1 instances at the same density (4.0 mA) kept it,
-       and on the tap core every sample locks with at most 1.581 V
-       collector-emitter (``doc/failures/bias-replica-mismatch.rst``).
+     - Not changed. Replicas split into four instances halved the spread
+       of VB_TAIL on the operating point but lost the operating point at
+       slow_cold (``doc/failures/bias-replica-mismatch.rst``).
      - Function bench, 8 samples at tt in CI; ``make mismatch``
        (``doc/records/mismatch.txt``) at tt and slow_hot.
    * - T1

@@ -90,18 +90,18 @@ w=4 um keeps the drain capacitance that carries
 VIN ripple into the replicas small
 outputs need 0.5 V, have 1.35 V at VIN 3.0 V} 980 -420 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 920 -150 0 0 {name=RP1 w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=200}
+C {sg13g2_pr/rppd.sym} 920 -150 0 0 {name=RP1 w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=50}
 C {devices/lab_pin.sym} 920 -180 0 1 {name=l31 lab=VIN}
 C {devices/lab_pin.sym} 920 -120 0 1 {name=l32 lab=SP1}
-T {two hundred units} 980 -200 0 0 0.2 0.2 {}
+T {fifty units} 980 -200 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MP1 l=1u w=4u ng=1 m=200 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MP1 l=1u w=4u ng=1 m=50 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l33 lab=VB_PAIR}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l34 lab=PGATE}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l35 lab=SP1}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l36 lab=VIN}
-T {QP1 to QP4 feed, 4.0 mA, two hundred units} 980 -50 0 0 0.2 0.2 {}
+T {QP feed, 1.0 mA, fifty units} 980 -50 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 920 200 0 0 {name=RP2 w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=15}
 C {devices/lab_pin.sym} 920 170 0 1 {name=l37 lab=VIN}
@@ -151,30 +151,13 @@ T {3.8 pF, holds the mirror's Vsg
 against 100 MHz ripple on VIN} 980 1200 0 0 0.2 0.2 {}
 
 T {Replicas} 1600 -600 0 0 0.4 0.4 {}
-C {sg13g2_pr/npn13G2.sym} 1700 -400 0 0 {name=QP1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1700 -400 0 0 {name=QP model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1720 -430 0 1 {name=l55 lab=VB_PAIR}
 C {devices/lab_pin.sym} 1680 -400 0 0 {name=l56 lab=VB_PAIR}
 C {devices/lab_pin.sym} 1720 -370 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 1720 -400 0 1 {name=l58 lab=VSS}
-T {four Nx=1 at 1.0 mA each, the current density
+T {Nx=1 at 1.0 mA, the current density
 of Q3 and Q4 at 4 mA each} 1780 -450 0 0 0.2 0.2 {}
-T {The kit gives every instance one area draw whatever its Nx,
-so four instances halve VB_PAIR's spread.} 1780 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2000 -400 0 0 {name=QP2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2020 -430 0 1 {name=l208 lab=VB_PAIR}
-C {devices/lab_pin.sym} 1980 -400 0 0 {name=l209 lab=VB_PAIR}
-C {devices/lab_pin.sym} 2020 -370 0 1 {name=l210 lab=VSS}
-C {devices/lab_pin.sym} 2020 -400 0 1 {name=l211 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 2300 -400 0 0 {name=QP3 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2320 -430 0 1 {name=l212 lab=VB_PAIR}
-C {devices/lab_pin.sym} 2280 -400 0 0 {name=l213 lab=VB_PAIR}
-C {devices/lab_pin.sym} 2320 -370 0 1 {name=l214 lab=VSS}
-C {devices/lab_pin.sym} 2320 -400 0 1 {name=l215 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 2600 -400 0 0 {name=QP4 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2620 -430 0 1 {name=l216 lab=VB_PAIR}
-C {devices/lab_pin.sym} 2580 -400 0 0 {name=l217 lab=VB_PAIR}
-C {devices/lab_pin.sym} 2620 -370 0 1 {name=l218 lab=VSS}
-C {devices/lab_pin.sym} 2620 -400 0 1 {name=l219 lab=VSS}
 
 C {sg13g2_pr/cap_cmim.sym} 1720 -250 0 0 {name=CP model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -280 0 1 {name=l59 lab=VB_PAIR}

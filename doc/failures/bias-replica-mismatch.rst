@@ -74,18 +74,3 @@ replica current cannot be made to follow the lower density with an emitter
 resistor at every temperature, so VB_PAIR needs more replica instances at
 the same density. That costs about 3 mA a step against the 37 mW left under
 the power row at tt. The row purity_mismatch stays in ``signoff/pending``.
-
-Second attempt
---------------
-
-On the tap core, sample 8 again reached 1.657 V collector-emitter, locked
-at 77.1 GHz, over the project's row vce_peak_mismatch. QP alone became four
-Nx=1 instances, QP1 to QP4, at the same density as before, fed by MP1 and
-RP1 at four times the units (4.0 mA). QPT and the delta-Vbe cell were left
-as they were. The function bench's 8 samples at tt
-(``signoff sim signoff/ilft.toml function --corner tt --samples 8``) then
-all locked at 77.1 GHz, with at most 1.581 V collector-emitter (sample 4),
-at most 1.188 V on the sg13_lv terminals and the 51.4 GHz component at most
--50.5 dBc. The operating point held at slow_cold (freerun and weak benches
-there), and the supply power at tt rose from 132.9 to 143.5 mW. The change
-is kept.
