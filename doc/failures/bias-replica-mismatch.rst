@@ -74,3 +74,20 @@ replica current cannot be made to follow the lower density with an emitter
 resistor at every temperature, so VB_PAIR needs more replica instances at
 the same density. That costs about 3 mA a step against the 37 mW left under
 the power row at tt. The row purity_mismatch stays in ``signoff/pending``.
+
+Second attempt
+--------------
+
+On the tap core, sample 8 reached 1.657 V collector-emitter, locked at
+77.1 GHz, over the project's row vce_peak_mismatch. QP alone became four
+Nx=1 instances at the same density, fed by MP1 and RP1 at four times the
+units (4.0 mA), with QPT and the delta-Vbe cell unchanged. In
+``signoff sim signoff/ilft.toml function --corner tt --samples 8`` every
+sample then locked at 77.1 GHz with at most 1.581 V collector-emitter
+(sample 4), and the supply power at tt rose from 132.9 to 143.5 mW. The
+clean-clone sign-off run of that change (commit 642de87) failed, because
+the ldo_startup bench's fine pass at slow_hot, bias switched on late, could
+not start from the coarse pass's state at any of its three kick times
+(4, 5 and 6 ns before the VCORE maximum), and its model bench stopped on a
+pulled run that slipped only one turn. The change was reverted so that the
+sign-off runs, and the row stays open with two attempts recorded here.

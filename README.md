@@ -69,7 +69,7 @@ The pair's 0.3 pF coupling capacitors feed taps on the tank lines, 20 pH from th
 
 ### Mismatch
 
-The function bench runs 8 fixed-seed mismatch samples at tt in CI. Every sample locks at 77.1 GHz, with the 51.4 GHz component at most -53.0 dBc. Sample 8 reaches 1.657 V collector-emitter, over the 1.6 V of the project's row vce_peak_mismatch, which is listed in `signoff/pending`: the single replica QP puts its VB_PAIR high (`doc/failures/bias-replica-mismatch.rst`). `doc/records/mismatch.txt` is a record of `make mismatch` on the emitter-injected core before the taps, and was not run again.
+The function bench runs 8 fixed-seed mismatch samples at tt in CI. Every sample locks at 77.1 GHz, with the 51.4 GHz component at most -53.0 dBc. Sample 8 reaches 1.657 V collector-emitter, over the 1.6 V of the project's row vce_peak_mismatch, which is listed in `signoff/pending`: the single replica QP puts its VB_PAIR high. QP as four instances at the same density brought every sample to 1.581 V or less, but the sign-off's start-up bench could not start its fine pass at slow_hot on it, so that change was reverted (`doc/failures/bias-replica-mismatch.rst`, two attempts). `doc/records/mismatch.txt` is a record of `make mismatch` on the emitter-injected core before the taps, and was not run again.
 
 ### Lock range and band codes
 
