@@ -236,10 +236,13 @@ test or run that covers it.
        instances at about 1 mA. Sample 4's VB_TAIL sits 17.6 mV high, its
        tank swings 0.89 V and it does not lock at 77.1 GHz. Sample 8's
        VB_PAIR sits 23 mV high and one npn13G2 reaches 1.611 V.
-     - fails purity_mismatch
+     - fails vce_peak_mismatch (purity_mismatch before the taps)
      - Not changed. Replicas split into four instances halved the spread
        of VB_TAIL on the operating point but lost the operating point at
-       slow_cold (``doc/failures/bias-replica-mismatch.rst``).
+       slow_cold. On the tap core QP alone as four instances brought every
+       sample under 1.6 V, but the start-up bench's fine pass at slow_hot
+       could not start on it, so it was reverted
+       (``doc/failures/bias-replica-mismatch.rst``).
      - Function bench, 8 samples at tt in CI; ``make mismatch``
        (``doc/records/mismatch.txt``) at tt and slow_hot.
    * - T1
