@@ -165,11 +165,12 @@ def source_amplitude(pin_dbm):
 
 def deck(title, code, f_in, pin_dbm, t_input, t_stop, ripple=0, kick=True,
          supply=None, reference="{vref}", bias="10u", step=STEP, extra=(), saved=None,
-         klu=True):
+         klu=True, band=None, also=()):
     vdd = float(environment("SIGNOFF_VDD"))
     vdig = float(environment("SIGNOFF_VDIG"))
     emf = source_amplitude(pin_dbm) if f_in else 0.0
-    band = [vdig if code >> bit & 1 else 0.0 for bit in (1, 0)]
+    if band is None:
+        band = [vdig if code >> bit & 1 else 0.0 for bit in (1, 0)]
     steady = supply is None
     if supply is None:
         supply = (f"dc {vdd} sin({vdd} {ripple * RIPPLE_V:g} {RIPPLE_F:g} 0 0 0)" if ripple
@@ -221,7 +222,7 @@ def deck(title, code, f_in, pin_dbm, t_input, t_stop, ripple=0, kick=True,
     if saved is None:
         saved = " ".join(f"v({node})" for node in
                          ["outp", "outn", "srcp", "srcn", "xdut.bp", "xdut.bn", "xdut.vcore"]
-                         + probes) + " i(vvin)"
+                         + probes + list(also)) + " i(vvin)"
     lines += [
         "",
         ".control",
@@ -569,6 +570,59 @@ def neighbour_bench(corner):
         print(f"rf.py neighbour: not locked at 77.0 GHz (phase moved {swing:.0f} degrees "
               f"in the window), so phase_pk_deg and drift_deg left out", file=sys.stderr)
     report(figures)
+
+
+# band code changed on a running macro, as the band search on a chip does
+BAND_FIRST  = 1         # code before and after the change
+BAND_SECOND = 3         # code between the edges
+BAND_UP     = 7e-9      # s, BAND1 starts to rise
+BAND_DOWN   = 15e-9     # s, BAND1 starts to fall
+BAND_EDGE   = 100e-12   # s, logic driver's edge
+BAND_STOP   = 23.5e-9   # s, 8.5 ns after the fall, for the channel bias to recover
+
+
+def band_wave(first, second, vdig):
+    """Source of one BAND pin that goes from its level in code first to that of second and back."""
+    low, high = (vdig if code else 0.0 for code in (first, second))
+    if low == high:
+        return f"{low:g}"
+    corners = [(0, low), (BAND_UP, low), (BAND_UP + BAND_EDGE, high), (BAND_DOWN, high),
+               (BAND_DOWN + BAND_EDGE, low)]
+    return "pwl(" + " ".join(f"{time:g} {level:g}" for time, level in corners) + ")"
+
+
+def band_change_bench(corner):
+    """Code 1 to 3 and back to 1, locked at 77.0 GHz with 0 dBm, BAND pins through 1 kohm.
+
+    The rating row takes the highest sg13_lv terminal voltage over the whole
+    run, edges and recovery included. The run locks in code 1 before the
+    first edge, and its lock after the change back is judged in the last
+    4 ns with the amplitude of code 1 before the input.
+    """
+    vdig = float(environment("SIGNOFF_VDIG"))
+    f_in = 77.0e9 / 3
+    band = [band_wave(BAND_FIRST >> bit & 1, BAND_SECOND >> bit & 1, vdig) for bit in (1, 0)]
+    vch = node("xdut.xcore.xbank.vch", core_is_flat())
+    t_lock = BAND_STOP - (T_STOP - T_LOCK)
+    t, v = simulate("band_change", deck("band_change", BAND_FIRST, f_in, 0.0, T_INPUT, BAND_STOP,
+                                        band=band, also=(vch,)), BAND_STOP)
+    out = difference(v, "outp", "outn")
+    src = difference(v, "srcp", "srcn")
+    tank = difference(v, "xdut.bp", "xdut.bn")
+    freerun = envelope(t, tank, *FREERUN)
+    verdict = locked(t, out, src, f_in, t_lock, freerun, BAND_STOP - t_lock, T_INPUT,
+                     tank_amp=envelope(t, tank, t_lock, BAND_STOP))
+    second = phase_slices(t, out, src, f_in, BAND_DOWN - (T_STOP - T_LOCK),
+                          whole_periods(T_STOP - T_LOCK, f_in))
+    periods = whole_periods(BAND_STOP - t_lock, f_in)
+    third = components(t, out, f_in, t_lock, periods, (3,))[0]
+    vce, lv, _, _ = stress(t, v)
+    figures = dict(locked=int(verdict.locked), phase_pp_deg=verdict.phase_pp_deg,
+                   pout_dbm=dbm(third), c3_phase_pp_deg=held(second)[1],
+                   vce_peak_v=vce, lv_vmax_v=lv,
+                   vch_min_v=float(v[f"v({vch})"].min()),
+                   vch_before_v=float(np.interp(BAND_DOWN, t, v[f"v({vch})"])))
+    report_locked("band_change", figures)
 
 
 def bands_bench(corner):
@@ -1046,7 +1100,7 @@ def ldo_startup_bench(corner):
 BENCHES = {"freerun": freerun_bench, "core_freerun": core_freerun_bench, "function": function_bench, "lock": lock_bench, "weak": weak_bench,
            "neighbour": neighbour_bench, "ldo_startup": ldo_startup_bench,
            "bands": bands_bench, "halfstep": halfstep_bench, "model": model_bench,
-           "params": params_bench, "tank": tank_bench}
+           "params": params_bench, "tank": tank_bench, "band_change": band_change_bench}
 
 
 def main(argv=None):
