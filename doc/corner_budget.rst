@@ -103,14 +103,17 @@ in ``doc/records/bands.txt``).
 ==========  ==========  ==========  ==========  ==========
 Code        tt          slow_hot    slow_cold   fast_cold
 ==========  ==========  ==========  ==========  ==========
-0           79.76 GHz   75.58 GHz   78.45 GHz   83.80 GHz
-1           77.73 GHz   73.98 GHz   76.46 GHz   81.55 GHz
-2           75.57 GHz   72.24 GHz   74.35 GHz   79.15 GHz
-3           74.21 GHz   71.16 GHz   73.08 GHz   77.70 GHz
+0           79.79 GHz   75.62 GHz   78.48 GHz   83.84 GHz
+1           77.78 GHz   74.08 GHz   76.57 GHz   81.58 GHz
+2           75.64 GHz   72.44 GHz   74.60 GHz   79.19 GHz
+3           74.30 GHz   71.45 GHz   73.48 GHz   77.75 GHz
 ==========  ==========  ==========  ==========  ==========
 
 Code 0 spans 10.9% from slow_hot to fast_cold, and the bank 5.8% (slow_hot)
-to 7.5% (slow_cold).
+to 7.8% (fast_cold) of code 3. Raising the switches' channel bias to 0.1 V
+(``doc/failures/bank-channel-bias-droop.rst``) raised every code by 0.03 to
+0.40 GHz, most at code 3 of the slow corners, where the switches have the
+least gate drive, and chose the same codes.
 
 4. Result
 =========
@@ -124,9 +127,9 @@ and whether it also holds 75.5 and 78.5 GHz.
 Corner      Code    Lowest output       75.5 and 78.5 GHz
 ==========  ======  ==================  ===================
 tt          1       -5.36 dBm           locked
-slow_hot    0       -6.64 dBm           not both
-slow_cold   1       -6.65 dBm           locked
-fast_cold   3       -6.98 dBm           locked
+slow_hot    0       -6.56 dBm           not both
+slow_cold   1       -6.71 dBm           locked
+fast_cold   3       -6.99 dBm           locked
 ==========  ======  ==================  ===================
 
 Every corner now has a usable code. At tt the model bench found the
@@ -135,7 +138,7 @@ transistor lock edges at 75.03 and 82.96 GHz with 0 dBm (clean-clone run of
 5.2 GHz above. At the other corners the band search bounds the range from
 below only: at least 3 GHz at slow_cold and fast_cold, and at least 2 GHz at
 slow_hot. At slow_hot code 0 runs free at
-75.58 GHz and its lock reaches 78.0 GHz, but 75.5 and 78.5 GHz are not both
+75.62 GHz and its lock reaches 78.0 GHz, but 75.5 and 78.5 GHz are not both
 held, so the margin there is under 0.5 GHz at one edge. Weak input at
 slow_hot (-6 dBm at 77.0 GHz) did not lock in a run on the extracted core
 with the final lines, 1.4 GHz above code 0's free-running frequency. The

@@ -198,7 +198,7 @@ noise added above 20log10(3) at 1 MHz offset is estimated at 8e-6 dB or
 less from .noise of the pair and buffer (pn), against an input of
 -103 dBc/Hz, the 32 GHz core PLL of the reference design's Section VI.
 
-At slow_hot code 0 runs free at 75.58 GHz and locks the band with 0 dBm,
+At slow_hot code 0 runs free at 75.62 GHz and locks the band with 0 dBm,
 but -6 dBm at 77.0 GHz does not lock. Weak input at that corner is open
 (``signoff/pending``).
 
@@ -233,30 +233,38 @@ search (extracted core, input undriven), with the code chosen.
      - slow_cold
      - fast_cold
    * - 0
-     - 79.76 GHz
-     - 75.58 GHz (chosen)
-     - 78.45 GHz
-     - 83.80 GHz
+     - 79.79 GHz
+     - 75.62 GHz (chosen)
+     - 78.48 GHz
+     - 83.84 GHz
    * - 1
-     - 77.73 GHz (chosen)
-     - 73.98 GHz
-     - 76.46 GHz (chosen)
-     - 81.55 GHz
+     - 77.78 GHz (chosen)
+     - 74.08 GHz
+     - 76.57 GHz (chosen)
+     - 81.58 GHz
    * - 2
-     - 75.57 GHz
-     - 72.24 GHz
-     - 74.35 GHz
-     - 79.15 GHz
+     - 75.64 GHz
+     - 72.44 GHz
+     - 74.60 GHz
+     - 79.19 GHz
    * - 3
-     - 74.21 GHz
-     - 71.16 GHz
-     - 73.08 GHz
-     - 77.70 GHz (chosen)
+     - 74.30 GHz
+     - 71.45 GHz
+     - 73.48 GHz
+     - 77.75 GHz (chosen)
 
 BAND1 carries the high bit. The chosen codes of tt, slow_cold and fast_cold
 also lock at 75.5 and 78.5 GHz with 0 dBm, and slow_hot's code 0 locks at
 76.0 and 78.0 GHz but not at both 75.5 and 78.5 GHz
 (``doc/records/bands.txt``).
+
+The code can be changed while the macro runs, as a search on the chip
+does. Both switches take their channel bias from one 0.1 V node with 1 pF
+on it. Changed from code 1 to 3 and back at tt, locked at 77.0 GHz with
+0 dBm and the BAND pins driven from 1.2 V through 1 kohm with 100 ps
+edges, the macro locks again at -4.71 dBm and its sg13_lv terminals stay
+at 1.171 V or less (row lv_voltage_band_change, ``signoff sim`` of the
+band_change bench at tt, extracted core).
 
 In a chip the corner is not known, so the code is chosen with the LO
 applied, as the band search does. The code to keep is the first that stays

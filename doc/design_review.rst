@@ -19,7 +19,8 @@ reviewer who read only the specification and the changed plan and worked
 its cases by hand, which gave C1 to C4. The block benches run once at the
 crossed corners (fast HBTs hot at 3.0 V, slow against fast passives and the
 reverse, sf and fs MOS) gave X1 and X2, and the mismatch samples of the
-function bench gave M1. A tank-injection form (``doc/corner_budget.rst``, Sections 5 and 6) was
+function bench gave M1. A run that changes the band code on a running
+macro gave B1. A tank-injection form (``doc/corner_budget.rst``, Sections 5 and 6) was
 reviewed by a reviewer who read only the specification and that plan, and
 worked its cases by hand, which gave T1 to T6. After runs on transistors
 the reviewed form (taps at half the line, 55 pH chokes, an input match) was
@@ -106,8 +107,9 @@ test or run that covers it.
    * - 10
      - Bank switch voltage with the channel at 0 V.
      - fails lv_voltage
-     - Channel held at 0.15 V, gate at 0.95 of the BAND level with 100 fF to
-       VSS (``doc/failures/bank-gate-voltage.rst``).
+     - Gate at 0.977 of the BAND level (2.4 and 100 kohm) with 200 fF to
+       VSS, channel held at 0.1 V (``doc/failures/bank-gate-voltage.rst``,
+       ``doc/failures/bank-channel-bias-droop.rst``).
      - lv_voltage and lv_voltage_freerun rows.
    * - 11
      - Fundamental feed-through: Q1 carries the pair's 25.7 GHz current to
@@ -116,6 +118,15 @@ test or run that covers it.
      - Buffer emitter network resonant at 26 GHz, a notch at the input
        frequency (``doc/failures/buf-emitter-notch.rst``).
      - purity_fundamental row at every corner.
+   * - B1
+     - Band code changed on a running macro, locked at tt. Both bank
+       switches share the channel bias VCH, and a switch that turns off
+       pulls VCH down through its feeds, so the switch that stays on
+       reached 1.223 V from gate to channel.
+     - fails the sg13_lv rating
+     - VCH raised from 0.05 to 0.1 V and its cap doubled to 1 pF; 1.171 V
+       on the extracted core (``doc/failures/bank-channel-bias-droop.rst``).
+     - Row lv_voltage_band_change, band_change bench at tt.
    * - R1
      - The locking, purity, drive and weak-input rows could pass on the
        schematic while the drawn core has more tank capacitance.

@@ -12,7 +12,7 @@ Drawn core ilft_core
 The harmonic pair, the oscillator, the switched bank and the output buffer
 are drawn as one cell, ``ilft_core``, by the Magic script
 ``layout/ilft_core.tcl`` (``make layout``). The cell is 118.68 by
-156.95 um. Its two halves are mirror images about the vertical axis at
+164.45 um. Its two halves are mirror images about the vertical axis at
 x = 0, with the P devices at negative x and the N devices at positive x.
 Devices that have no partner (RT, RB, the bank switches, the VCH divider
 and the decoupling caps) sit on the axis, or in mirrored places two by
@@ -70,7 +70,7 @@ Pair tail   -30.5                Q9A and Q9B, CCP, CCN and the CT halves
 Input       -43.7                the input caps C3 and C4
 Row B       -52.5 to -79.7       the VB_PAIR cap C5 on the axis, each bit's
                                  R0S, C0G and R0G beside it
-Row C       -82.7 to -101.9      the VCH divider RD1 and RD2 and its cap CD
+Row C       -82.7 to -109.4      the VCH divider RD1 and RD2 and its cap CD
 ==========  ===================  ============================================
 
 The base bus of each oscillator half (BP, BN) leaves the row's outer end

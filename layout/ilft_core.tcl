@@ -26,9 +26,9 @@ set sizes {
     bank/R1S  rppd  0.5   194    12
     bank/C0G  cmim  11.6  -      -
     bank/C1G  cmim  11.6  -      -
-    bank/RD1  rppd  0.5   262.5  16
+    bank/RD1  rppd  0.5   131.2  8
     bank/RD2  rppd  0.5   9.5    1
-    bank/CD   cmim  18    -      -
+    bank/CD   cmim  25.5  -      -
     buf/C1    cmim  5     -      -
     buf/R1    rppd  0.5   2      1
     buf/Q5    npn   4     -      -

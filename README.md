@@ -47,6 +47,7 @@ The table below gives every row of the specification, and the project's own rows
 | lv_voltage: sg13_lv terminals, free-running and locked | ≤ 1.2 V | 1.182 V | 0.350 V | 1.068 V | 1.181 V | lock |
 | lv_voltage_freerun | ≤ 1.2 V | 1.169 V | 1.049 V | 1.049 V | 1.173 V | freerun |
 | lv_voltage_startup | ≤ 1.2 V | 0.279 V | 0.259 V | 0.207 V | 0.271 V | ldo_startup |
+| lv_voltage_band_change (the project's row): code 1 to 3 and back, locked at 77.0 GHz | ≤ 1.2 V | 1.171 V | (tt only) | (tt only) | (tt only) | band_change |
 | function, function_tt: locked at 77.1 GHz, 0 dBm | locked | yes | yes | yes | yes | function |
 | lock time: input to a phase within 10 degrees | none | 0.39 ns | 1.05 ns | 0.16 ns | 0.16 ns | function |
 | purity_mismatch: 51.4 GHz, 8 samples at 77.1 GHz | ≤ -20 dBc | every sample locked, at most -53.0 dBc | (tt only) | (tt only) | (tt only) | function |
@@ -79,10 +80,10 @@ The band code of each corner is found with 0 dBm applied (`make bands`, record i
 
 | Code | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| 0 | 79.76 GHz | 75.58 GHz, chosen | 78.45 GHz | 83.80 GHz |
-| 1 | 77.73 GHz, chosen | 73.98 GHz | 76.46 GHz, chosen | 81.55 GHz |
-| 2 | 75.57 GHz | 72.24 GHz | 74.35 GHz | 79.15 GHz |
-| 3 | 74.21 GHz | 71.16 GHz | 73.08 GHz | 77.70 GHz, chosen |
+| 0 | 79.79 GHz | 75.62 GHz, chosen | 78.48 GHz | 83.84 GHz |
+| 1 | 77.78 GHz, chosen | 74.08 GHz | 76.57 GHz, chosen | 81.58 GHz |
+| 2 | 75.64 GHz | 72.44 GHz | 74.60 GHz | 79.19 GHz |
+| 3 | 74.30 GHz | 71.45 GHz | 73.48 GHz | 77.75 GHz, chosen |
 
 At tt, slow_cold and fast_cold the chosen code also locks at 75.5 and 78.5 GHz, with at least -6.98 dBm out at 76.0 and 78.0 GHz. At slow_hot code 0 locks at 76.0, 77.1 and 78.0 GHz, but not at both 75.5 and 78.5 GHz, and the weak input at 77.0 GHz, 1.4 GHz above its free-running frequency, does not lock. The corner budget is in [doc/corner_budget.rst](doc/corner_budget.rst).
 
