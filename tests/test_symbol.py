@@ -113,7 +113,10 @@ def place(folder, patch=None):
     if run.returncode or trouble or absent:
         failures["simulation"] = (f"ngspice exit {run.returncode}; " + "; ".join(trouble[:3])
                                   + (f"; no figure {', '.join(absent)}" if absent else ""))
+    # a check without its figure fails
     if absent:
+        for check in ("supply", "ground", "vcore", "ibias", "outputs"):
+            failures[check] = "not measured: the operating point gave no figures"
         return failures, figures
 
     # figures
