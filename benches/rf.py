@@ -595,9 +595,10 @@ def band_change_bench(corner):
     """Code 1 to 3 and back to 1, locked at 77.0 GHz with 0 dBm, BAND pins through 1 kohm.
 
     The rating row takes the highest sg13_lv terminal voltage over the whole
-    run, edges and recovery included. The run locks in code 1 before the
-    first edge, and its lock after the change back is judged in the last
-    4 ns with the amplitude of code 1 before the input.
+    run, edges and recovery included. The input starts 3.5 ns before the
+    first edge. The lock after the change back is judged in the last 4 ns
+    against code 1's free-running amplitude before the input, and code 3's
+    phase is printed over the 4 ns before the second edge.
     """
     vdig = float(environment("SIGNOFF_VDIG"))
     f_in = 77.0e9 / 3

@@ -133,9 +133,9 @@ fast_cold   3       -6.99 dBm           locked
 ==========  ======  ==================  ===================
 
 Every corner now has a usable code. At tt the model bench found the
-transistor lock edges at 75.03 and 82.96 GHz with 0 dBm (clean-clone run of
-7a0b12a), a range of 7.93 GHz about code 1's 77.73 GHz, 2.7 GHz below it and
-5.2 GHz above. At the other corners the band search bounds the range from
+transistor lock edges at 75.13 and 83.05 GHz with 0 dBm (clean-clone run of
+d6677e0), a range of 7.92 GHz about code 1's 77.78 GHz, 2.6 GHz below it and
+5.3 GHz above. At the other corners the band search bounds the range from
 below only: at least 3 GHz at slow_cold and fast_cold, and at least 2 GHz at
 slow_hot. At slow_hot code 0 runs free at
 75.62 GHz and its lock reaches 78.0 GHz, but 75.5 and 78.5 GHz are not both

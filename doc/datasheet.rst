@@ -83,7 +83,7 @@ OUTP, OUTN    output     76 to 78 GHz into 100 ohm differential, DC-blocked
 ==================
 
 The characteristics below come from the sign-off run (``signoff run
-signoff/ilft.toml``) of ``.ci/run`` in a clean clone of commit 7a0b12a, in
+signoff/ilft.toml``) of ``.ci/run`` in a clean clone of commit d6677e0, in
 which the core is its extracted layout and the bias generator and regulator
 are their schematics, with lumped lines and the band code of
 ``benches/band_codes.txt``. Each figure names its bench. Typical is tt
@@ -112,32 +112,32 @@ higher and no band code applies to it.
      - locked (lock)
    * - Output power, lowest of the three
      - -5.36 dBm
-     - -6.64 dBm
-     - -6.65 dBm
-     - -6.98 dBm
+     - -6.56 dBm
+     - -6.71 dBm
+     - -6.99 dBm
      - at least -10 dBm (lock)
    * - 25.7 GHz component, worst of the three
-     - -75.6 dBc
+     - -76.7 dBc
      - -71.6 dBc
-     - -70.0 dBc
-     - -59.7 dBc
+     - -69.5 dBc
+     - -60.0 dBc
      - at most -20 dBc (lock)
    * - 51.4 GHz component, worst of the three
-     - -84.6 dBc
-     - -95.8 dBc
-     - -79.0 dBc
-     - -82.6 dBc
+     - -83.9 dBc
+     - -79.6 dBc
+     - -81.7 dBc
+     - -69.6 dBc
      - at most -20 dBc (lock)
    * - 102.8 and 128.5 GHz components, worst of the three
-     - -33.4 dBc
-     - -25.8 dBc
-     - -25.8 dBc
-     - -24.9 dBc
+     - -33.5 dBc
+     - -25.9 dBc
+     - -25.9 dBc
+     - -25.1 dBc
      - at most -20 dBc, the project's row (lock)
    * - Locked with -6 dBm at 77.0 GHz, output
-     - -4.80 dBm
+     - -4.81 dBm
      - not locked
-     - -7.34 dBm
+     - -7.36 dBm
      - -6.04 dBm
      - at least -13 dBm (weak)
    * - The pair's third harmonic a side, -6 dBm
@@ -147,48 +147,48 @@ higher and no band code applies to it.
      - 3.44 mA
      - at least 1.5 mA at tt, the project's row (weak)
    * - Output phase for 20 mV at 100 MHz on VIN
-     - 0.056 degree
-     - 0.068 degree
-     - 0.060 degree
-     - 0.164 degree
+     - 0.055 degree
+     - 0.069 degree
+     - 0.094 degree
+     - 0.031 degree
      - at most 1 degree (neighbour)
    * - Total power from VIN, locked at 77.1 GHz
      - 132.9 mW
-     - 116.8 mW
-     - 110.0 mW
-     - 145.8 mW
+     - 116.9 mW
+     - 110.2 mW
+     - 145.7 mW
      - at most 170 mW at tt (lock)
    * - Highest npn13G2 collector-emitter voltage, free-running and locked
      - 1.494 V
      - 1.449 V
      - 1.451 V
-     - 1.499 V
+     - 1.497 V
      - at most 1.6 V (lock)
    * - Highest sg13_lv terminal voltage, free-running and locked
-     - 1.182 V
-     - 0.350 V
-     - 1.068 V
-     - 1.181 V
+     - 1.169 V
+     - 0.352 V
+     - 1.051 V
+     - 1.179 V
      - at most 1.2 V (lock)
    * - Start-up to 0.2 V peak, worst code
-     - 0.31 ns
-     - 0.65 ns
-     - 0.61 ns
-     - 0.25 ns
+     - 0.32 ns
+     - 0.72 ns
+     - 0.71 ns
+     - 0.26 ns
      - at most 3 ns (freerun)
    * - Time from the input to a phase within 5 degrees of its final value, 77.1 GHz
-     - 0.39 ns
+     - 0.19 ns
      - 1.05 ns
-     - 0.16 ns
-     - 0.16 ns
+     - 0.23 ns
+     - 0.27 ns
      - none (function)
 
 Every one of the 8 mismatch samples of the function bench at tt locks at
-77.1 GHz, with the 51.4 GHz component at most -53.0 dBc and the sg13_lv
-terminals at most 1.191 V. Sample 8 reaches 1.657 V collector-emitter,
-over the 1.6 V rating, because the single replica QP puts its VB_PAIR high
+77.1 GHz, with the 51.4 GHz component at most -48.3 dBc and the sg13_lv
+terminals at most 1.170 V. Sample 8 reaches 1.60041 V collector-emitter,
+just over the 1.6 V rating, because the single replica QP puts its VB_PAIR high
 (``doc/failures/bias-replica-mismatch.rst``), and that row is open. At tt
-the lock range at 0 dBm runs from 75.03 to 82.96 GHz (model bench), and at
+the lock range at 0 dBm runs from 75.13 to 83.05 GHz (model bench), and at
 slow_cold and fast_cold it is at least 3 GHz (75.5 to 78.5 GHz,
 ``make bands``). The regulator's phase margin is at least 63.1 degrees at
 every corner and load from 1 to 60 mA (ldo_pm). During the VIN ramp VCORE
@@ -204,7 +204,7 @@ but -6 dBm at 77.0 GHz does not lock. Weak input at that corner is open
 
 The output spectrum below is the function bench's run at tt, locked at
 77.1 GHz with 0 dBm, over its 4 ns lock window (``doc/plots.py`` from the
-sign-off run of ``.ci/run`` in a clean clone of commit 7a0b12a). The output
+sign-off run of ``.ci/run`` in a clean clone of commit d6677e0). The output
 power at the three lock points of every corner follows it, from the lock
 bench of the same run.
 
@@ -315,7 +315,7 @@ The loop gain below is the ldo_pm deck at tt at each load, from the same
 sign-off run as the spectrum of Section 3. It crosses 0 dB at 1.7 MHz with
 63.5 degrees of margin at 1 mA, and at 1.9 MHz with 96.2 degrees at 60 mA. A 20 mV ripple at 100 MHz on VIN
 reaches VCORE as the ripple given by the neighbour bench and moves the
-locked output phase by 0.056 degree at tt (Section 3).
+locked output phase by 0.055 degree at tt (Section 3).
 
 .. image:: loop_gain.png
    :width: 60%
@@ -325,7 +325,7 @@ locked output phase by 0.056 degree at tt (Section 3).
 
 The core is drawn as one cell by ``layout/ilft_core.tcl``, its two halves
 mirrored about the vertical axis (``doc/layout.rst``). It is 118.68 by
-156.95 um (18,627 um2) with 513 fF of extracted wiring capacitance, passes
+164.45 um (19,517 um2) with 505 fF of extracted wiring capacitance, passes
 DRC with the kit's KLayout deck and matches its schematic in netgen
 (``signoff run signoff/ilft_core.toml``). The bias generator and the
 regulator are not drawn.
@@ -361,29 +361,29 @@ injection strength and the amplitude cancel in the half-width, so the
 compared edges rest on the two pulled runs. The quadratic centre shift is
 a fit, in neither Adler's equation nor the reference design. The table
 below gives the parameters at tt, code 1, from the model bench of the
-clean-clone run of 7a0b12a. The params bench at slow_hot of
+clean-clone run of d6677e0. The params bench at slow_hot of
 ``make records`` was not run on the tap core.
 
 ============================  ====================================
 Parameter                     tt, code 1
 ============================  ====================================
-f_free, codes 0 to 3 (GHz)    79.76, 77.73, 75.57, 74.21
-amp, codes 0 to 3 (V)         0.739, 0.687, 0.640, 0.618
-push                          -534 MHz/V
+f_free, codes 0 to 3 (GHz)    79.80, 77.78, 75.64, 74.30
+amp, codes 0 to 3 (V)         0.739, 0.682, 0.632, 0.607
+push                          -507 MHz/V
 i3 at -12, -6, 0, +3 dBm      0.77, 2.59, 4.18, 4.66 mA
-Pulled runs, beat             +1.55 GHz at 74.73 GHz,
-                              -6.41 GHz at 84.73 GHz
-shift_ref                     0.06 GHz
-kappa (h at 0 dBm)            0.433 GHz V/mA (2.64 GHz)
-Model lock range, 0 dBm       75.15 to 80.44 GHz
-Model lock range, -6 dBm      76.12 to 79.40 GHz
+Pulled runs, beat             +0.31 GHz at 74.78 GHz,
+                              -6.40 GHz at 84.78 GHz
+shift_ref                     -0.04 GHz
+kappa (h at 0 dBm)            0.479 GHz V/mA (2.94 GHz)
+Model lock range, 0 dBm       74.79 to 80.68 GHz
+Model lock range, -6 dBm      75.94 to 79.58 GHz
 ============================  ====================================
 
-At 0 dBm the model puts the lock edges at 75.15 and 80.44 GHz, against
-75.03 and 82.96 GHz found on the extracted transistors to 0.1 GHz by the
-same bench. The difference of 2.52 GHz misses the specification's 0.3 GHz
+At 0 dBm the model puts the lock edges at 74.79 and 80.68 GHz, against
+75.13 and 83.05 GHz found on the extracted transistors to 0.1 GHz by the
+same bench. The difference of 2.37 GHz misses the specification's 0.3 GHz
 (model_agreement, open). The tap core's lock is lopsided about its
-free-running frequency, 2.7 GHz below and 5.2 GHz above, which one centre
+free-running frequency, 2.6 GHz below and 5.3 GHz above, which one centre
 and one half-width cannot follow. On the emitter-injected core the miss was
 0.58 GHz (``doc/failures/model-agreement.rst``). With -6 dBm the model holds
 77.0 GHz at tt, as the weak bench does.
@@ -501,9 +501,9 @@ Patch                                  Slip                                     
 
 Under pair_starved the pair's tail falls from 13.2 to about 2.9 mA at tt,
 and the weak bench prints the pair's third-harmonic current at -6 dBm, the
-model's injection strength. In the clean-clone run at 7a0b12a it fell from
+model's injection strength. In the clean-clone run at d6677e0 it fell from
 2.59 to 0.52 mA at tt, under the 1.5 mA of the project's row injection_tt.
-The weak run at tt still locked (phase within 5.1 degrees), because the
+The weak run at tt still locked (phase within 1.5 degrees), because the
 taps also pass the pair's fundamental into the tank, which Q1 mixes up, so
 the fault is aimed at the injection row. The macro contains no
 logic, so it has no logic fault. ``signoff/pending`` lists every open item

@@ -88,3 +88,8 @@ to the height of the core. The same run on the new extracted layout gave
 1.171 V (gate to bulk), with VCH at 126 mV in code 3 and at least 73 mV
 after M1 turned off, and the macro locked at -4.71 dBm after the change
 back. The row ``lv_voltage_band_change`` keeps the case.
+In the clean-clone sign-off run of d6677e0 the lock bench's sg13_lv figure
+fell from 1.182 to 1.169 V at tt and from 1.181 to 1.179 V at fast_cold,
+where the gate-to-bulk peak binds, and the highest of the eight mismatch
+samples from 1.191 to 1.170 V. Every row held where it held before, and
+the band search chose the same codes.
