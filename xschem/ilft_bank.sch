@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 650 430 0 1 {name=l50 lab=VSS}
 T {matches C0G} 670 390 0 0 0.2 0.2 {}
 
 T {channel bias near 0.1 V} 200 580 0 0 0.3 0.3 {}
-T {Both switches share VCH, so a switch that turns off pulls the other's channel down through its feeds. CD holds VCH within 30 mV of that.} 200 600 0 0 0.2 0.2 {}
+T {Both switches share VCH, so a switch that turns off pulls the other's channel down through its feeds. CD holds VCH within 30 mV of its level through that.} 200 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 700 0 0 {name=RD1 w=0.5e-6 l=131.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 670 0 1 {name=l29 lab=VCORE}
 C {devices/lab_pin.sym} 300 730 0 1 {name=l30 lab=VCH}
@@ -96,11 +96,11 @@ T {70 kohm} 320 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 700 0 0 {name=RD2 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 500 670 0 1 {name=l31 lab=VCH}
 C {devices/lab_pin.sym} 500 730 0 1 {name=l32 lab=VSS}
-T {5 kohm: 0.1 V from 1.5 V, on gate to channel 40 mV under 1.2 V with RF at tt} 520 690 0 0 0.2 0.2 {}
+T {5 kohm: 0.1 V from 1.5 V, so the on switch stays 39 mV under 1.2 V through a code change at tt} 520 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 700 0 0 {name=CD model=cap_cmim w=25.5e-6 l=25.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 670 0 1 {name=l33 lab=VCH}
 C {devices/lab_pin.sym} 700 730 0 1 {name=l34 lab=VSS}
-T {1 pF: 28 mV droop when bit 1 turns off, 75 mV at 0.5 pF} 720 690 0 0 0.2 0.2 {}
+T {1 pF: VCH stays above 73 mV when bit 1 turns off} 720 690 0 0 0.2 0.2 {}
 
 T {estimated wire loads} 0 820 0 0 0.25 0.25 {}
 C {devices/capa.sym} 100 900 0 0 {name=CW1 value=2f lvs_ignore=true}
