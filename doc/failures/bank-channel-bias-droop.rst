@@ -60,9 +60,9 @@ still above the 0.93 V for which the switch was sized.
 Trials
 ------
 
-Each trial below is the failing run with the extracted netlist of the
-previous layout edited by hand at the divider (RD1, RD2, CD), run by
-ngspice outside signoff with the same deck.
+Each trial below is the failing run's deck on a copy of the previous
+layout's extracted netlist, with only the divider's elements (RD1, RD2,
+CD) changed, run by ngspice outside signoff.
 
 ===========================================  ===========  ========  ================
 Channel bias                                 VCH lowest   Highest   Pair
