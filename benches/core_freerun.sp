@@ -61,7 +61,7 @@ xlbln  bln   vcore  0       ilft_line  l=78p       q=15
 * The bias generator's thermal nodes start at ambient, because the operating
 * point at -40 C can stall in the self-heating network.
 .nodeset v(xbias.xqp.t)=0 v(xbias.xqb.t)=0 v(xbias.xqs1.t)=0 v(xbias.xqs2.t)=0
-+ v(xbias.xqpa.t)=0 v(xbias.xqpb.t)=0 v(xbias.xqpt.t)=0
++ v(xbias.xqpt.t)=0
 
 * A symmetric core never starts in ngspice, so the tank gets a differential
 * kick of 40 aC, about 1 mV on its 40 fF, at 0.1 ns, as in the freerun bench.

@@ -39,7 +39,7 @@ rsn     srcn    inn     50
 
 .nodeset v(xpair.xq3.t)=0 v(xpair.xq4.t)=0 v(xpair.xq9a.t)=0 v(xpair.xq9b.t)=0
 .nodeset v(xbias.xqp.t)=0 v(xbias.xqb.t)=0 v(xbias.xqs1.t)=0 v(xbias.xqs2.t)=0
-+ v(xbias.xqpa.t)=0 v(xbias.xqpb.t)=0 v(xbias.xqpt.t)=0
++ v(xbias.xqpt.t)=0
 
 .control
 set num_threads=1

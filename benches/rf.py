@@ -75,8 +75,6 @@ NPN = {
     "qb": ("xdut.vb_buf", "xdut.xbias.ebuf"),
     "qs1": ("xdut.vb_osc", "0"),
     "qs2": ("xdut.vb_cas", "0"),
-    "qpa": ("xdut.xbias.ca", "0"),
-    "qpb": ("xdut.xbias.cb", "xdut.xbias.eb"),
     "qpt": ("xdut.vb_tail", "0"),
 }
 # self-heating nodes of every npn13G2, started at ambient for the operating point
@@ -85,7 +83,7 @@ THERMAL = ["xdut.xcore.xpair.xq3", "xdut.xcore.xpair.xq4", "xdut.xcore.xpair.xq9
            "xdut.xcore.xosc.xq10a", "xdut.xcore.xosc.xq10b", "xdut.xcore.xbuf.xq5",
            "xdut.xcore.xbuf.xq6", "xdut.xcore.xbuf.xq7", "xdut.xcore.xbuf.xq8",
            "xdut.xbias.xqp", "xdut.xbias.xqb", "xdut.xbias.xqs1", "xdut.xbias.xqs2",
-           "xdut.xbias.xqpa", "xdut.xbias.xqpb", "xdut.xbias.xqpt"]
+           "xdut.xbias.xqpt"]
 # bias levels that the -40 C operating point is started from
 REFERENCES = {"xdut.vcore": 1.5, "xdut.vb_osc": 1.35, "xdut.vb_cas": 1.3, "xdut.vb_buf": 1.0,
               "xdut.vb_pair": 0.93, "xdut.vb_tail": 0.92}
@@ -635,7 +633,8 @@ def bands_bench(corner):
     order of their free-running frequency's distance from 77 GHz, and the
     first usable code that also locks at 75.5 and 78.5 GHz wins, else the
     first usable one. Where none is usable, usable = 0 and the code printed
-    is the fallback.
+    is the fallback. The code printed is then run with -6 dBm at 77.0 GHz,
+    the weak-input point, which does not change the choice.
     """
     def start(code):
         t, v = free_run(f"bands_c{code}_free", code)
@@ -677,11 +676,17 @@ def bands_bench(corner):
     if not usable:
         # no code is usable: the benches still run the code that meets most
         # of the two runs (then the higher output), and its rows fail
+        code = max(scores, key=lambda code: scores[code])
         print("usable = 0")
-        print(f"code = {max(scores, key=lambda code: scores[code])}")
-        return
-    print("usable = 1")
-    print(f"code = {usable[0] if chosen is None else chosen}")
+    else:
+        code = usable[0] if chosen is None else chosen
+        print("usable = 1")
+    print(f"code = {code}")
+
+    weak = driven(f"bands_c{code}_weak", code, 77.0e9 / 3, WEAK_DBM, free[code][1])
+    print(f"weak_locked = {weak['locked']}")
+    if weak["locked"]:
+        print(f"weak_pout_dbm = {weak['pout_dbm']:.6g}")
 
 
 def tank_bench(corner):

@@ -25,8 +25,7 @@ l=2 um, 5 uA) with a 20 kohm rppd in each source. Every NMOS current of the
 block is a whole number of these units, each with its own source resistor.
 MN1 sinks IB_LDO (four units, 20 uA). MN2 feeds the PMOS diode MP0 with
 20 uA, and the PMOS cell (w=4 um, l=1 um, 10 kohm source resistor, 20 uA)
-sources every current that flows out of VIN outside the PTAT cell of section
-1.4. The degeneration drops are 0.1 V in the NMOS cells and 0.2 V in the
+sources every current that flows out of VIN. The degeneration drops are 0.1 V in the NMOS cells and 0.2 V in the
 PMOS cells. The PMOS outputs sit at 1.45 V or lower and need about 0.5 V, so
 they keep more than 0.8 V of margin at VIN 3.0 V.
 
@@ -46,7 +45,8 @@ cell left 0.16 mV on VB_PAIR even with CPG in place (see section 1.6).
 
 QP is an npn13G2 Nx=1 fed with 1.0 mA by MP1 (fifty units). VB_PAIR drives
 the bases of the pair's tail devices Q9A and Q9B (Nx=7 each), which run at
-QP's current density, so the pair's tail is 12.8 to 13.2 mA at every corner (table in section 1.4). QB is an Nx=1 device
+QP's current density, so the pair's tail is 12.8 to 13.2 mA at every corner
+(operating points of the whole macro, schematic). QB is an Nx=1 device
 with an 839 ohm rppd (w=2 um, l=6.2 um) in its emitter, fed with 0.30 mA by
 MP2 (fifteen units). The replica recipe is that of the buffer design. CP
 (2 pF) and CB (1 pF) decouple the two outputs, and VB_BUF has no further series
@@ -91,42 +91,23 @@ MP4 (0.16 mA) for up to 55 uA.
 -----------
 
 VB_TAIL drives the Colpitts tail devices Q10A and Q10B (Nx=7 each) from QPT,
-an Nx=1 replica fed by MPO (32 PMOS devices from VIN). MPO copies the current
-of a delta-Vbe cell, so the Colpitts tail follows absolute temperature and
-the oscillation amplitude stays nearly constant across the corners
-(``failures/osc-amplitude-lock-range.rst``).
+an Nx=1 replica fed by MPO, 38 units of the PMOS mirror cell on PGATE. The
+feed is therefore 0.77 mA at every temperature, and the tail about 14 times
+that. A feed that followed absolute temperature, from a delta-Vbe cell, left
+slow_hot with 0.665 V of swing and too little lock range for -6 dBm of input
+(``failures/osc-tail-weak-lock.rst``), and was removed.
 
-- QPA (Nx=1) and QPB (Nx=8) share their base node NA. QPA's collector is
-  tied to NA through the cascode MCA, and QPB's emitter returns to VSS
-  through RPT (rppd 1 x 8 um), so RPT carries VT ln 8 over its resistance.
-- MPA and MPB, PMOS devices of w=3 um and l=1 um with the 10 kohm source
-  resistor of the cell, force equal collector currents. MPO is 32 of the
-  same devices. MCA and MCB,
-  sg13_hv_nmos with their gates on VB_OSC, hold both collectors under
-  1 V, because the PMOS diode sits near VIN - 1.9 V and would otherwise put
-  more than the 1.6 V rating across QPB.
-- MNS, one NMOS unit from the IBIAS mirror with a 100 kohm source resistor,
-  pulls about 1 uA from NB at all times. The cell has a second stable state
-  at zero current, and this pull leaves it no way to stay there.
-- CNB (3.8 pF) from NB to VIN holds the gates on VIN at 100 MHz. The devices
-  are 3 um wide to keep the drain capacitance of MPO small, as in the mirror
-  cell. The 1 uA pull of MNS must first discharge CNB, so VB_TAIL settles
-  2 to 3 us after IBIAS arrives (section 4).
+The table below gives the feed at the operating point of the whole macro
+(weak deck, code of the corner, extracted core, operating point alone).
 
-The table below gives the cell's current and the Colpitts tail at the
-operating point of the whole macro, code 0, schematic. The resistor corners
-work against the temperature (bcs lowers RPT at the cold fast corner), so
-the ratio between slow_hot and fast_cold is 1.33 where the temperature alone
-gives 1.7.
-
-=========  ==========  ==========  ==============  =============
-Corner     QPB         QPT         Q10A and Q10B   Q9A and Q9B
-=========  ==========  ==========  ==============  =============
-tt         27.1 uA     0.91 mA     11.9 mA         13.2 mA
-slow_hot   32.3 uA     1.02 mA     13.7 mA         12.8 mA
-slow_cold  19.3 uA     0.66 mA     8.7 mA          12.9 mA
-fast_cold  23.3 uA     0.80 mA     10.3 mA         13.2 mA
-=========  ==========  ==========  ==============  =============
+=========  ==========  ==========
+Corner     QPT         VB_TAIL
+=========  ==========  ==========
+tt         0.776 mA    0.863 V
+slow_hot   0.768 mA    0.795 V
+slow_cold  0.767 mA    0.927 V
+fast_cold  0.785 mA    0.904 V
+=========  ==========  ==========
 
 1.5 Without IBIAS
 -----------------
@@ -135,9 +116,8 @@ Every current of the block is a copy of IBIAS, so all outputs are off while
 IBIAS is absent. The divider is switched by MS, whose gate DIV_EN_N is pulled
 to VCORE by the long device MPU (0.2 uA) and held low by MN3 (5 uA) while
 IBIAS flows. RL1 and RL2 (103 kohm) hold VB_OSC and VB_CAS at VSS, and the
-replica diodes hold VB_PAIR and VB_BUF below 0.45 V. With VB_OSC at VSS
-the cascodes MCA and MCB are off, so the delta-Vbe cell carries no current
-and VB_TAIL falls to VSS as well. The highest voltage
+replica diodes hold VB_PAIR and VB_BUF below 0.45 V. MPO is off with the
+rest of the PMOS mirror, so VB_TAIL falls to VSS as well. The highest voltage
 across any device in this state is VIN, from drain to source of MI1 and MI2,
 whose taps fall to VSS.
 
@@ -148,7 +128,7 @@ Every PMOS device of the block has its source resistor and its well on VIN,
 so ripple on VIN reaches an output in two ways. The gate line lags VIN where
 its diode is too weak to follow, and the drain capacitance of the output
 (junction to the well and gate overlap) drives the ripple as a current into
-the replica diode behind it. CPG and CNB remove the first, and the narrow
+the replica diode behind it. CPG removes the first, and the narrow
 devices shrink the second. VB_TAIL matters most, because 1 mV on it moves
 the Colpitts tail current by 4%. Section 4 gives the rejection of each
 output at 100 MHz, and ``failures/neighbour-supply-path.rst`` the effect on
@@ -170,7 +150,7 @@ VB_OSC   output     0.900 x VCORE, oscillator base reference
 VB_PAIR  output     QP replica voltage, pair tail reference
 VB_BUF   output     QB replica voltage, buffer base reference
 VB_CAS   output     0.967 x VCORE, cascode base reference
-VB_TAIL  output     QPT replica voltage, PTAT Colpitts tail reference
+VB_TAIL  output     QPT replica voltage, Colpitts tail reference
 VSS      ground
 =======  =========  ==========================================================
 
@@ -201,15 +181,7 @@ CP        cap_cmim 36.5 x 36.5 um                 2 pF decoupling of VB_PAIR
 QB        npn13G2 Nx=1                            buffer replica at 0.30 mA
 RB        rppd 2 x 6.2 um                         839 ohm, sets the buffer current with R3, R4
 CB        cap_cmim 26 x 26 um                     1 pF decoupling of VB_BUF
-QPA       npn13G2 Nx=1                            delta-Vbe cell, unit side
-QPB       npn13G2 Nx=8                            delta-Vbe cell, VT ln 8 across RPT
-RPT       rppd 1 x 8 um                           sets the PTAT current, 27 uA at tt
-MCA, MCB  hv nmos 5/1 um                          cascodes, hold QPA and QPB under 1 V
-MPA, RPA  hv pmos 3/1 um, rppd 0.5 x 19.2 um      forces QPA's current equal to QPB's
-MPB, RPB  as MPA, RPA                             PMOS diode of the cell, w=3 um for MPO
-MNS, RNS  NMOS cell, rppd 0.5 x 200 um            1 uA start-up pull on NB
-MPO, RPO  as MPA, RPA, x32                        PTAT copy into QPT, 0.91 mA at tt
-CNB       cap_cmim 50 x 50 um                     3.8 pF, holds NB on VIN at 100 MHz
+MPO, RPO  PMOS cell x38                           0.77 mA into QPT at every corner
 QPT       npn13G2 Nx=1                            Colpitts tail replica
 CTL       cap_cmim 26 x 26 um                     1 pF decoupling of VB_TAIL
 MPU       hv pmos 0.5/20 um                       0.2 uA pull-up, turns MS off without IBIAS
@@ -231,7 +203,7 @@ RL1       rppd 0.5 x 200 um                       103 kohm, holds VB_OSC low wit
 ========  ======================================  ============================================
 
 Every MOS device states its junction areas and perimeters (0.34 um
-diffusions). The PMOS devices of the mirror, of the PTAT cell and MI1, MI2
+diffusions). The PMOS devices of the mirror and MI1, MI2
 have their bulk on VIN. MR1, MR2, MF1 and MF2 each sit in their own well tied
 to their source, so the replica and the follower see no body effect. The
 capacitors add up to about 15,000 um2.
@@ -354,7 +326,11 @@ table at tt. At the other corners they draw less base current than the sinks,
 and VB_OSC is up to 6.7 mV higher (slow_hot).
 
 The ``stand``, ``zphase`` and ``mc`` figures were made before the mirror
-cell was narrowed and CPG and CNB were added, and have not been run again.
+cell was narrowed and CPG was added, and have not been run again. Every
+figure of this section was made while VB_TAIL still came from the delta-Vbe
+cell, whose 3.8 pF gate capacitor set the settling time of VB_TAIL, and the
+VB_TAIL and VIN current rows have not been run again with the constant
+feed.
 
 A mismatch run at tt (``mc`` deck, MOS and rppd mismatch of the kit, 40 runs,
 seed 11) gives a standard deviation of 2.0 mV on VB_OSC, 1.6 mV on VB_CAS

@@ -26,7 +26,10 @@ worked its cases by hand, which gave T1 to T6. After runs on transistors
 the reviewed form (taps at half the line, 55 pH chokes, an input match) was
 changed into the built one (taps at 20 of 56 pH, 107 pH chokes on a shared
 15 ohm return, no match), and each of T1 to T6 says how the built form
-answers it. No limit of the specification was eased.
+answers it. The weak bench at slow_hot gave K1, whose fix replaced the
+Colpitts tail's delta-Vbe feed with a constant one, and that changed plan
+was reviewed in the same way, which gave K2 to K4. No limit of the
+specification was eased.
 
 The table below gives each failing case, its severity, the fix taken and the
 test or run that covers it.
@@ -127,6 +130,42 @@ test or run that covers it.
      - VCH raised from 0.05 to 0.1 V and its cap doubled to 1 pF; 1.171 V
        on the extracted core (``doc/failures/bank-channel-bias-droop.rst``).
      - Row lv_voltage_band_change, band_change bench at tt.
+   * - K1
+     - Weak input at slow_hot, code 0 free at 75.62 GHz, did not lock at
+       77.0 GHz with -6 dBm (1621 degrees in the window). The PTAT tail was
+       largest at 125 C, so the tank swung 0.665 V there while the pair
+       gave only 1.40 mA of I3.
+     - fails Weak input at slow_hot
+     - Tail feed MPO made 38 units of the PMOS mirror cell on PGATE,
+       0.77 mA at every corner; the delta-Vbe cell removed
+       (``doc/failures/osc-tail-weak-lock.rst``).
+     - Rows weak_lock and weak_drive, weak bench at every corner.
+   * - K2
+     - The changed feed was run on the table code of each corner only, but
+       the band pins can select any code, and code 0 at fast_cold swings
+       more than code 3, with 23 mV left to the sg13_lv rating.
+     - risk to the sg13_lv rating
+     - No change needed if the rows hold: the fast_cold feed falls from
+       0.80 to 0.785 mA with the change.
+     - freerun bench at every corner, all four codes (vce_peak_freerun,
+       lv_voltage_freerun).
+   * - K3
+     - The carrier falls by up to 3.2 dB at slow_hot while the pair's
+       25.7 and 51.4 GHz components do not, so the purity margin shrinks.
+     - risk to Purity
+     - No change; the first cut's runs gave the 25.7 GHz component at
+       -61.1 dBc or less and the 51.4 GHz one at -79.9 dBc or less.
+     - Purity rows, lock bench at every corner.
+   * - K4
+     - At slow_hot the feed must stay below the point where code 0 stops
+       locking with -6 dBm and above the point where code 3 no longer
+       reaches 0.2 V, and the mirror's error moves it by a few percent.
+     - risk to Weak input or start-up at slow_hot
+     - Feed swept at slow_hot: code 3 reaches 0.2 V from 34.2 units, code
+       0 locks up to 40 units and not at 42. 38 units sits about 9% from
+       either edge.
+     - osc_startup and weak_lock rows at slow_hot; no mismatch run covers
+       the window.
    * - R1
      - The locking, purity, drive and weak-input rows could pass on the
        schematic while the drawn core has more tank capacitance.
@@ -188,7 +227,8 @@ test or run that covers it.
        three times larger at fast_cold than at slow_hot, and the lock range
        falls as the amplitude rises (``doc/failures/osc-amplitude-lock-range.rst``).
      - fails Locking at fast_cold
-     - Colpitts tail from a PTAT delta-Vbe cell in the bias generator.
+     - Colpitts tail from a PTAT delta-Vbe cell in the bias generator,
+       later replaced by a constant feed (K1).
      - Lock and bands benches at every corner.
    * - C1
      - slow_hot code 0 is the highest code, and its lock reaches 77.1 GHz

@@ -404,86 +404,20 @@ C {devices/lab_pin.sym} 5320 1130 0 1 {name=l162 lab=VSS}
 T {103 kohm, holds the output
 low while IBIAS is absent} 5380 1050 0 0 0.2 0.2 {}
 
-T {PTAT tail reference} 6000 -600 0 0 0.4 0.4 {}
-T {The Colpitts tail follows absolute temperature, so the swing stays near 0.5 V from -40 to 125 C.} 6000 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6120 -450 0 0 {name=RPA w=0.5e-6 l=19.2e-6 model=rppd body=VSS b=0 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 6120 -480 0 1 {name=lRPAa lab=VIN}
-C {devices/lab_pin.sym} 6120 -420 0 1 {name=lRPAb lab=SPA}
-T {one unit} 6180 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6100 -300 0 0 {name=MPA l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-C {devices/lab_pin.sym} 6120 -270 0 1 {name=lMPAd lab=NA}
-C {devices/lab_pin.sym} 6080 -300 0 0 {name=lMPAg lab=NB}
-C {devices/lab_pin.sym} 6120 -330 0 1 {name=lMPAs lab=SPA}
-C {devices/lab_pin.sym} 6120 -300 0 1 {name=lMPAb lab=VIN}
-T {1:1 with MPB, w=3 um as MPB} 6180 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6520 -450 0 0 {name=RPB w=0.5e-6 l=19.2e-6 model=rppd body=VSS b=0 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 6520 -480 0 1 {name=lRPBa lab=VIN}
-C {devices/lab_pin.sym} 6520 -420 0 1 {name=lRPBb lab=SPB}
-T {one unit} 6580 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6500 -300 0 0 {name=MPB l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-C {devices/lab_pin.sym} 6520 -270 0 1 {name=lMPBd lab=NB}
-C {devices/lab_pin.sym} 6480 -300 0 0 {name=lMPBg lab=NB}
-C {devices/lab_pin.sym} 6520 -330 0 1 {name=lMPBs lab=SPB}
-C {devices/lab_pin.sym} 6520 -300 0 1 {name=lMPBb lab=VIN}
-T {diode, 27 uA at tt
-w=3 um, so that MPO has little drain
-capacitance for the same copy ratio} 6580 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6100 -100 0 0 {name=MCA l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {devices/lab_pin.sym} 6120 -130 0 1 {name=lMCAd lab=NA}
-C {devices/lab_pin.sym} 6080 -100 0 0 {name=lMCAg lab=VB_OSC}
-C {devices/lab_pin.sym} 6120 -70 0 1 {name=lMCAs lab=CA}
-C {devices/lab_pin.sym} 6120 -100 0 1 {name=lMCAb lab=VSS}
-T {cascode: QPA under 1 V} 6180 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6500 -100 0 0 {name=MCB l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {devices/lab_pin.sym} 6520 -130 0 1 {name=lMCBd lab=NB}
-C {devices/lab_pin.sym} 6480 -100 0 0 {name=lMCBg lab=VB_OSC}
-C {devices/lab_pin.sym} 6520 -70 0 1 {name=lMCBs lab=CB}
-C {devices/lab_pin.sym} 6520 -100 0 1 {name=lMCBb lab=VSS}
-T {cascode: QPB under 1 V} 6580 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 6100 100 0 0 {name=QPA model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 6120 70 0 1 {name=lQPAc lab=CA}
-C {devices/lab_pin.sym} 6080 100 0 0 {name=lQPAb lab=NA}
-C {devices/lab_pin.sym} 6120 130 0 1 {name=lQPAe lab=VSS}
-C {devices/lab_pin.sym} 6120 100 0 1 {name=lQPAs lab=VSS}
-T {Nx=1} 6180 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 6500 100 0 0 {name=QPB model=npn13G2 spiceprefix=X Nx=8}
-C {devices/lab_pin.sym} 6520 70 0 1 {name=lQPBc lab=CB}
-C {devices/lab_pin.sym} 6480 100 0 0 {name=lQPBb lab=NA}
-C {devices/lab_pin.sym} 6520 130 0 1 {name=lQPBe lab=EB}
-C {devices/lab_pin.sym} 6520 100 0 1 {name=lQPBs lab=VSS}
-T {Nx=8: VT ln 8 across RPT} 6580 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6520 300 0 0 {name=RPT w=1e-6 l=8e-6 model=rppd body=VSS b=0 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 6520 270 0 1 {name=lRPTa lab=EB}
-C {devices/lab_pin.sym} 6520 330 0 1 {name=lRPTb lab=VSS}
-T {2.3 kohm: 23 uA at tt} 6580 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6900 -100 0 0 {name=MNS l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {devices/lab_pin.sym} 6920 -130 0 1 {name=lMNSd lab=NB}
-C {devices/lab_pin.sym} 6880 -100 0 0 {name=lMNSg lab=IBIAS}
-C {devices/lab_pin.sym} 6920 -70 0 1 {name=lMNSs lab=SNS}
-C {devices/lab_pin.sym} 6920 -100 0 1 {name=lMNSb lab=VSS}
-T {start-up, about 1 uA from IBIAS} 6980 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6920 100 0 0 {name=RNS w=0.5e-6 l=200e-6 model=rppd body=VSS b=0 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 6920 70 0 1 {name=lRNSa lab=SNS}
-C {devices/lab_pin.sym} 6920 130 0 1 {name=lRNSb lab=VSS}
-T {100 kohm} 6980 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 7320 -450 0 0 {name=RPO w=0.5e-6 l=19.2e-6 model=rppd body=VSS b=0 m=32 spiceprefix=X}
+T {Colpitts tail feed} 7200 -600 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 7320 -450 0 0 {name=RPO w=0.5e-6 l=19.2e-6 model=rppd body=VSS b=0 m=38 spiceprefix=X}
 C {devices/lab_pin.sym} 7320 -480 0 1 {name=lRPOa lab=VIN}
 C {devices/lab_pin.sym} 7320 -420 0 1 {name=lRPOb lab=SPO}
-T {32 units} 7380 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 7300 -300 0 0 {name=MPO l=1u w=3u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+T {38 units} 7380 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7300 -300 0 0 {name=MPO l=1u w=4u ng=1 m=38 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 7320 -270 0 1 {name=lMPOd lab=VB_TAIL}
-C {devices/lab_pin.sym} 7280 -300 0 0 {name=lMPOg lab=NB}
+C {devices/lab_pin.sym} 7280 -300 0 0 {name=lMPOg lab=PGATE}
 C {devices/lab_pin.sym} 7320 -330 0 1 {name=lMPOs lab=SPO}
 C {devices/lab_pin.sym} 7320 -300 0 1 {name=lMPOb lab=VIN}
-T {32 units, 0.91 mA at tt
-its drain and overlap capacitance carry
-VIN ripple into QPT, hence w=3 um} 7380 -370 0 0 0.2 0.2 {}
+T {38 units of MP0, 0.77 mA at every corner
+A PTAT feed gave slow_hot 0.67 V of swing
+and too little lock range for -6 dBm} 7380 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 7300 -50 0 0 {name=QPT model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 7320 -80 0 1 {name=lQPTc lab=VB_TAIL}
 C {devices/lab_pin.sym} 7280 -50 0 0 {name=lQPTb lab=VB_TAIL}
@@ -494,8 +428,3 @@ C {sg13g2_pr/cap_cmim.sym} 7320 150 0 0 {name=CTL model=cap_cmim w=26e-6 l=26e-6
 C {devices/lab_pin.sym} 7320 120 0 1 {name=lCTLa lab=VB_TAIL}
 C {devices/lab_pin.sym} 7320 180 0 1 {name=lCTLb lab=VSS}
 T {1 pF} 7380 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6920 300 0 0 {name=CNB model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 6920 270 0 1 {name=lCNBa lab=NB}
-C {devices/lab_pin.sym} 6920 330 0 1 {name=lCNBb lab=VIN}
-T {3.8 pF, holds the Vsg of MPO
-against 100 MHz ripple on VIN} 6980 250 0 0 0.2 0.2 {}

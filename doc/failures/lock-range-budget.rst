@@ -66,3 +66,15 @@ return through one shared 15 ohm rppd, which lowers the pair's collectors
 pair-collector-resonance, tank-tap-common-mode and input-match-common-mode.
 ``make bands`` found a usable code at every corner, and the sign-off figures
 are in the README.
+
+Fifth attempt: constant Colpitts tail
+-------------------------------------
+
+With the taps, weak input at slow_hot still did not lock: code 0 ran free
+at 75.62 GHz with 0.665 V of swing, and -6 dBm held it up to about 76.2 GHz.
+The delta-Vbe tail of the first fix was largest at 125 C, where the pair
+injects least. The tail feed is now a constant 0.77 mA from the bias
+generator's PMOS mirror, which lowers the slow_hot swing and raises code 0
+there, and every code still starts
+(``doc/failures/osc-tail-weak-lock.rst``). The sign-off figures are in the
+README.
