@@ -92,11 +92,11 @@ signoff: netlist layout
 check: test signoff
 
 # band code a corner, found with the input applied
+# two corners at a time, each with up to four runs at once
 bands: netlist layout
-	@for corner in $(CORNERS); do \
-	    ( signoff sim signoff/ilft.toml bands --corner $$corner --out build/signoff/bands_$$corner \
-	        > build/bands_$$corner.log 2>&1; echo $$? > build/bands_$$corner.rc ) & \
-	done; wait
+	@printf '%s\n' $(CORNERS) | xargs -P 2 -I{} sh -c \
+	    'signoff sim signoff/ilft.toml bands --corner {} --out build/signoff/bands_{} \
+	        > build/bands_{}.log 2>&1; echo $$? > build/bands_{}.rc'
 	@for corner in $(CORNERS); do \
 	    cat build/bands_$$corner.log; [ "$$(cat build/bands_$$corner.rc)" = 0 ] || exit 1; \
 	done
@@ -158,8 +158,9 @@ mismatch: netlist layout
 	done
 	@mkdir -p $(dir $(RECORD)) && cp build/mismatch.txt $(RECORD) && cat $(RECORD)
 
-# block benches at the crossed corners of benches/crossed/crossed.toml
-CROSSED := fast_hot_low slow_fastpassive fast_slowpassive sf_hot fs_cold
+# block benches and the band search at the crossed corners of
+# benches/crossed/crossed.toml; two band searches at a time, four runs each
+CROSSED := fast_hot_low slow_fastpassive fast_slowpassive slow_cold_high sf_hot fs_cold
 
 crossed: netlist layout
 	@mkdir -p build/crossed && rm -f build/crossed.log
@@ -172,6 +173,10 @@ crossed: netlist layout
 	        cat build/crossed/$${bench}_$$corner.log | tee -a build/crossed.log; \
 	    done; \
 	done
+	@printf '%s\n' $(CROSSED) | xargs -P 2 -I{} sh -c \
+	    'signoff sim benches/crossed/crossed.toml bands --corner {} --out build/crossed/bands_{} \
+	        > build/crossed/bands_{}.log 2>&1 || { cat build/crossed/bands_{}.log; exit 1; }'
+	@for corner in $(CROSSED); do cat build/crossed/bands_$$corner.log | tee -a build/crossed.log; done
 
 # Model sweeps too long for CI, each with a transistor point beside it. The
 # runs behind them go side by side: the model bench at tt, the model's

@@ -22,7 +22,9 @@ tank current I_inj, a differential tank capacitance C and a differential
 tank amplitude V. The tank's Q drops out, so a lossier tank widens the lock
 only through the lower amplitude it settles to. The amplitude in turn
 follows the loop gain, which is two to three times larger at fast_cold
-than at slow_hot for one bias current.
+than at slow_hot for one bias current. The Colpitts tail is fed a constant
+current, so the swing is lowest at slow_hot, where the pair injects least
+(Section 7).
 
 Code 0 of the emitter-injected core ran free from 74.04 GHz (slow_hot) to
 82.78 GHz (fast_cold), 11.8%. The kit moves every capacitance the same way at
@@ -103,36 +105,38 @@ in ``doc/records/bands.txt``).
 ==========  ==========  ==========  ==========  ==========
 Code        tt          slow_hot    slow_cold   fast_cold
 ==========  ==========  ==========  ==========  ==========
-0           79.79 GHz   75.62 GHz   78.48 GHz   83.84 GHz
-1           77.78 GHz   74.08 GHz   76.57 GHz   81.58 GHz
-2           75.64 GHz   72.44 GHz   74.60 GHz   79.19 GHz
-3           74.30 GHz   71.45 GHz   73.48 GHz   77.75 GHz
+0           80.05 GHz   76.24 GHz   78.43 GHz   83.85 GHz
+1           78.01 GHz   74.64 GHz   76.51 GHz   81.60 GHz
+2           75.84 GHz   72.91 GHz   74.52 GHz   79.21 GHz
+3           74.48 GHz   71.85 GHz   73.39 GHz   77.77 GHz
 ==========  ==========  ==========  ==========  ==========
 
-Code 0 spans 10.9% from slow_hot to fast_cold, and the bank 5.8% (slow_hot)
-to 7.8% (fast_cold) of code 3. Raising the switches' channel bias to 0.1 V
-(``doc/failures/bank-channel-bias-droop.rst``) raised every code by 0.03 to
-0.40 GHz, most at code 3 of the slow corners, where the switches have the
-least gate drive, and chose the same codes.
+Code 0 spans 10.0% from slow_hot to fast_cold, and the bank 6.1% (slow_hot)
+to 7.8% (fast_cold) of code 3. The constant tail feed (Section 7) raised
+slow_hot by 0.40 to 0.62 GHz and tt by 0.18 to 0.26 GHz, because the swing
+fell there and Q1's capacitances with it, and moved the cold corners by
+less than 0.1 GHz. The codes chosen are the same.
 
 4. Result
 =========
 
 The band search tries the codes in order of their free-running frequency's
-distance from 77 GHz, with 0 dBm applied. The table below gives the code
-chosen at each corner, the lowest output of its runs at 76.0 and 78.0 GHz,
-and whether it also holds 75.5 and 78.5 GHz.
+distance from 77 GHz, with 0 dBm applied, and then runs the chosen code with
+-6 dBm at 77.0 GHz. The table below gives the code chosen at each corner,
+the lowest output of its runs at 76.0 and 78.0 GHz, whether it also holds
+75.5 and 78.5 GHz, and its output with -6 dBm.
 
-==========  ======  ==================  ===================
-Corner      Code    Lowest output       75.5 and 78.5 GHz
-==========  ======  ==================  ===================
-tt          1       -5.36 dBm           locked
-slow_hot    0       -6.56 dBm           not both
-slow_cold   1       -6.71 dBm           locked
-fast_cold   3       -6.99 dBm           locked
-==========  ======  ==================  ===================
+==========  ======  ==================  ===================  ==============
+Corner      Code    Lowest output       75.5 and 78.5 GHz    -6 dBm output
+==========  ======  ==================  ===================  ==============
+tt          1       -6.25 dBm           locked               -5.80 dBm
+slow_hot    0       -8.37 dBm           locked               -8.99 dBm
+slow_cold   1       -5.95 dBm           locked               -6.41 dBm
+fast_cold   3       -7.09 dBm           locked               -6.14 dBm
+==========  ======  ==================  ===================  ==============
 
-Every corner now has a usable code. At tt the model bench found the
+Every corner has a code that locks the band with 0.5 GHz of margin at each
+edge and holds the weak input. At tt the model bench found the
 transistor lock edges at 75.13 and 83.05 GHz with 0 dBm (clean-clone run of
 d6677e0), a range of 7.92 GHz about code 1's 77.78 GHz, 2.6 GHz below it and
 5.3 GHz above. At the other corners the band search bounds the range from

@@ -452,11 +452,12 @@ centred at 96 GHz. The table below lists what changed here and why.
        input frequency, which swings them hard. The shared return lowers
        them 0.2 V and damps their common mode, which the differential
        current never sees (``doc/failures/pair-collector-resonance.rst``).
-   * - Colpitts tail following absolute temperature
-     - The loop gain, and with it the swing, is two to three times larger
-       at fast_cold than at slow_hot for one current, and the lock range
-       falls as the swing rises
-       (``doc/failures/osc-amplitude-lock-range.rst``).
+   * - Colpitts tail from a constant feed
+     - The lock range falls as the swing rises. A tail that followed
+       absolute temperature held slow_hot's swing as high as tt's, where
+       the pair injects least, and -6 dBm did not lock there. The constant
+       feed takes slow_hot to about 0.47 V and still starts every code
+       (``doc/failures/osc-tail-weak-lock.rst``).
    * - Tank centre tap fed through 300 ohm with no capacitor
      - Damps the common-mode tank, which otherwise won over the
        differential mode (``doc/failures/osc-common-mode.rst``).
@@ -492,7 +493,7 @@ its check:
 =====================================  =========================================  ===============
 Patch                                  Slip                                       Caught by
 =====================================  =========================================  ===============
-``tests/faults/osc_starved.patch``     the PTAT copy MPO with 3 units for 32      osc_startup_tt
+``tests/faults/osc_starved.patch``     the tail feed MPO with 3 units for 38      osc_startup_tt
 ``tests/faults/pair_starved.patch``    RP1, the feed of the pair's replica QP,    injection_tt
                                        with 5 units for 50
 ``tests/faults/bank_gate_crossed``     the bit 1 gate line drawn over bit 0's     LVS of the

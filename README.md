@@ -60,7 +60,7 @@ The table below gives every row of the specification, and the project's own rows
 | phase_noise (stretch): added at 1 MHz, an estimate from .noise | ≤ 1 dB | 4.1e-6 dB | 7.6e-6 dB | 6.6e-6 dB | 5.4e-6 dB | pn |
 | lock_range (stretch): 0 dBm | ≥ 5 GHz | 7.92 GHz (75.13 to 83.05 GHz) | (tt only) | (tt only) | (tt only) | model |
 
-Three faults are planted, each a patch that signoff applies to a copy: `osc_starved` (the PTAT copy MPO with 3 units for 32) must fail osc_startup_tt, `pair_starved` (RP1, the feed of the pair's replica QP, with 5 units for 50) must fail injection_tt, and `bank_gate_crossed` (the bit 1 gate line drawn over bit 0's) must fail LVS of the drawn core. Under pair_starved the pair's third-harmonic current at -6 dBm falls from 2.59 to 0.52 mA, the model's injection strength, but the weak input at tt still locks (phase within 1.5 degrees), through the fundamental that the taps pass into the tank and Q1 mixes up. That is why the fault is aimed at the injection row rather than at weak_lock_tt.
+Three faults are planted, each a patch that signoff applies to a copy: `osc_starved` (the tail feed MPO with 3 units for 38) must fail osc_startup_tt, `pair_starved` (RP1, the feed of the pair's replica QP, with 5 units for 50) must fail injection_tt, and `bank_gate_crossed` (the bit 1 gate line drawn over bit 0's) must fail LVS of the drawn core. Under pair_starved the pair's third-harmonic current at -6 dBm falls from 2.59 to 0.52 mA, the model's injection strength, but the weak input at tt still locks (phase within 1.5 degrees), through the fundamental that the taps pass into the tank and Q1 mixes up. That is why the fault is aimed at the injection row rather than at weak_lock_tt.
 
 No schematic figure is given beside the extracted ones. The core's schematic, netlisted as LVS compares it, carries no wire loads, so its tank runs several GHz higher than the drawn one and no band code applies to it. The rows that name schematic transistors are judged here on the extracted core as well: model_agreement and lock_range compare the model with transistor edges found on the extracted core, and core_startup feeds the core from an ideal 1.5 V source through 0.1 ohm with the regulator's decoupling, not through the regulator itself. phase_noise comes from the schematic pair and buffer (`benches/pn.sp`), an estimate from `.noise`, because ngspice has no periodic noise analysis.
 
