@@ -265,21 +265,23 @@ test or run that covers it.
        stress figures of every RF bench.
      - ``vce_peak_v`` probes of Q9A, Q9B, Q10A and Q10B.
    * - X1
-     - Crossed corner slow_fastpassive (ss HBTs and MOS, wcs passives,
+     - Crossed corner slow_fastpassive (ss MOS, wcs HBTs, bcs passives,
        3.0 V, 125 C): the pair injects 2.31 mA at 0 dBm and 0.66 mA at
        -6 dBm, as little as at slow_hot.
      - weak lock unproven there
-     - Not changed. Every code starts within 0.57 ns there. The weak input
-       row already fails at slow_hot for the same cause (C1), and lock was
-       not simulated at the crossing.
+     - Closed with the constant tail feed (K1). The band search of
+       ``make crossed`` now runs at the crossings: code 1 locks 75.5 to
+       78.5 GHz with -9.17 dBm out at worst, and 77.0 GHz with -6 dBm
+       (the pair bench gives 1.30 mA of I3 there).
      - ``make crossed`` (``doc/records/crossed.txt``); weak row at slow_hot.
    * - X2
      - Crossed corner fast_hot_low (ff, 3.0 V, 125 C): the tank swings 0.82
        to 1.00 V, the largest of any corner, where the lock range narrows
        (R7).
      - lock range unproven there
-     - Not changed. Collector-emitter voltages stay at 1.446 V and every
-       code starts. Lock was not simulated at the crossing.
+     - Closed with the constant tail feed (K1), which takes the swing there
+       to 0.50 to 0.65 V. Code 3 locks 75.5 to 78.5 GHz with 0 dBm and
+       77.0 GHz with -6 dBm (band search of ``make crossed``).
      - ``make crossed`` (``doc/records/crossed.txt``).
    * - M1
      - Mismatch at tt: the kit gives every npn13G2 instance a 10% sigma

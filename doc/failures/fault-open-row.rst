@@ -29,3 +29,7 @@ Fix
 bench's lock verdict at tt alone, and the fault is aimed at it. The
 specification's weak_lock row is unchanged and stays open at slow_hot. The
 clean-clone run at 1c4b7cf caught both planted faults of the macro.
+
+Later, pair_starved was aimed at the row injection_tt, and once the constant
+Colpitts tail feed (``osc-tail-weak-lock.rst``) met weak_lock at every
+corner, weak_lock_tt only repeated it at tt and was removed.
