@@ -137,15 +137,10 @@ fast_cold   3       -7.09 dBm           locked               -6.14 dBm
 
 Every corner has a code that locks the band with 0.5 GHz of margin at each
 edge and holds the weak input. At tt the model bench found the
-transistor lock edges at 75.13 and 83.05 GHz with 0 dBm (clean-clone run of
-d6677e0), a range of 7.92 GHz about code 1's 77.78 GHz, 2.6 GHz below it and
-5.3 GHz above. At the other corners the band search bounds the range from
-below only: at least 3 GHz at slow_cold and fast_cold, and at least 2 GHz at
-slow_hot. At slow_hot code 0 runs free at
-75.62 GHz and its lock reaches 78.0 GHz, but 75.5 and 78.5 GHz are not both
-held, so the margin there is under 0.5 GHz at one edge. Weak input at
-slow_hot (-6 dBm at 77.0 GHz) did not lock in a run on the extracted core
-with the final lines, 1.4 GHz above code 0's free-running frequency. The
+transistor lock edges at 74.30 and 83.98 GHz with 0 dBm (clean-clone run of
+22518e8), a range of 9.68 GHz about code 1's 78.01 GHz, 3.7 GHz below it
+and 6.0 GHz above. At the other corners the band search bounds the range
+from below only, at 3 GHz. The
 sign-off figures at every corner are in the README.
 
 5. Tank injection, explored
@@ -210,3 +205,30 @@ the pair oscillate in common mode
 (``doc/failures/input-match-common-mode.rst``). The match is not built,
 because with it fast_cold had no usable code (Section 5), and weak input at
 slow_hot still missed at 77.0 GHz.
+
+7. Weak input and the Colpitts tail
+===================================
+
+The weak-input row holds a code with -6 dBm, where the pair injects about
+half of its 0 dBm current. By Adler's equation the half-width then goes
+with I3 / V for the tank amplitude V of the code. The table below gives the
+pair's I3 at -6 dBm (weak bench) and the swing of the chosen code before and
+after the tail feed was made constant (weak bench on the extracted core,
+``signoff sim`` at 7c5368d before and the clean-clone run of 22518e8 after).
+
+==========  ========  =====================  ========  =====================
+Corner      I3        Swing, delta-Vbe feed  I3 / V    Swing, constant feed
+==========  ========  =====================  ========  =====================
+tt          2.59 mA   0.682 V                3.8 mA/V  0.580 V (4.5 mA/V)
+slow_hot    1.40 mA   0.665 V                2.1 mA/V  0.475 V (2.9 mA/V)
+slow_cold   2.27 mA   0.461 V                4.9 mA/V  0.526 V (4.3 mA/V)
+fast_cold   3.44 mA   0.591 V                5.8 mA/V  0.577 V (6.0 mA/V)
+==========  ========  =====================  ========  =====================
+
+With the delta-Vbe feed, slow_hot had 1.38 GHz to cover from code 0's
+75.62 GHz to 77.0 GHz with the least injection per volt of any corner, and
+locked only to about 76.2 GHz. The constant feed raises its I3 / V by 40%
+and code 0 by 0.62 GHz, to 76.24 GHz, so 77.0 GHz lies 0.76 GHz above it,
+and costs slow_cold about 12% of its I3 / V, where it had the most margin.
+The window of the feed at slow_hot, between the start of code 3 and the
+lock of code 0, is in ``doc/failures/osc-tail-weak-lock.rst``.

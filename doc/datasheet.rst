@@ -26,9 +26,10 @@ Q2. Its collectors couple through 0.3 pF into taps on the tank lines, 20 pH
 from the centre tap and 36 pH from the tank nodes, which pass 0.37 of its
 current into the tank (0.13 to 0.21 at the emitters). Cross-coupled 6 fF
 capacitors between each collector and the other base cancel most of the
-pair's Cbc, so the pair barely loads the tank. The oscillator's tail current follows absolute
-temperature, from about 8.7 mA at -40 C to 13.7 mA at 125 C, which keeps
-its swing, and with it the lock range, nearly the same at every corner.
+pair's Cbc, so the pair barely loads the tank. The oscillator's tail is
+a mirror of a constant 0.77 mA feed, about 10 mA at every corner, so its
+swing is smallest at slow_hot, where the pair injects least, and the lock
+range is widest there.
 
 The core runs from a local 1.5 V rail (VCORE), made by an on-macro
 regulator from the 3.0 to 3.6 V input, because the npn13G2 collector-emitter
@@ -83,7 +84,7 @@ OUTP, OUTN    output     76 to 78 GHz into 100 ohm differential, DC-blocked
 ==================
 
 The characteristics below come from the sign-off run (``signoff run
-signoff/ilft.toml``) of ``.ci/run`` in a clean clone of commit d6677e0, in
+signoff/ilft.toml``) of ``.ci/run`` in a clean clone of commit 22518e8, in
 which the core is its extracted layout and the bias generator and regulator
 are their schematics, with lumped lines and the band code of
 ``benches/band_codes.txt``. Each figure names its bench. Typical is tt
@@ -111,34 +112,34 @@ higher and no band code applies to it.
      - yes (code 3)
      - locked (lock)
    * - Output power, lowest of the three
-     - -5.36 dBm
-     - -6.56 dBm
-     - -6.71 dBm
-     - -6.99 dBm
+     - -6.25 dBm
+     - -8.37 dBm
+     - -5.95 dBm
+     - -7.09 dBm
      - at least -10 dBm (lock)
    * - 25.7 GHz component, worst of the three
-     - -76.7 dBc
-     - -71.6 dBc
-     - -69.5 dBc
+     - -72.4 dBc
+     - -70.0 dBc
+     - -74.5 dBc
      - -60.0 dBc
      - at most -20 dBc (lock)
    * - 51.4 GHz component, worst of the three
-     - -83.9 dBc
-     - -79.6 dBc
-     - -81.7 dBc
-     - -69.6 dBc
+     - -87.6 dBc
+     - -82.0 dBc
+     - -84.2 dBc
+     - -70.7 dBc
      - at most -20 dBc (lock)
    * - 102.8 and 128.5 GHz components, worst of the three
-     - -33.5 dBc
-     - -25.9 dBc
-     - -25.9 dBc
-     - -25.1 dBc
+     - -35.5 dBc
+     - -23.8 dBc
+     - -25.8 dBc
+     - -25.2 dBc
      - at most -20 dBc, the project's row (lock)
    * - Locked with -6 dBm at 77.0 GHz, output
-     - -4.81 dBm
-     - not locked
-     - -7.36 dBm
-     - -6.04 dBm
+     - -5.78 dBm
+     - -8.99 dBm
+     - -6.40 dBm
+     - -6.13 dBm
      - at least -13 dBm (weak)
    * - The pair's third harmonic a side, -6 dBm
      - 2.59 mA
@@ -147,64 +148,65 @@ higher and no band code applies to it.
      - 3.44 mA
      - at least 1.5 mA at tt, the project's row (weak)
    * - Output phase for 20 mV at 100 MHz on VIN
-     - 0.055 degree
-     - 0.069 degree
-     - 0.094 degree
-     - 0.031 degree
+     - 0.081 degree
+     - 0.088 degree
+     - 0.114 degree
+     - 0.149 degree
      - at most 1 degree (neighbour)
    * - Total power from VIN, locked at 77.1 GHz
-     - 132.9 mW
-     - 116.9 mW
-     - 110.2 mW
-     - 145.7 mW
+     - 126.3 mW
+     - 104.2 mW
+     - 113.8 mW
+     - 144.5 mW
      - at most 170 mW at tt (lock)
    * - Highest npn13G2 collector-emitter voltage, free-running and locked
-     - 1.494 V
+     - 1.473 V
      - 1.449 V
      - 1.451 V
-     - 1.497 V
+     - 1.490 V
      - at most 1.6 V (lock)
    * - Highest sg13_lv terminal voltage, free-running and locked
      - 1.169 V
-     - 0.352 V
-     - 1.051 V
+     - 0.291 V
+     - 1.052 V
      - 1.179 V
      - at most 1.2 V (lock)
    * - Start-up to 0.2 V peak, worst code
-     - 0.32 ns
-     - 0.72 ns
-     - 0.71 ns
+     - 0.35 ns
+     - 1.56 ns
+     - 0.63 ns
      - 0.26 ns
      - at most 3 ns (freerun)
    * - Time from the input to a phase within 5 degrees of its final value, 77.1 GHz
-     - 0.19 ns
-     - 1.05 ns
+     - 0.31 ns
+     - 0.12 ns
      - 0.23 ns
      - 0.27 ns
      - none (function)
 
 Every one of the 8 mismatch samples of the function bench at tt locks at
-77.1 GHz, with the 51.4 GHz component at most -48.3 dBc and the sg13_lv
-terminals at most 1.170 V. Sample 8 reaches 1.60041 V collector-emitter,
-just over the 1.6 V rating, because the single replica QP puts its VB_PAIR high
-(``doc/failures/bias-replica-mismatch.rst``), and that row is open. At tt
-the lock range at 0 dBm runs from 75.13 to 83.05 GHz (model bench), and at
-slow_cold and fast_cold it is at least 3 GHz (75.5 to 78.5 GHz,
+77.1 GHz, with the 51.4 GHz component at most -49.4 dBc and the sg13_lv
+terminals at most 1.170 V. Sample 8 reaches 1.620 V collector-emitter at
+the pair's Q3, over the 1.6 V rating, because the single replica QP puts its
+VB_PAIR high (``doc/failures/bias-replica-mismatch.rst``), and that row is
+open. At tt the lock range at 0 dBm runs from 74.30 to 83.98 GHz (model
+bench), and at the other corners it is at least 3 GHz (75.5 to 78.5 GHz,
 ``make bands``). The regulator's phase margin is at least 63.1 degrees at
 every corner and load from 1 to 60 mA (ldo_pm). During the VIN ramp VCORE
-is within 2% of its final value 0.04 us or less after VIN reaches 3.0 V
+is within 2% of its final value 0.03 us or less after VIN reaches 3.0 V
 (ldo_startup), with collector-emitter peaks of at most 1.483 V. The phase
 noise added above 20log10(3) at 1 MHz offset is estimated at 8e-6 dB or
 less from .noise of the pair and buffer (pn), against an input of
 -103 dBc/Hz, the 32 GHz core PLL of the reference design's Section VI.
 
-At slow_hot code 0 runs free at 75.62 GHz and locks the band with 0 dBm,
-but -6 dBm at 77.0 GHz does not lock. Weak input at that corner is open
-(``signoff/pending``).
+At slow_hot code 0 runs free at 76.24 GHz and swings 0.48 V, the least of
+the corners, which gives the weakest injection of the corners (1.40 mA) the
+widest lock, so -6 dBm at 77.0 GHz holds there
+(``doc/failures/osc-tail-weak-lock.rst``).
 
 The output spectrum below is the function bench's run at tt, locked at
 77.1 GHz with 0 dBm, over its 4 ns lock window (``doc/plots.py`` from the
-sign-off run of ``.ci/run`` in a clean clone of commit d6677e0). The output
+sign-off run of ``.ci/run`` in a clean clone of commit 22518e8). The output
 power at the three lock points of every corner follows it, from the lock
 bench of the same run.
 
@@ -220,6 +222,7 @@ bench of the same run.
 The code of each corner is found with 0 dBm applied (``make bands``), by
 trying the codes in order of their free-running frequency's distance from
 77 GHz at 76.0 and 78.0 GHz, and is committed in ``benches/band_codes.txt``.
+The chosen code is then run with -6 dBm at 77.0 GHz.
 The table below gives the free-running frequency of each code from the last
 search (extracted core, input undriven), with the code chosen.
 
@@ -233,30 +236,32 @@ search (extracted core, input undriven), with the code chosen.
      - slow_cold
      - fast_cold
    * - 0
-     - 79.79 GHz
-     - 75.62 GHz (chosen)
-     - 78.48 GHz
-     - 83.84 GHz
+     - 80.05 GHz
+     - 76.24 GHz (chosen)
+     - 78.43 GHz
+     - 83.85 GHz
    * - 1
-     - 77.78 GHz (chosen)
-     - 74.08 GHz
-     - 76.57 GHz (chosen)
-     - 81.58 GHz
+     - 78.01 GHz (chosen)
+     - 74.64 GHz
+     - 76.51 GHz (chosen)
+     - 81.60 GHz
    * - 2
-     - 75.64 GHz
-     - 72.44 GHz
-     - 74.60 GHz
-     - 79.19 GHz
+     - 75.84 GHz
+     - 72.91 GHz
+     - 74.52 GHz
+     - 79.21 GHz
    * - 3
-     - 74.30 GHz
-     - 71.45 GHz
-     - 73.48 GHz
-     - 77.75 GHz (chosen)
+     - 74.48 GHz
+     - 71.85 GHz
+     - 73.39 GHz
+     - 77.77 GHz (chosen)
 
-BAND1 carries the high bit. The chosen codes of tt, slow_cold and fast_cold
-also lock at 75.5 and 78.5 GHz with 0 dBm, and slow_hot's code 0 locks at
-76.0 and 78.0 GHz but not at both 75.5 and 78.5 GHz
-(``doc/records/bands.txt``).
+BAND1 carries the high bit. The chosen code of every corner also locks at
+75.5 and 78.5 GHz with 0 dBm, and at 77.0 GHz with -6 dBm
+(``doc/records/bands.txt``). The same search finds such a code at each of
+six crossed corners, which cross process, passives, temperature and supply
+beyond the four of the sign-off (``make crossed``,
+``doc/records/crossed.txt``).
 
 The code can be changed while the macro runs, as a search on the chip
 does. Both switches take their channel bias from one 0.1 V node with 1 pF
@@ -283,12 +288,12 @@ its free-running amplitude.
 When VIN ramps from 0 in 10 us, VCORE settles within 2% of its final value
 as VIN passes 3.0 V, with the bias and reference either present from the
 start or switched on 20 us late (ldo_startup). The oscillator then starts
-from noise within 0.31 ns at tt and 0.65 ns at slow_hot, its slowest corner
-(freerun, worst code). The pair draws the same DC current with and without
-the input, so VCORE moves by less than 5 mV when the input arrives. The
-output phase is within 5 degrees of its final value 0.39 ns after the input
-arrives at tt (function bench, 77.1 GHz, 0 dBm), and at most 1.05 ns after
-it at every corner (slow_hot). The benches judge lock over 4 ns
+from a 1 mV kick to 0.2 V within 0.35 ns at tt and 1.56 ns at slow_hot, its
+slowest corner, where code 3 swings least (freerun, worst code). The pair
+draws the same DC current with and without the input, so VCORE moves by
+less than 5 mV when the input arrives. The output phase is within 5 degrees
+of its final value 0.31 ns after the input arrives at tt (function bench,
+77.1 GHz, 0 dBm), and at most that at every corner. The benches judge lock over 4 ns
 from 5 ns after the input arrives, and every driven run prints how far
 VCORE moves in that window (``vcore_move_mv``).
 
@@ -361,29 +366,29 @@ injection strength and the amplitude cancel in the half-width, so the
 compared edges rest on the two pulled runs. The quadratic centre shift is
 a fit, in neither Adler's equation nor the reference design. The table
 below gives the parameters at tt, code 1, from the model bench of the
-clean-clone run of d6677e0. The params bench at slow_hot of
+clean-clone run of 22518e8. The params bench at slow_hot of
 ``make records`` was not run on the tap core.
 
 ============================  ====================================
 Parameter                     tt, code 1
 ============================  ====================================
-f_free, codes 0 to 3 (GHz)    79.80, 77.78, 75.64, 74.30
-amp, codes 0 to 3 (V)         0.739, 0.682, 0.632, 0.607
-push                          -507 MHz/V
-i3 at -12, -6, 0, +3 dBm      0.77, 2.59, 4.18, 4.66 mA
-Pulled runs, beat             +0.31 GHz at 74.78 GHz,
-                              -6.40 GHz at 84.78 GHz
-shift_ref                     -0.04 GHz
-kappa (h at 0 dBm)            0.479 GHz V/mA (2.94 GHz)
-Model lock range, 0 dBm       74.79 to 80.68 GHz
-Model lock range, -6 dBm      75.94 to 79.58 GHz
+f_free, codes 0 to 3 (GHz)    80.05, 78.01, 75.84, 74.48
+amp, codes 0 to 3 (V)         0.631, 0.580, 0.533, 0.508
+push                          -369 MHz/V
+i3 at -12, -6, 0, +3 dBm      0.77, 2.59, 4.19, 4.66 mA
+Pulled runs, beat             +2.86 GHz at 73.01 GHz,
+                              -6.48 GHz at 85.01 GHz
+shift_ref                     -0.41 GHz
+kappa (h at 0 dBm)            0.498 GHz V/mA (3.59 GHz)
+Model lock range, 0 dBm       74.01 to 81.20 GHz
+Model lock range, -6 dBm      75.63 to 80.08 GHz
 ============================  ====================================
 
-At 0 dBm the model puts the lock edges at 74.79 and 80.68 GHz, against
-75.13 and 83.05 GHz found on the extracted transistors to 0.1 GHz by the
-same bench. The difference of 2.37 GHz misses the specification's 0.3 GHz
+At 0 dBm the model puts the lock edges at 74.01 and 81.20 GHz, against
+74.30 and 83.98 GHz found on the extracted transistors to 0.1 GHz by the
+same bench. The difference of 2.78 GHz misses the specification's 0.3 GHz
 (model_agreement, open). The tap core's lock is lopsided about its
-free-running frequency, 2.6 GHz below and 5.3 GHz above, which one centre
+free-running frequency, 3.7 GHz below and 6.0 GHz above, which one centre
 and one half-width cannot follow. On the emitter-injected core the miss was
 0.58 GHz (``doc/failures/model-agreement.rst``). With -6 dBm the model holds
 77.0 GHz at tt, as the weak bench does.
@@ -502,10 +507,9 @@ Patch                                  Slip                                     
 
 Under pair_starved the pair's tail falls from 13.2 to about 2.9 mA at tt,
 and the weak bench prints the pair's third-harmonic current at -6 dBm, the
-model's injection strength. In the clean-clone run at d6677e0 it fell from
-2.59 to 0.52 mA at tt, under the 1.5 mA of the project's row injection_tt.
-The weak run at tt still locked (phase within 1.5 degrees), because the
-taps also pass the pair's fundamental into the tank, which Q1 mixes up, so
-the fault is aimed at the injection row. The macro contains no
+model's injection strength. In the clean-clone run at 22518e8 it fell from
+2.59 to 0.52 mA at tt, under the 1.5 mA of the project's row injection_tt,
+and the weak run at tt did not lock (877 degrees in the window). The fault
+is aimed at the injection row, which the model reads. The macro contains no
 logic, so it has no logic fault. ``signoff/pending`` lists every open item
 with its figure.

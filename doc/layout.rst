@@ -195,7 +195,7 @@ it once for each band code, side by side. The fault
 axis, and LVS must fail.
 
 The results of ``signoff run signoff/ilft_core.toml`` (SIGNOFF PASS, on
-the extracted layout, clean-clone run of d6677e0) are given in the
+the extracted layout, clean-clone run of 22518e8) are given in the
 following table.
 
 ==========================================  ==============================
@@ -208,9 +208,9 @@ Area (ilft_core.area_um2)                   19,517 um2
 Wiring capacitance (ilft_core.wiring_fF)    505 fF
 npn13g2 in the extracted core               12, one for each schematic
                                             device
-Start-up, worst code, tt                    0.32 ns
-Start-up, worst code, slow_hot              0.72 ns
-Start-up, worst code, slow_cold             0.71 ns
+Start-up, worst code, tt                    0.35 ns
+Start-up, worst code, slow_hot              1.56 ns
+Start-up, worst code, slow_cold             0.63 ns
 Start-up, worst code, fast_cold             0.26 ns
 ==========================================  ==============================
 
