@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 570 370 0 1 {name=l17 lab=ET}
 C {devices/lab_pin.sym} 530 400 0 0 {name=l35 lab=VB_TAIL}
 C {devices/lab_pin.sym} 570 430 0 1 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 570 400 0 1 {name=l36 lab=VSS}
-T {Nx=7 at the replica density: 5.2 mA} 590 390 0 0 0.2 0.2 {}
+T {Nx=7 at the replica density: about 5 mA} 590 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 750 400 0 0 {name=Q10B model=npn13G2 spiceprefix=X Nx=7}
 C {devices/lab_pin.sym} 770 370 0 1 {name=l37 lab=ET}
 C {devices/lab_pin.sym} 730 400 0 0 {name=l38 lab=VB_TAIL}
