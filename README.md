@@ -98,7 +98,7 @@ The drawn core is 118.68 by 164.45 um (19,517 um2) with 505.3 fF of extracted wi
 
 ### Run time
 
-The whole CI does not fit its 30-minute aim on 8 cores, but comes close. The clean-clone run of `.ci/run` at commit 22518e8 (8 cores, an empty HOME, nothing else running) took 30.5 minutes and exited 0, and the one at d6677e0 took 33 minutes. `signoff/ilft_core.toml` ended SIGNOFF PASS, and `signoff/ilft.toml` SIGNOFF OPEN with exactly the rows of `signoff/pending` open and both planted circuit faults caught. The run at 1c4b7cf on the emitter-injected core took 80 minutes. Against it, the fault run of osc_starved is now aimed at a tt-only row (6 runs in place of 19), and every bench took 2 to 2.6 times less CPU time for about as many runs. That second cause was not traced: the run at 1c4b7cf had 36 to 40 ngspice processes on 8 cores for most of its time. Six looks at the run at 22518e8, 30 s apart while the macro's benches ran, found 18 down to 14 at once, so the benches still start more runs than there are cores.
+The whole CI does not fit its 30-minute aim on 8 cores, but comes close. The clean-clone run of `.ci/run` at commit 22518e8 (8 cores, an empty HOME, nothing else running) took 30.5 minutes and exited 0, the one at b17d1e3, which changed only documents after it, 29.1 minutes, and the one at d6677e0 33 minutes. `signoff/ilft_core.toml` ended SIGNOFF PASS, and `signoff/ilft.toml` SIGNOFF OPEN with exactly the rows of `signoff/pending` open and both planted circuit faults caught. The run at 1c4b7cf on the emitter-injected core took 80 minutes. Against it, the fault run of osc_starved is now aimed at a tt-only row (6 runs in place of 19), and every bench took 2 to 2.6 times less CPU time for about as many runs. That second cause was not traced: the run at 1c4b7cf had 36 to 40 ngspice processes on 8 cores for most of its time. Six looks at the run at 22518e8, 30 s apart while the macro's benches ran, found 18 down to 14 at once, so the benches still start more runs than there are cores.
 
 Each command bench writes the CPU time of every ngspice run (`cpu_s` in the run's folder), and `benches/cpu_table.py` sums them. The table below is its output for the run at 22518e8. The run counts include the first attempts that lost their operating point under KLU (a few CPU-seconds each). The sign-off's own deck benches (pn, ldo_pm), DRC, LVS and extraction are not in it.
 
